@@ -1,0 +1,129 @@
+Dead-zone clamp threshold and gain, swept in u both ways
+
+* SOURCES
+* u and r are set by two bench sources, and behavioural sources turn them into
+* the input and X1 pairs (x1 = u - r, one unit of x1 is 0.5 V differential).
+Vu uu 0 0
+Vr rr 0 0
+Binp inps 0 V = {vcm} + 0.5 * v(rr)
+Binn inns 0 V = {vcm} - 0.5 * v(rr)
+Bx1p x1ps 0 V = {vcm} + 0.25 * (v(uu) - v(rr))
+Bx1n x1ns 0 V = {vcm} - 0.25 * (v(uu) - v(rr))
+Rinp inps vinp 100
+Rinn inns vinn 100
+Cinp vinp 0 1p
+Cinn vinn 0 1p
+Rx1p x1ps x1p 300
+Rx1n x1ns x1n 300
+Vrefp refps 0 {vrefp}
+Vrefn refns 0 {vrefn}
+Rrefp refps vrefp 10
+Rrefn refns vrefn 10
+
+* SUMMING NODES OF INTEG2
+Vclp iclp 0 {vcm}
+Vcln icln 0 {vcm}
+
+* POWER-DOWN AND BIAS
+Vpdn pd_n 0 {vdd}
+Vdd vdd 0 {vdd}
+Xpd pd_n 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+Xbias pd ib1 ib2 ibc vdd 0 bias
+XMD1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Xdut vinp vinn x1p x1n vrefp vrefn iclp icln pd ibc vdd 0 clamp
+
+.control
+set num_threads=1
+save uu vclp#branch vcln#branch
+
+* SWEEPS
+* dc1 sweeps x1 at r = 0 over both signs. dc2 and dc3 hold r at +0.9 and -0.9
+* and sweep x1 = u - r.
+dc vu -2.2 2.2 0.02
+alter vr dc = 0.9
+dc vu 0.9 2.2 0.02
+alter vr dc = -0.9
+dc vu -2.2 -0.9 0.02
+
+* LINE FITS
+* Side 1 is u > 0 and side 2 is u < 0. The current that reduces v is fitted
+* between 0.15 and 0.6 uA by least squares, and U is where that line crosses
+* zero. When no point falls in the band the fit is retried on the reversed
+* current, so a wrong sign gives a negative d and a dead output gives d = 0.
+foreach plot dc1 dc2 dc3
+  setplot $plot
+  foreach side 1 2
+    let sgn = 3 - 2 * $side
+    let x = sgn * v(uu)
+    let y = sgn * (vcln#branch - vclp#branch) / 2
+    let band = (x gt 0) and (y ge 0.15u) and (y le 0.6u)
+    let count = mean(band) * length(band)
+    let flip = 1
+    if count < 3
+      let y = -y
+      let band = (x gt 0) and (y ge 0.15u) and (y le 0.6u)
+      let count = mean(band) * length(band)
+      let flip = -1
+    end
+    let ufit = 0
+    let dfit = 0
+    if count > 2.5
+      let mx = mean(band * x) / mean(band)
+      let my = mean(band * y) / mean(band)
+      let sxy = mean(band * x * y) / mean(band) - mx * my
+      let sxx = mean(band * x * x) / mean(band) - mx * mx
+      let slope = sxy / sxx
+      let ufit = mx - my / slope
+      let dfit = flip * slope * 1e6
+    end
+    set u_{$plot}_{$side} = "$&ufit"
+    set d_{$plot}_{$side} = "$&dfit"
+  end
+
+  let dead = abs(v(uu)) le 1.1
+  let ip = vecmax(dead * abs(vclp#branch))
+  let in = vecmax(dead * abs(vcln#branch))
+  let idead = ip
+  if in > ip
+    let idead = in
+  end
+  set idead_{$plot} = "$&idead"
+end
+
+* FIGURES
+* Each side has two sweeps, and the one farther from the nominal U = 1.3 and
+* d = 1 is printed.
+let u_pos = $u_dc1_1
+let d_pos = $d_dc1_1
+let u_neg = $u_dc1_2
+let d_neg = $d_dc1_2
+if abs($u_dc2_1 - 1.3) > abs(u_pos - 1.3)
+  let u_pos = $u_dc2_1
+end
+if abs($d_dc2_1 - 1) > abs(d_pos - 1)
+  let d_pos = $d_dc2_1
+end
+if abs($u_dc3_2 - 1.3) > abs(u_neg - 1.3)
+  let u_neg = $u_dc3_2
+end
+if abs($d_dc3_2 - 1) > abs(d_neg - 1)
+  let d_neg = $d_dc3_2
+end
+let i_dead_na = $idead_dc1
+if $idead_dc2 > i_dead_na
+  let i_dead_na = $idead_dc2
+end
+if $idead_dc3 > i_dead_na
+  let i_dead_na = $idead_dc3
+end
+let i_dead_na = i_dead_na * 1e9
+
+echo "u_pos = $&u_pos"
+echo "u_neg = $&u_neg"
+echo "d_pos = $&d_pos"
+echo "d_neg = $&d_neg"
+echo "i_dead_na = $&i_dead_na"
+.endc
+.end

@@ -1,0 +1,161 @@
+comp with the dac: resolve time at 1 mV, BS timing, supply and power-down current
+
+* Clock edges rise at 50 ns + k 250 ns. Gate differentials at the edges: +100 mV, -100 mV, then
+* +1 mV, -1 mV and -1 mV, +100 mV, +1 mV, so that 1 mV is decided both against and along the last
+* decision. Power-down follows at 1700 ns with the input reversed and the clock running.
+* e3 to e7 are first guesses for the 1 mV edges and are refined from a first run.
+.param e3=-34.97m e4=34.97m e5=-37.04m e7=37.04m
+.param big=100m
+
+* SUPPLIES AND REFERENCES
+VDDC vddc 0 {vdd}
+VDDA vdda 0 {vdd}
+VDRV vdrv 0 {vdd}
+VRP vrp 0 {vrefp}
+VRN vrn 0 {vrefn}
+RRP vrp vrefp 10
+RRN vrn vrefn 10
+VSUM sum 0 {vcm}
+
+* INTEG2 OUTPUTS
+VINP inp0 0 PWL(0 {vcm+big/2} 70n {vcm+big/2} 71n {vcm-big/2} 320n {vcm-big/2} 321n {vcm+e3/2}
++ 570n {vcm+e3/2} 571n {vcm+e4/2} 820n {vcm+e4/2} 821n {vcm+e5/2} 1070n {vcm+e5/2} 1071n {vcm+big/2}
++ 1320n {vcm+big/2} 1321n {vcm+e7/2} 1570n {vcm+e7/2} 1571n {vcm-big/2})
+VINN inn0 0 PWL(0 {vcm-big/2} 70n {vcm-big/2} 71n {vcm+big/2} 320n {vcm+big/2} 321n {vcm-e3/2}
++ 570n {vcm-e3/2} 571n {vcm-e4/2} 820n {vcm-e4/2} 821n {vcm-e5/2} 1070n {vcm-e5/2} 1071n {vcm-big/2}
++ 1320n {vcm-big/2} 1321n {vcm-e7/2} 1570n {vcm-e7/2} 1571n {vcm+big/2})
+RINP inp0 inp 1k
+RINN inn0 inn 1k
+
+* CLOCK AND POWER-DOWN THROUGH KIT INVERTERS
+VCK ck0 0 PULSE(0 {vdd} 49.5n 1n 1n 124n 250n)
+XC1 ck0 0 0 vdrv vdrv ck1 sky130_fd_sc_hd__inv_1
+XC2 ck1 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
+VPD pd0 0 PWL(0 0 1700n 0 1701n {vdd})
+XP1 pd0 0 0 vdrv vdrv pd1 sky130_fd_sc_hd__inv_1
+XP2 pd1 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_1
+
+XCOMP inp inn d3p d3n clk pd bs bsb vddc 0 comp
+XDAC bs bsb pd vrefp vrefn d1p d1n d2p d2n d3p d3n vdda 0 dac
+
+* DAC LOADS
+* integ1 and integ2 input resistors, wire estimate
+XL1P d1p sum 0 sky130_fd_pr__res_high_po_0p69 l=211.2
+XL1N d1n sum 0 sky130_fd_pr__res_high_po_0p69 l=211.2
+XL2P d2p sum 0 sky130_fd_pr__res_high_po_0p69 l=1060.5
+XL2N d2n sum 0 sky130_fd_pr__res_high_po_0p69 l=1060.5
+CW1P d1p 0 100f
+CW1N d1n 0 100f
+CW2P d2p 0 100f
+CW2N d2n 0 100f
+CW3P d3p 0 100f
+CW3N d3n 0 100f
+CWBS bs 0 50f
+CWBSB bsb 0 50f
+
+.control
+save v(clk) v(bs) v(bsb) v(vddc) v(xcomp.q) v(xcomp.gp) v(xcomp.gn) i(vddc) i(vdda) i(vrp) i(vrn)
+
+* GATE DIFFERENTIAL REFINEMENT
+* The divider passes e with a gain of about 0.965, so the first run's error is scaled back to e.
+* The first guesses assume c = 0.4. A first-run miss above 1 mV in total means a wrong DAC weight
+* or sign, which the refinement would otherwise hide.
+tran 50p 1560n
+let vgate = v(xcomp.gp) - v(xcomp.gn)
+meas tran vg3 find vgate at=548n > /dev/null
+meas tran vg4 find vgate at=798n > /dev/null
+meas tran vg5 find vgate at=1048n > /dev/null
+meas tran vg7 find vgate at=1548n > /dev/null
+let firstmiss = abs(vg3 - 1m) + abs(vg4 + 1m) + abs(vg5 + 1m) + abs(vg7 - 1m)
+let e3new = -34.97m + (1m - vg3)/0.965
+let e4new = 34.97m + (-1m - vg4)/0.965
+let e5new = -37.04m + (-1m - vg5)/0.965
+let e7new = 37.04m + (1m - vg7)/0.965
+alterparam e3 = $&e3new
+alterparam e4 = $&e4new
+alterparam e5 = $&e5new
+alterparam e7 = $&e7new
+reset
+tran 50p 2950n
+
+let failed = 0
+meas tran vsup find v(vddc) at=40n > /dev/null
+let half = vsup/2
+let vgate = v(xcomp.gp) - v(xcomp.gn)
+let vg3 = 1
+let vg4 = 1
+let vg5 = 1
+let vg7 = 1
+meas tran vg3 find vgate at=548n > /dev/null
+meas tran vg4 find vgate at=798n > /dev/null
+meas tran vg5 find vgate at=1048n > /dev/null
+meas tran vg7 find vgate at=1548n > /dev/null
+let vgerror = abs(vg3 - 1m) + abs(vg4 + 1m) + abs(vg5 + 1m) + abs(vg7 - 1m)
+if ( vgerror gt 100u )
+  echo "gate differential off target: $&vg3 $&vg4 $&vg5 $&vg7"
+  let failed = 1
+end
+if ( tran1.firstmiss gt 1m )
+  echo "DAC leg weight or sign wrong: first-run miss $&tran1.firstmiss V"
+  let failed = 1
+end
+
+* RESOLVE TIME
+let tpos = -1
+let tneg = -1
+meas tran tpos trig v(clk) val=$&half td=540n rise=1 targ v(xcomp.q) val=$&half td=540n rise=1 > /dev/null
+meas tran tneg trig v(clk) val=$&half td=790n rise=1 targ v(xcomp.q) val=$&half td=790n fall=1 > /dev/null
+if ( tpos le 0 or tneg le 0 or tpos gt 100n or tneg gt 100n )
+  echo "latch did not resolve after the 1 mV edges"
+  let failed = 1
+end
+let tworst = tpos
+if ( tneg gt tworst )
+  let tworst = tneg
+end
+
+* BS AND BSB AGAINST THE EXPECTED DECISIONS
+* Sampled before and after each falling edge (175 ns + k 250 ns), so an early change also fails.
+compose checktimes values 290n 420n 540n 670n 700n 920n 950n 1170n 1200n 1420n 1450n 1670n 1700n
+compose expected values 1 1 0 0 1 1 0 0 0 0 1 1 1
+let k = 0
+while k lt length(checktimes)
+  let tcheck = checktimes[k]
+  meas tran vbs find v(bs) at=$&tcheck > /dev/null
+  meas tran vbsb find v(bsb) at=$&tcheck > /dev/null
+  let bsbit = vbs gt half
+  let bsbbit = vbsb gt half
+  if ( bsbit ne expected[k] or bsbbit eq expected[k] )
+    echo "BS wrong at $&tcheck s"
+    let failed = 1
+  end
+  let k = k + 1
+end
+
+* POWER-DOWN HOLD
+meas tran bsmin min v(bs) from=1690n to=2950n > /dev/null
+meas tran bsbmax max v(bsb) from=1690n to=2950n > /dev/null
+if ( bsmin lt 0.9*vsup or bsbmax gt 0.1*vsup )
+  echo "BS did not hold in power-down"
+  let failed = 1
+end
+
+* SUPPLY CURRENT
+meas tran icomp avg i(vddc) from=50n to=1050n > /dev/null
+meas tran ipdc avg i(vddc) from=1900n to=2900n > /dev/null
+meas tran ipda avg i(vdda) from=1900n to=2900n > /dev/null
+meas tran ipdp avg i(vrp) from=1900n to=2900n > /dev/null
+meas tran ipdn avg i(vrn) from=1900n to=2900n > /dev/null
+
+if ( failed gt 0 )
+  let tworst = 1u
+end
+let t_resolve_ns = tworst*1e9
+let i_comp_ua = -icomp*1e6
+let i_pd_na = (abs(ipdc) + abs(ipda) + abs(ipdp) + abs(ipdn))*1e9
+echo "t_resolve_ns = $&t_resolve_ns"
+echo "i_comp_ua = $&i_comp_ua"
+echo "i_pd_na = $&i_pd_na"
+.endc
+
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it by hand and
+with a behavioural model of the normalised loop. A second reading of the plan added the last two
+cases. Each case below failed the plan as first written. The table gives the fix that was taken and the
+run that now covers it. A case marked "not built" is carried in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - At ss_hot the four 100 k resistors grow to 117.5 k and give 13.6 uVrms. An OTA1 budget of
+       12 uVrms counts twice through the noise gain of 2 and grows with temperature, so the total
+       reaches 30 uVrms.
+     - OTA1 is budgeted at 8 uVrms at the worst corner with a large NMOS input pair. The total is
+       then about 21 uVrms.
+     - ``noise`` at every corner, which prints each contribution and the resistors' 16kTR floor
+   * - 2
+     - serious
+     - A noise or stability bench with the DAC at a static code rails the first integrator, and an
+       integrator with no DC feedback rails on its own offset. ``.noise`` then linearises a railed
+       OTA.
+     - The references sit at the common mode and a bench-side servo below 1 Hz holds X1 at zero.
+       The bench fails when abs(X1P - X1N) exceeds 10 mV at the operating point.
+     - ``noise``, ``stab1`` and ``stab2`` operating-point check
+   * - 3
+     - serious
+     - A series-R zero in the second integrator moves with the RC spread. At ff the SQNR falls to
+       71.6 dB, below the 74 dB row.
+     - The half-period delay is absorbed by a direct term c at the comparator input, set by a
+       resistor ratio and fed by a third DAC selector (see ``doc/loop.rst``).
+     - ``comp`` divider; the model's SNDR over the corners is not built yet
+   * - 4
+     - serious
+     - With a nulling resistor of 36 k in its feedback, OTA2 sees a pole at its summing node and
+       keeps only 28 to 49 degrees of phase margin.
+     - No series resistor in the second integrator. Resistors of 250 k and more are drawn at
+       0.69 um or less, and the stability benches carry the resistor parasitics.
+     - ``stab2`` at every corner
+   * - 5
+     - serious
+     - A comparator clocked through power-down takes 0.4 to 0.8 uA at ff_hot, which with the
+       leakage misses the 1 uA row.
+     - The comparator has a PD input that gates its clock inside. The StrongARM rests in precharge
+       and BS holds.
+     - ``pd_leak`` with the clock running
+   * - 6
+     - serious
+     - Power-down with the reset switches closed joins each OTA output to the input through 100 k.
+       The floating second-stage gate then turns the output PMOS on at ff_hot and draws 21.6 uA.
+     - Every second-stage gate and CMFB output is pulled to its off rail in power-down. The reset
+       switches close only for RST high and PD low, and the DAC switches and the clamp's ladder
+       open.
+     - ``pd_leak`` at both input polarities, with the input current printed
+   * - 7
+     - serious
+     - A clamp with a separate input pair for r sees 0.9 V differential at 0.9 FS and is fully
+       switched, so it cannot form u = r + x1 at the threshold. A threshold near 1.1 also acts in
+       normal operation.
+     - A res_high_po divider forms u/3, degenerated pairs set the dead zone, and U = 1.3 comes from
+       a ladder on the references.
+     - ``dc_0p9`` headroom and ``clamp``
+   * - 8
+     - minor
+     - At 0.95 FS the second integrator reaches about 10 units, close to the rail at ss_cold. A step
+       from -FS to +FS ratchets x1.
+     - Recorded as listed cases outside CI.
+     - not built
+   * - 9
+     - minor
+     - References present while VDD ramps forward-bias the PMOS selector junctions.
+     - The datasheet bounds the references and input to VDD + 0.3 V, and a ramp case is recorded.
+     - not built
+   * - 10
+     - minor
+     - Power coming up with PD low leaves the sequencer's flops unknown, so DV can rise before any
+       reset.
+     - PD must be high through the supply ramp. The reset test in Icarus asserts PD.
+     - ``wake`` starts in power-down; the Icarus reset test is not built
+   * - 11
+     - minor
+     - The stretch rows (15 uVrms and 80 dB) are out of reach with 100 k resistors and this noise
+       transfer function.
+     - Recorded as the limit of this architecture.
+     - stretch rows printed
+   * - 12
+     - minor
+     - About 22 whole-circuit transients fit the 30 minutes of CI only if one 250-cycle run takes
+       under 5 minutes.
+     - Each transient saves only the nodes that it measures, and the run time of ``dc_0p3`` at tt
+       is recorded in the README.
+     - ``dc_0p3`` run time
+   * - 13
+     - serious
+     - The wake-up row passed even with a modulator that never restarts. The sequencer only counts
+       cycles, so DV rises at 7.5 us whatever the analog blocks do, and the bench began in
+       power-down, so a real burst was never run.
+     - ``wake`` converts first, powers down and is released. It prints ``t_valid_us`` only when the
+       sinc2 mean over the 200 cycles after DV is within 2% of full scale, and that error has its
+       own row.
+     - ``wake`` and the ``wake_error`` row at every corner
+   * - 14
+     - serious
+     - Every row passed with the clamp disconnected. At 0.9 FS u peaks near 1.28, so the clamp
+       hardly acts, and the first integrator still sets the mean.
+     - A clamp bench holds U within 1.2 to 1.4 and d within 0.7 to 1.3, with the right sign, for
+       both polarities at every corner. A disconnected clamp is planted as a fault.
+     - ``clamp`` rows and the ``clamp_open`` fault

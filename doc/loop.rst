@@ -1,0 +1,122 @@
+Loop coefficients
+=================
+
+Siclide is a second-order single-bit modulator run in sliding mode, as in Yu and Tseng, "Extending the
+Stable Input Range of a Single-Bit Sigma-Delta Modulator with a Saturation Element", sections II to IV.
+We work in normalised units: the input r is the differential input over 1.0 V, the DAC level is y = ±1
+(±1.0 V differential) and Ts = 250 ns.
+
+State equations
+---------------
+
+.. code-block:: text
+
+   x1' = a (r - y)
+   u   = r + x1
+   v   = u - y - d dz(u),   dz(u) = u - U sign(u) for |u| > U, else 0
+   e'  = k v
+   y[n] = sign(e(n Ts) - c y[n-1]),  applied from n Ts + Ts/2
+
+The first integrator sees only the input and its DAC, so the bit-stream mean follows r whatever the
+second integrator and the clamp do. The second integrator sums r, x1, its DAC and the clamp current.
+
+Loop filter
+-----------
+
+Inside the dead zone (d dz = 0) the comparator decides on q = e - c y. In the Laplace domain
+
+.. code-block:: text
+
+   X1 = (a/s) (R - Y)
+   E  = (k/s) (R + X1 - Y)
+   Q  = (k/s + k a/s^2) R - (c + k/s + k a/s^2) Y
+
+so the loop filter seen from the DAC is
+
+.. code-block:: text
+
+   W(s) = c + k/s + k a/s^2 = (c s^2 + k s + k a) / s^2
+
+Its numerator is Hurwitz exactly when c, k and a are positive, which is the existence condition of the
+sliding mode. The filter of the alternative topology is
+
+.. code-block:: text
+
+   H(s) = s W(s)/k - 1 = (c/k) s + a/s
+
+and u = r + x1 is the signal whose magnitude must stay below about 1 for the sliding mode to be stable.
+The clamp acts on exactly this signal. Beyond ±U it feeds d (u - U sign u) back into the second
+integrator's input, which pulls u back towards the range, and inside the range it is absent, so the
+noise transfer function is untouched in normal operation.
+
+Half-period delay
+-----------------
+
+The StrongARM decides on the CLK rising edge and the retiming flip-flop applies the bit on the falling
+edge, so every DAC pulse starts Ts/2 late. With Ts = 1 the sampled pulse responses of the two
+integrators become
+
+.. code-block:: text
+
+   1/s    :  0.5, 1, 1, 1, ...            = (0.5 z^-1 + 0.5 z^-2) / (1 - z^-1)
+   1/s^2  :  0.125, 1, 2, 3, ...          = 0.125 z^-1 + z^-2 / (1 - z^-1)^2
+
+and the direct term adds c z^-1, because the comparator subtracts the bit that was decided one clock
+earlier. The characteristic polynomial of the sampled loop is
+
+.. code-block:: text
+
+   (1 - z^-1)^2 + k (0.5 z^-1 - 0.5 z^-3) + k a (0.125 z^-1 (1 - z^-1)^2 + z^-2) + c z^-1 (1 - z^-1)^2
+
+With k Ts = 1 and a Ts = 0.4 it is
+
+.. code-block:: text
+
+   c = 0    :  1 - 1.45 z^-1 + 1.30 z^-2 - 0.45 z^-3     poles 0.56 and 0.44 ± j 0.78 (|p| = 0.89)
+   c = 0.4  :  1 - 1.05 z^-1 + 0.50 z^-2 - 0.05 z^-3     poles 0.13 and 0.46 ± j 0.41 (|p| = 0.62)
+
+Without c the delayed loop is close to oscillation; with c = 0.4 its poles sit well inside the unit
+circle and the noise transfer function keeps its two zeros at DC. The term c is a ratio of two
+resistors at the comparator input, so it does not move with the RC spread of the corners, as a
+series-R zero in the second integrator would.
+
+Scaling
+-------
+
+We choose x1 = 1 for 0.5 V differential at the first integrator and e = 1 for 0.09 V differential at
+the second. A behavioural run of these equations (32 steps a clock, 4000 clocks) gives, at a 0.9 FS DC
+input, a peak |u| of 1.28 and a peak |e| of 3.5 units, and at 0.95 FS a peak |e| of 5.3 units. The plan's
+wider sweep over the RC spread gave up to 6.5 units of e, which is the swing that the second integrator
+is sized for.
+
+Component values
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - coefficient
+     - relation
+     - values
+   * - a Ts = 0.4
+     - a = 2 / (R1 C1), with the factor 2 from the 0.5 V unit of x1
+     - R1 = 100 k (input and DAC), C1 = 12.5 pF a side
+   * - k Ts = 1
+     - k = 1 V / (R2 C2 · 0.09 V)
+     - R2 = 500 k (input and DAC), C2 = 5.6 pF a side, k Ts = 0.99
+   * - x1 into the second integrator
+     - 0.5 V per unit through R2 / 2 gives the same current as 1 V through R2
+     - 250 k
+   * - c = 0.4
+     - c · 0.09 V / 1.0 V = Ra / Rb at the comparator's summing divider
+     - Ra / Rb = 0.036 (Ra from X2, Rb from the third DAC selector)
+   * - U = 1.3
+     - the clamp's divider forms u/3 (R from X1, 2R from the input), so the pairs turn on at U/3 V
+     - 0.43 V differential, from a ladder on the references
+   * - d = 1
+     - d (|u| - U) × 0.5 V / 500 k per side, the weight of the other inputs of the second integrator
+     - 1 uA per unit per side
+
+The references and the input share one 1.0 V scale, so U and the DAC level track each other, and the
+coefficients depend only on resistor ratios except a and k, which move with the absolute RC product
+(a Ts from 0.30 to 0.53 over the corners).

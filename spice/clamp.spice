@@ -1,0 +1,93 @@
+.subckt clamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IB VDD VSS
+
+* POWER-DOWN INVERTER
+XMPI pdb PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt and long, low leakage
+XMNI pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives gates only
+
+* DIVIDER
+XRDP X1P ap VSS sky130_fd_pr__res_high_po_0p35 l=300 $ R = 300 k, light load on X1
+XRVP1 VINP dvp VSS sky130_fd_pr__res_high_po_0p35 l=300 $ 2R as two units
+XRVP2 dvp ap VSS sky130_fd_pr__res_high_po_0p35 l=300
+XRDN X1N an VSS sky130_fd_pr__res_high_po_0p35 l=300
+XRVN1 VINN dvn VSS sky130_fd_pr__res_high_po_0p35 l=300
+XRVN2 dvn an VSS sky130_fd_pr__res_high_po_0p35 l=300
+
+* THRESHOLD LADDER
+XMLP ltop PD VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens in power-down
+XRLT ltop la VSS sky130_fd_pr__res_high_po_0p35 l=277 $ 1 uA from the references
+XRLM la lb VSS sky130_fd_pr__res_high_po_0p35 l=446 $ la - lb = U/3 a DAC volt
+XRLB lb lbot VSS sky130_fd_pr__res_high_po_0p35 l=277
+XMLN lbot pdb VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens in power-down
+
+* TAIL MIRROR
+XMBA IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units of 2.5 uA
+XMBB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMBC IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMBD IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT1 s1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for headroom, long for matching
+XMT2 s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT3 r1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT4 r2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT5 vcg IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS bias branch
+
+* DEGENERATED PAIRS
+* Each pair device sits in its own p-well over deep n-well with the body tied to its
+* source. The low gate of a pair falls to 0.55 V at the end of the range, and body
+* effect would push its tail out of saturation.
+XMS1 fs1 ap s1 s1 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide lvt, headroom at -40 C
+XMS2 fs2 an s2 s2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XRS s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=670 $ sets d
+XMR1 VDD la r1 r1 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ replica of XMS1
+XMR2 fr lb r2 r2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ replica of XMS2
+XRR r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=670 $ matches XRS
+
+* FOLDING SOURCES AND CASCODES
+XMPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 2.5 uA, large for matching
+XRC vpb vcg VSS sky130_fd_pr__res_high_po_0p35 l=100 $ about 0.25 V across the sources
+XMPS1A fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units a fold
+XMPS1B fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS2A fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS2B fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPRA fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPRB fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC1 qn vcg fs1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to 5 uA
+XMC2 qp vcg fs2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR qr vcg fr VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* THRESHOLD CURRENT
+* qp takes the fold of XMS2, which grows with u, and XMQP removes the fold of its
+* replica XMR2, so only the excess beyond U is left for XMRP. qn is the mirror case.
+XMQR qr qr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low output conductance, matching
+XMQP qp qr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQN qn qr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* RECTIFIERS AND OUTPUTS
+* The rectifier diodes hold XMQP and XMQN near the drain voltage of XMQR over the
+* linear range. A larger diode lowers that voltage and moves the knee below U.
+XMRP qp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, fast turn-on
+XMOPA ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two units, gain of 2
+XMOPB ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMXP yp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMYP yp yp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small gate charge
+XMOQA ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, gain of 2
+XMOQB ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRN qn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMRP
+XMONA ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMONB ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMXN yn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMYN yn yn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMYP
+XMOMA ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMOMB ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* POWER-DOWN CLAMPS
+XMZ1 vpb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, gate switches
+XMZ2 yp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ3 yn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ4 IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ5 qr PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ6 qp PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ7 qn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ8 la PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ9 lb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends

@@ -1,0 +1,117 @@
+.subckt integ2 VINP VINN X1P X1N DACP DACN ICLP ICLN X2P X2N RST PD IB VDD VSS
+
+* INPUT, X1 AND DAC RESISTORS
+* 0.69 um wide to keep their capacitance off the summing nodes, 100 k or 50 k segments
+XRIP1 VINP RIP1 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIP2 RIP1 RIP2 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIP3 RIP2 RIP3 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIP4 RIP3 RIP4 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIP5 RIP4 ICLP VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRXP1 X1P RXP1 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXP2 RXP1 RXP2 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXP3 RXP2 RXP3 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXP4 RXP3 RXP4 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXP5 RXP4 ICLP VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRDN1 DACN RDN1 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDN2 RDN1 RDN2 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDN3 RDN2 RDN3 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDN4 RDN3 RDN4 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDN5 RDN4 ICLP VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIN1 VINN RIN1 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIN2 RIN1 RIN2 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIN3 RIN2 RIN3 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIN4 RIN3 RIN4 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRIN5 RIN4 ICLN VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRXN1 X1N RXN1 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXN2 RXN1 RXN2 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXN3 RXN2 RXN3 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXN4 RXN3 RXN4 VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRXN5 RXN4 ICLN VSS sky130_fd_pr__res_high_po_0p69 l=105.05 $ 50 k segment, 0.69 um, little C
+XRDP1 DACP RDP1 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDP2 RDP1 RDP2 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDP3 RDP2 RDP3 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDP4 RDP3 RDP4 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+XRDP5 RDP4 ICLN VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
+
+* INTEGRATING CAPACITORS
+XC2P ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=52.85 l=52.85 $ 5.6 pF, k Ts = 1
+XC2N ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=52.85 l=52.85 $ 5.6 pF, k Ts = 1
+
+* BIAS
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode, 10 uA in, 5 uA a finger
+XMNPB PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA into the second-stage bias
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1:6 into the output loads
+XMNPL PL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA into the load bias
+XMPL PL PL VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ matches the loads, long for flicker
+
+* INPUT PAIR
+XMIP1 D1P ICLP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ noise divided by the first integrator
+XMIP2 D1P ICLP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ noise divided by the first integrator
+XMIN1 D1N ICLN TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ noise divided by the first integrator
+XMIN2 D1N ICLN TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ noise divided by the first integrator
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ fixed 10 uA of the 20 uA tail
+XMTC TAIL CMN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ CMFB share of the tail, 10 uA
+
+* FIRST-STAGE LOADS
+XMLP D1P PL VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ long and narrow, low flicker and gm
+XMLN D1N PL VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ long and narrow, low flicker and gm
+
+* SECOND STAGE
+XM2P X2P D1P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 60 uA at a high Vgs, headroom for D1
+XM2N X2N D1N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 60 uA at a high Vgs, headroom for D1
+XML2P X2P PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 60 uA, Vov leaves 0.45 V of swing
+XML2N X2N PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 60 uA, Vov leaves 0.45 V of swing
+
+* MILLER COMPENSATION
+XRZP X2P ZP VSS sky130_fd_pr__res_high_po_1p41 l=10 $ 2.6 k, zero near the crossover
+XRZN X2N ZN VSS sky130_fd_pr__res_high_po_1p41 l=10 $ 2.6 k, zero near the crossover
+XCCP ZP D1P sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at ss
+XCCN ZN D1N sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at ss
+
+* COMMON-MODE FEEDBACK
+XRSP X2P CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
+XRSN X2N CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
+XCSP X2P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF lead across the sense leg
+XCSN X2N CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF lead across the sense leg
+XRRP DACP CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
+XRRN DACN CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
+XCR CMR VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ filters DAC switching at CMR
+XMCS CMO CMS CMT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, Vgs leaves the tail headroom
+XMCR CMX CMR CMT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, Vgs leaves the tail headroom
+XMCT CMT IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA CMFB tail
+XMCO CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, keeps CMO above the pair
+XMCX CMX CMX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, keeps CMX above the pair
+XMCM CMN CMX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors CMX 1:1
+XMCN CMN CMN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the CMFB tail share
+
+* RESET SWITCH GATING
+* Long hvt logic keeps the power-down leakage down at ff_hot.
+XMIRP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt, long, low leakage
+XMIRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, matches the hvt pull-up
+XMIPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt, long, low leakage
+XMIPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, matches the hvt pull-up
+* RSTE = RST and not PD, as a NOR of RSTB and PD
+XMNR1 NR1 RSTB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt, long, low leakage
+XMNR2 RSTE PD NR1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt, long, low leakage
+XMNR3 RSTE RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, matches the hvt pull-up
+XMNR4 RSTE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, matches the hvt pull-up
+XMREP RSTEB RSTE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt, long, low leakage
+XMREN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, matches the hvt pull-up
+
+* RESET SWITCHES
+XMSPN ICLP RSTE X2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts at 0.9 V on 1.62 V
+XMSPP ICLP RSTEB X2N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, a few k on
+XMSNN ICLN RSTE X2P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts at 0.9 V on 1.62 V
+XMSNP ICLN RSTEB X2P VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, a few k on
+
+* POWER-DOWN CLAMPS
+XMDB IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off
+XMDPB PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off
+XMDCO CMO PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off
+XMDCX CMX PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off
+XMDPL PL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off
+XMDCN CMN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off
+XMDGP D1P PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the second stage off
+XMDGN D1N PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the second stage off
+
+.ends integ2

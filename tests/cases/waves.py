@@ -1,0 +1,93 @@
+"""Synthetic wrdata files for the tests of tools/bitstream.py."""
+
+PERIOD = 250e-9
+SUPPLY = 1.8
+EDGE = 1e-9
+STEP = 5e-9
+
+
+def first_order(mean, count):
+    """Bits of a first-order modulator on a DC input; periodic, so its running mean is exact."""
+    bits, state = [], 0.0
+    for _ in range(count):
+        bit = 1 if state >= 0 else -1
+        state += mean - bit
+        bits.append(bit)
+    return bits
+
+
+def square(instant, rise_at, fall_at):
+    """A 0/1 level that rises at rise_at and falls at fall_at, with linear EDGE-long ramps."""
+    def ramp(start):
+        return min(max((instant - start) / EDGE, 0.0), 1.0)
+    return ramp(rise_at) - ramp(fall_at)
+
+
+def clock(instant):
+    phase = instant % PERIOD
+    start = instant - phase
+    return square(instant, start, start + PERIOD / 2)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def stream(bits, first_bit_at, times):
+    """BS holding bit n from the CLK falling edge that starts it (plus 2 ns) for one period."""
+    levels = []
+    for instant in times:
+        index = int((instant - first_bit_at) // PERIOD)
+        index = min(max(index, 0), len(bits) - 1)
+        levels.append(SUPPLY if bits[index] > 0 else 0.0)
+    return levels
+
+
+def timeline(cycles):
+    count = int(cycles * PERIOD / STEP) + 1
+    return [index * STEP for index in range(count)]
+
+
+def dc_wave(path, mean, release_cycle=8, cycles=270, before=1, nodes=None, power=1e-3):
+    """Whole-circuit dc run: RST high until release_cycle, then bits of a first-order modulator.
+
+    Bits before the release are all equal to `before`, so a window started on the wrong RST edge
+    reads a different mean.
+    """
+    times = timeline(cycles)
+    release = release_cycle * PERIOD + PERIOD / 4
+    converted = first_order(mean, cycles)
+    bits = [before] * (release_cycle + 1) + converted
+    first_bit_at = PERIOD / 2 + 2e-9
+    nodes = nodes or {}
+    columns = {
+        "time": times,
+        "clk": [SUPPLY * clock(t) for t in times],
+        "bs": stream(bits, first_bit_at - PERIOD, times),
+        "rst": [SUPPLY * square(t, -1.0, release) for t in times],
+        "vdd": [SUPPLY] * len(times),
+    }
+    for name in ("x1p", "x1n", "x2p", "x2n"):
+        columns[name] = [nodes.get(name, 0.9)] * len(times)
+    columns["power"] = [power] * len(times)
+    write(path, columns)
+
+
+def wake_wave(path, mean, release=2e-6, valid=9.5e-6, cycles=280, power_down=(0.5e-6, 1e-6)):
+    """Wake run: two PD pulses, the second ending at release; DV rises at valid."""
+    times = timeline(cycles)
+    bits = [-1] * int(valid / PERIOD) + first_order(mean, cycles)
+    columns = {
+        "time": times,
+        "clk": [SUPPLY * clock(t) for t in times],
+        "bs": stream(bits, PERIOD / 2 + 2e-9 - PERIOD, times),
+        "pd": [SUPPLY * max(square(t, *power_down), square(t, 1.5e-6, release)) for t in times],
+        "dv": [SUPPLY * square(t, valid, 1.0) for t in times],
+        "vdd": [SUPPLY] * len(times),
+    }
+    write(path, columns)

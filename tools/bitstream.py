@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+SETTLE_CYCLES = 50
+MEAN_CYCLES = 200
+
+
+class WaveError(Exception):
+    pass
+
+
+# READING
+
+def read_wave(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3:
+        raise WaveError(f"{path}: no data rows")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise WaveError(f"{path}: the first line must name the vectors, starting with time")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise WaveError(f"{path}:{number}: {len(row)} values for {len(names)} vectors")
+        for name, text in zip(names, row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise WaveError(f"{path}:{number}: '{text}' is not a number")
+            if not math.isfinite(value):
+                raise WaveError(f"{path}:{number}: {name} is {text}")
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveError(f"{path}: time runs backwards")
+    return columns
+
+
+def need(wave, *names):
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise WaveError("missing vectors: " + ", ".join(missing))
+
+
+# WAVEFORM MEASURES
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level on a rising or falling edge, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1], value[index]
+        if edge == "rise" and before < level <= after or edge == "fall" and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, value, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise WaveError(f"no data at {instant:.4g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return value[high]
+    share = (instant - time[low]) / (time[high] - time[low])
+    return value[low] + share * (value[high] - value[low])
+
+
+def time_mean(time, value, start, stop):
+    """Mean of a waveform over [start, stop] by the trapezoidal rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    points = [(start, value_at(time, value, start))]
+    points += [(t, v) for t, v in zip(time, value) if start < t < stop]
+    points.append((stop, value_at(time, value, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def closest_to_rail(time, supply, nodes, start, stop):
+    """Least distance in volts of any node to either rail (0 V or the supply) in [start, stop]."""
+    if not nodes:
+        raise WaveError("no node to judge")
+    worst = math.inf
+    for node in nodes:
+        for t, v, rail in zip(time, node, supply):
+            if start <= t <= stop:
+                worst = min(worst, v, rail - v)
+    if worst == math.inf:
+        raise WaveError("no sample in the headroom window")
+    return worst
+
+
+# BIT STREAM
+
+def sinc2_weights(count):
+    """Triangular (sinc2) weights over count samples."""
+    if count < 2:
+        raise ValueError("a sinc2 window needs two samples or more")
+    return [min(index + 1, count - index) for index in range(count)]
+
+
+def sinc2_mean(bits):
+    weights = sinc2_weights(len(bits))
+    return sum(w * b for w, b in zip(weights, bits)) / sum(weights)
+
+
+def bits_at(wave, instants):
+    """Bit stream as +1/-1, sampled at the given instants against half the supply."""
+    bits = []
+    for instant in instants:
+        level = value_at(wave["time"], wave["bs"], instant)
+        half = value_at(wave["time"], wave["vdd"], instant) / 2
+        bits.append(1 if level > half else -1)
+    return bits
+
+
+def clock_edges_after(wave, start):
+    """CLK rising edges after start; BS is stable there, half a period from its own update."""
+    half = sum(wave["vdd"]) / len(wave["vdd"]) / 2
+    return [t for t in crossings(wave["time"], wave["clk"], half, "rise") if t > start]
+
+
+def last_fall(wave, name):
+    half = sum(wave["vdd"]) / len(wave["vdd"]) / 2
+    falls = crossings(wave["time"], wave[name], half, "fall")
+    if not falls:
+        raise WaveError(f"{name} never falls")
+    return falls[-1]
+
+
+def error_pct(bits, expected):
+    return 100 * abs(sinc2_mean(bits) - expected)
+
+
+# FIGURES
+
+def dc_figures(wave, expected):
+    need(wave, "time", "clk", "bs", "rst", "vdd", "x1p", "x1n", "x2p", "x2n", "power")
+    release = last_fall(wave, "rst")
+    edges = clock_edges_after(wave, release)
+    if len(edges) < SETTLE_CYCLES + MEAN_CYCLES:
+        raise WaveError(f"{len(edges)} cycles after reset, {SETTLE_CYCLES + MEAN_CYCLES} needed")
+    window = edges[SETTLE_CYCLES:SETTLE_CYCLES + MEAN_CYCLES]
+    bits = bits_at(wave, window)
+    nodes = [wave[name] for name in ("x1p", "x1n", "x2p", "x2n")]
+    return {
+        "mean": sinc2_mean(bits),
+        "err_pct": error_pct(bits, expected),
+        "headroom_mv": 1000 * closest_to_rail(wave["time"], wave["vdd"], nodes, release, wave["time"][-1]),
+        "power_mw": 1000 * time_mean(wave["time"], wave["power"], window[0], window[-1]),
+    }
+
+
+def wake_figures(wave, expected, valid_within):
+    need(wave, "time", "clk", "bs", "pd", "dv", "vdd")
+    release = last_fall(wave, "pd")
+    half = sum(wave["vdd"]) / len(wave["vdd"]) / 2
+    valid = [t for t in crossings(wave["time"], wave["dv"], half, "rise") if t > release]
+    if not valid:
+        raise WaveError("data-valid never rises after the power-down release")
+    edges = clock_edges_after(wave, valid[0])
+    if len(edges) < MEAN_CYCLES:
+        raise WaveError(f"{len(edges)} cycles after data-valid, {MEAN_CYCLES} needed")
+    bits = bits_at(wave, edges[:MEAN_CYCLES])
+    figures = {"mean": sinc2_mean(bits), "err_pct": error_pct(bits, expected)}
+    if figures["err_pct"] <= valid_within:
+        figures["t_valid_us"] = 1e6 * (valid[0] - release)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a whole-circuit transient")
+    parser.add_argument("mode", choices=["dc", "wake"])
+    parser.add_argument("--input", type=float, required=True, help="DC input in full-scale units")
+    parser.add_argument("--wave", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt"))
+    parser.add_argument("--valid-within", type=float, default=2.0,
+                        help="wake: largest error in %% FS for which the wake-up time is reported")
+    args = parser.parse_args(argv)
+    try:
+        wave = read_wave(args.wave)
+        if args.mode == "dc":
+            figures = dc_figures(wave, args.input)
+        else:
+            figures = wake_figures(wave, args.input, args.valid_within)
+    except WaveError as error:
+        print(f"bitstream: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # An invalid stream after data-valid leaves t_valid_us unprinted, so its row fails as missing.
+    if args.mode == "wake" and "t_valid_us" not in figures:
+        print(f"bitstream: error {figures['err_pct']:.3g} % FS after data-valid, no valid time",
+              file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
