@@ -14,7 +14,7 @@ build/rtl/seq.vvp: rtl/seq.sv
 
 # Whole circuit at one corner on the 0.3 FS input
 run: rtl
-	signoff sim signoff/siclide.toml dc_0p3 --corner $(CORNER)
+	signoff sim signoff/siclide.toml dc_0p3 --corner $(CORNER) --samples 0
 
 # What CI runs
 test: unit signoff

@@ -1,12 +1,5 @@
 comp with the dac: resolve time at 1 mV, BS timing, supply and power-down current
 
-* Clock edges rise at 50 ns + k 250 ns. Gate differentials at the edges: +100 mV, -100 mV, then
-* +1 mV, -1 mV and -1 mV, +100 mV, +1 mV, so that 1 mV is decided both against and along the last
-* decision. Power-down follows at 1700 ns with the input reversed and the clock running.
-* e3 to e7 are first guesses for the 1 mV edges and are refined from a first run.
-.param e3=-34.97m e4=34.97m e5=-37.04m e7=37.04m
-.param big=100m
-
 * SUPPLIES AND REFERENCES
 VDDC vddc 0 {vdd}
 VDDA vdda 0 {vdd}
@@ -18,20 +11,27 @@ RRN vrn vrefn 10
 VSUM sum 0 {vcm}
 
 * INTEG2 OUTPUTS
+* CLK rises at 50 ns + k 250 ns. The gate differential at the edges is +100 mV, -100 mV, +1 mV,
+* -1 mV, -1 mV, +100 mV and +1 mV, so 1 mV is decided both against and along the previous decision.
+* e3 to e7 are first guesses for c = 0.4 and are refined from a first run.
+* The source resistance adds to the 18 k leg of the divider, so it is kept near the closed-loop
+* output resistance of the OTA. A 1 k source would raise c by 5%.
+.param e3=-35.17m e4=35.17m e5=-37.24m e7=37.24m
+.param big=100m
 VINP inp0 0 PWL(0 {vcm+big/2} 70n {vcm+big/2} 71n {vcm-big/2} 320n {vcm-big/2} 321n {vcm+e3/2}
 + 570n {vcm+e3/2} 571n {vcm+e4/2} 820n {vcm+e4/2} 821n {vcm+e5/2} 1070n {vcm+e5/2} 1071n {vcm+big/2}
 + 1320n {vcm+big/2} 1321n {vcm+e7/2} 1570n {vcm+e7/2} 1571n {vcm-big/2})
 VINN inn0 0 PWL(0 {vcm-big/2} 70n {vcm-big/2} 71n {vcm+big/2} 320n {vcm+big/2} 321n {vcm-e3/2}
 + 570n {vcm-e3/2} 571n {vcm-e4/2} 820n {vcm-e4/2} 821n {vcm-e5/2} 1070n {vcm-e5/2} 1071n {vcm-big/2}
 + 1320n {vcm-big/2} 1321n {vcm-e7/2} 1570n {vcm-e7/2} 1571n {vcm+big/2})
-RINP inp0 inp 1k
-RINN inn0 inn 1k
+RINP inp0 inp 100
+RINN inn0 inn 100
 
 * CLOCK AND POWER-DOWN THROUGH KIT INVERTERS
 VCK ck0 0 PULSE(0 {vdd} 49.5n 1n 1n 124n 250n)
 XC1 ck0 0 0 vdrv vdrv ck1 sky130_fd_sc_hd__inv_1
 XC2 ck1 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
-VPD pd0 0 PWL(0 0 1700n 0 1701n {vdd})
+VPD pd0 0 PWL(0 0 1700n 0 1701n {vdd})                  ; after the last decision, clock running
 XP1 pd0 0 0 vdrv vdrv pd1 sky130_fd_sc_hd__inv_1
 XP2 pd1 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_1
 
@@ -54,23 +54,41 @@ CWBS bs 0 50f
 CWBSB bsb 0 50f
 
 .control
-save v(clk) v(bs) v(bsb) v(vddc) v(xcomp.q) v(xcomp.gp) v(xcomp.gn) i(vddc) i(vdda) i(vrp) i(vrn)
+save v(clk) v(bs) v(bsb) v(vddc) v(inp0) v(inn0) v(xcomp.q) v(xcomp.gp) v(xcomp.gn) i(vddc) i(vdda) i(vrp) i(vrn)
 
 * GATE DIFFERENTIAL REFINEMENT
 * The divider passes e with a gain of about 0.965, so the first run's error is scaled back to e.
-* The first guesses assume c = 0.4. A first-run miss above 1 mV in total means a wrong DAC weight
+* The first guesses assume c = 0.4. A first-run miss above 1 mV at any edge means a wrong DAC weight
 * or sign, which the refinement would otherwise hide.
 tran 50p 1560n
 let vgate = v(xcomp.gp) - v(xcomp.gn)
+let vg3 = 1
+let vg4 = 1
+let vg5 = 1
+let vg7 = 1
 meas tran vg3 find vgate at=548n > /dev/null
 meas tran vg4 find vgate at=798n > /dev/null
 meas tran vg5 find vgate at=1048n > /dev/null
 meas tran vg7 find vgate at=1548n > /dev/null
-let firstmiss = abs(vg3 - 1m) + abs(vg4 + 1m) + abs(vg5 + 1m) + abs(vg7 - 1m)
-let e3new = -34.97m + (1m - vg3)/0.965
-let e4new = 34.97m + (-1m - vg4)/0.965
-let e5new = -37.04m + (-1m - vg5)/0.965
-let e7new = 37.04m + (1m - vg7)/0.965
+let firstmiss = abs(vg3 - 1m)
+if ( abs(vg4 + 1m) gt firstmiss )
+  let firstmiss = abs(vg4 + 1m)
+end
+if ( abs(vg5 + 1m) gt firstmiss )
+  let firstmiss = abs(vg5 + 1m)
+end
+if ( abs(vg7 - 1m) gt firstmiss )
+  let firstmiss = abs(vg7 - 1m)
+end
+let ein = v(inp0) - v(inn0)
+meas tran ein3 find ein at=548n > /dev/null
+meas tran ein4 find ein at=798n > /dev/null
+meas tran ein5 find ein at=1048n > /dev/null
+meas tran ein7 find ein at=1548n > /dev/null
+let e3new = ein3 + (1m - vg3)/0.965
+let e4new = ein4 + (-1m - vg4)/0.965
+let e5new = ein5 + (-1m - vg5)/0.965
+let e7new = ein7 + (1m - vg7)/0.965
 alterparam e3 = $&e3new
 alterparam e4 = $&e4new
 alterparam e5 = $&e5new

@@ -14,3 +14,61 @@ Whole circuit
   co-simulation) is present. Raising the step ceiling to 20 ns cut the time by a fifth at the same
   accuracy (the first 63 bits were identical to the 2 ns run), and the rest is the cost of each
   Newton step on about 200 BSIM4 devices.
+
+Integrators
+-----------
+
+- **PMOS second stage.** A PMOS second stage put the first-stage drains near 0.4 V at ss_cold, with
+  the input pair in triode, because pfet_01v8 needs about 1.1 to 1.2 V of gate drive there. The second
+  stage is now NMOS at a high Vgs with PMOS current-source loads.
+- **Noisy first-stage loads.** Short PMOS loads driven by the CMFB gave 9 uVrms each and 21 uVrms in
+  all at tt. The loads are now long fixed devices (l = 6 um) with their own bias, and the CMFB acts on
+  a third of the tail, where its noise is common mode.
+- **Stability read through the wrong node.** Driving the summing nodes directly was polluted by
+  feed-through in C1 and read 14 degrees. The benches now take the return ratio of the input pair's
+  gm (and of the CMFB sense device for the common-mode loop). On that measure a 2 k nulling resistor
+  gave 52 degrees at ff_hot, so it became 4 k, and the second integrator's Miller capacitor went from
+  1.5 to 1 pF to cross above 20 MHz at ss.
+- **Power-down leakage of the reset gating.** Minimum-length logic PMOS leaked 0.2 uA per integrator
+  at ff_hot. They are now hvt at l = 1 um, with NMOS at l = 0.5 um (hvt at 0.5 um is outside the
+  model's range at ss).
+- **DAC selectors at the common mode.** With both references at 0.9 V the selectors are nearly off at
+  1.62 V, and the noise bench lost the DAC resistors' noise at ss_cold (its resistor check caught it).
+  The noise and stability benches replace each selector by its 150 ohm on-resistance.
+- **False operating point.** The integrators can hold themselves with both outputs at VSS and the
+  input pair off. ngspice's operating point found that state at ss_cold in the noise bench. The bench
+  servo is limited to 50 mV and the outputs get nodesets, and the operating-point check fails the bench
+  if the state is ever found. Every whole-circuit transient so far has woken from power-down correctly.
+
+Bias and clamp
+--------------
+
+- **Bias leakage in power-down.** The internal PD inverter's short PMOS leaked 39 nA at ff_hot. A long
+  hvt device and a longer series start-up switch bring the cell to about 1 nA.
+- **Slow start-up at ss_cold.** The injector was too weak at 1.62 V and -40 C (1.2 us). A wider
+  injector gives 0.53 us.
+- **Clamp headroom.** PMOS diode loads on the pair drains need about 1.2 V of gate drive at ss_cold,
+  which put the drains below the pair sources. The pairs now fold into PMOS cascodes.
+- **Threshold moving with the corner.** U spread from 1.205 to 1.305 because the replica mirror had
+  unequal drain voltages. The comparison moved to the other drain with an NMOS rectifier sized near
+  the mirror's drain voltage, and U now spans 1.29 to 1.32.
+- **Curved clamp gain.** The low-gate side's tail left saturation at the end of the range, which made d
+  too high and curved. The pair bodies are tied to their sources and the tails are wider. At ss devices
+  with low resistors and -40 C, d was 1.65, and wider pairs (w = 64 um) bring it to 1.21.
+- **Threshold mismatch.** U had a sigma of 0.12 to 0.20 over mismatch, dominated by the PMOS fold
+  sources. Larger sources, tails and mirrors bring it to 0.035 to 0.06, which is still more than the
+  plan's ±0.1 untrimmed allows for 3 sigma.
+
+Comparator and DAC
+------------------
+
+- **Source resistance changed c.** A 1 k source for X2 adds to the 18 k leg of the summing divider and
+  raised c by 5.5%. The second integrator's closed-loop output resistance must stay well below 1 k, and
+  the comparator bench drives through 100 ohm.
+- **Input correction hiding a wrong DAC leg.** The comparator bench trims e so that the gates see
+  exactly ±1 mV, which would also cancel a DAC leg of the wrong sign. The bench now fails when its first
+  run misses the target by more than 1 mV.
+- **Coarse time step.** A 0.2 ns step made false decisions that looked like 2 mV of hysteresis. The
+  bench uses 50 ps, checked against 20 ps.
+- **meas results read as figures.** ngspice prints every ``meas`` result as ``name = value``, which the
+  sign-off reads as a figure. Every ``meas`` in the benches writes to /dev/null.

@@ -8,8 +8,8 @@ XR3 INN GN VSS sky130_fd_pr__res_high_po_0p69 l=37.1    ; 18 k, e leg
 XR4 DP GN VSS sky130_fd_pr__res_high_po_0p69 l=1060.5   ; 500 k, weight 0.036 = 0.4 units
 
 * CLOCK GATING
-* CLK goes to the stacked input next to the output in both gates, so a running clock moves no
-* charge from VDD while PD is high.
+* PD holds the outputs of both clock gates, so a clock that keeps running in power-down moves only
+* the gate inputs and draws nothing from VDD.
 X1 PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
 X2 CLK PDB VSS VSS VDD VDD CKN sky130_fd_sc_hd__nand2_1
 X3 CKN VSS VSS VDD VDD CKSA sky130_fd_sc_hd__inv_4          ; tail and precharge gates

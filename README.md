@@ -1,0 +1,118 @@
+# Siclide
+
+Siclide is a hard macro on SKY130 for the power-monitor channel of an optical-link transceiver. It is
+a second-order, single-bit, continuous-time sigma-delta modulator run in sliding mode, with a
+dead-zone clamp that keeps the loop stable at large inputs. It converts a 1.0 V peak differential input
+at a 0.9 V common mode over a 20 kHz band from a 4 MHz clock (OSR 100), runs from 1.62 to 1.98 V over
+-40 to 85 C, and powers down between telemetry bursts.
+
+```
+                 D1P/D1N                 D2P/D2N                D3P/D3N
+             +-------------+         +-------------+         +-----------+
+             |             |         |             |         |           |
+VINP/VINN ---+--> integ1 --+-- X1 ---+--> integ2 ---+-- X2 --->  comp  ---+--+--> BS
+             |   (a, C1)   |    |    |   (k, C2)   |         |  (c, FF)  |  |
+             |             |    |    |      ^ ICLP/ICLN      +-----------+  |
+             |             |    +----+--> clamp (U, d)                      |
+             |             |                                                |
+             +-------------+--------------- dac <---------------------------+
+                                             ^ VREFP/VREFN
+     bias: IB1, IB2, IBC      seq (SystemVerilog): PD, CLK -> RST, DV
+```
+
+The first integrator sees only the input and its DAC, so it sets the DC mean. The second sums the
+input, x1, its DAC and the clamp current, and the comparator subtracts a direct DAC term c that absorbs
+the half-period delay of the retiming flip-flop. The derivation of every coefficient and component
+value is in `doc/loop.rst`.
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/siclide.toml` on 2026-12-23, on the
+schematic (no block is drawn yet), with the kit's corner models, estimated wire loads and junction
+areas. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V
+and 85 C, with resistors and capacitors high at ss and low at ff.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 16.2 | 14.9 | 17.9 | 16.9 | schematic, .noise |
+| 0.9 FS DC error (% FS) | <= 2 | 0.02 | 0.04 | 0.04 | 0.02 | schematic |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 737 | 451 | 520 | 529 | schematic |
+| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0.02 to 0.10 | | | | schematic |
+| active power at 0.3 FS (mW) | <= 1.7 | 0.905 | | | | schematic |
+| power-down release to data-valid (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | schematic |
+| error over 200 cycles after data-valid (% FS) | <= 2 | 0.02 | 0.02 | 0.02 | 0.00 | schematic |
+| power-down current, +0.9 / -0.9 FS (uA) | <= 1 | | | | 0.0074 / 0.0057 | schematic |
+| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 93 / 103 | 101 / 108 | 99 / 108 | 86 / 99 | schematic |
+| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 79 / 102 | 82 / 105 | 80 / 106 | 76 / 99 | schematic |
+| bias start-up (us) | <= 2 | 0.33 | 0.53 | 0.35 | 0.13 | schematic |
+| clamp threshold U, either polarity | 1.2 to 1.4 | 1.30 | 1.31 | 1.30 | 1.29 | schematic |
+| clamp gain d, either polarity | 0.7 to 1.3 | 0.98 | 0.89 | 0.85 | 1.09 | schematic |
+| comparator resolution of 1 mV (ns) | <= 20 | 0.80 | 1.30 | 1.04 | 0.72 | schematic |
+| DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
+| model SNDR at -6 dBFS and at 0.8 FS | >= 74 / 65 dB | not built | | | | model |
+| model against transistors, RMS swing of x1 | <= 10 % | not built | | | | model |
+
+The stretch noise row (15 uVrms) is missed at every corner but ss_cold. The power-down row applies
+at ff_hot only, and the accuracy at 0.3 FS and the active power at tt only, as the specification
+states. Offsets are untrimmed. The input draws 2.2 uA (+0.9 FS) and 2.6 uA (-0.9 FS) in power-down
+at ff_hot, through the resistor networks between the two input pins, and none from the supply.
+
+The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis. One
+`dc_0p3` transient at tt (68 us of about 370 transistors, with the sequencer in Icarus) took 4 min 28 s
+on one core (`make run`, 2026-12-23), and the whole `signoff run` took about 15 minutes on eight cores.
+
+## Blocks
+
+| cell | file | function |
+|---|---|---|
+| `integ1` | `spice/integ1.spice` | first integrator: two-stage Miller OTA with CT CMFB, 100 k input and DAC resistors, C1 = 12.5 pF |
+| `integ2` | `spice/integ2.spice` | second integrator: smaller OTA, 500 k / 250 k / 500 k inputs, C2 = 5.6 pF, summing nodes brought out for the clamp |
+| `clamp` | `spice/clamp.spice` | dead-zone transconductor: u/3 divider, degenerated pairs against a reference ladder, U = 1.3, d = 1 |
+| `comp` | `spice/comp.spice` | summing divider for e - c y, StrongARM, SR latch, retiming flip-flop on the falling edge |
+| `dac` | `spice/dac.spice` | three break-before-make reference selectors |
+| `bias` | `spice/bias.spice` | beta multiplier with start-up and power-down, three 10 uA outputs |
+| `siclide` | `spice/siclide.spice` | top wiring, estimated wire loads and the sequencer in co-simulation |
+| `seq` | `rtl/seq.sv` | wake-up sequencer |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, 0.9 V common mode, 1.0 V peak differential full scale |
+| VREFP, VREFN | in | DAC references, 1.4 V and 0.4 V |
+| CLK | in | 4 MHz clock |
+| PD | in | power-down, active high; must be high while the supply ramps |
+| RST | out | integrator reset from the sequencer |
+| BS | out | bit stream, high for y = +1, updated on the CLK falling edge |
+| DV | out | data valid, from the sequencer |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The references and the input must stay below VDD + 0.3 V, also while the supply ramps.
+
+## Power-down and wake-up
+
+PD stops every current source, opens the reset switches, the DAC selectors and the clamp's ladder, and
+gates the comparator's clock inside, while BS holds its last value. On release the sequencer passes PD
+through two flip-flops, holds RST for 12 cycles while the bias settles and raises DV 16 cycles after
+RST falls, about 7.5 us in all.
+
+## Use
+
+`signoff` is installed on the machine and is the project's sign-off tool. Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make run` | the whole circuit at tt (`CORNER=...` for another) on the 0.3 FS input, printing its figures |
+| `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+
+The benches are plain ngspice decks under `benches/`. The bit-stream mean, headroom, power and
+wake-up time are computed by `tools/bitstream.py`, tested under `tests/`. The specification's limits
+are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
+
+## Documents
+
+- `doc/loop.rst`: the loop, its coefficients and the component values
+- `doc/design_review.rst`: the cases found against the plan and the run that covers each
+- `doc/design_notes.rst`: failures met while designing, with their causes and fixes
