@@ -85,45 +85,23 @@ foreach plot dc1 dc2 dc3
   let dead = abs(v(uu)) le 1.1
   let ip = vecmax(dead * abs(vclp#branch))
   let in = vecmax(dead * abs(vcln#branch))
-  let idead = ip
-  if in > ip
-    let idead = in
-  end
-  set idead_{$plot} = "$&idead"
+  set idead_p_{$plot} = "$&ip"
+  set idead_n_{$plot} = "$&in"
 end
 
 * FIGURES
-* Each side has two sweeps, and the one farther from the nominal U = 1.3 and
-* d = 1 is printed.
-let u_pos = $u_dc1_1
-let d_pos = $d_dc1_1
-let u_neg = $u_dc1_2
-let d_neg = $d_dc1_2
-if abs($u_dc2_1 - 1.3) > abs(u_pos - 1.3)
-  let u_pos = $u_dc2_1
+* Each side has two sweeps and prints both, and every printed value is judged.
+echo "u_pos = $u_dc1_1"
+echo "u_pos = $u_dc2_1"
+echo "u_neg = $u_dc1_2"
+echo "u_neg = $u_dc3_2"
+echo "d_pos = $d_dc1_1"
+echo "d_pos = $d_dc2_1"
+echo "d_neg = $d_dc1_2"
+echo "d_neg = $d_dc3_2"
+foreach idead $idead_p_dc1 $idead_n_dc1 $idead_p_dc2 $idead_n_dc2 $idead_p_dc3 $idead_n_dc3
+  let i_dead_na = 1e9 * $idead
+  echo "i_dead_na = $&i_dead_na"
 end
-if abs($d_dc2_1 - 1) > abs(d_pos - 1)
-  let d_pos = $d_dc2_1
-end
-if abs($u_dc3_2 - 1.3) > abs(u_neg - 1.3)
-  let u_neg = $u_dc3_2
-end
-if abs($d_dc3_2 - 1) > abs(d_neg - 1)
-  let d_neg = $d_dc3_2
-end
-let i_dead_na = $idead_dc1
-if $idead_dc2 > i_dead_na
-  let i_dead_na = $idead_dc2
-end
-if $idead_dc3 > i_dead_na
-  let i_dead_na = $idead_dc3
-end
-let i_dead_na = i_dead_na * 1e9
-
-echo "u_pos = $&u_pos"
-echo "u_neg = $&u_neg"
-echo "d_pos = $&d_pos"
-echo "d_neg = $&d_neg"
-echo "i_dead_na = $&i_dead_na"
 .endc
 .end

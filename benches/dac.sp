@@ -56,8 +56,8 @@ meas tran vsup find v(vdda) at=50n > /dev/null
 let half = vsup/2
 
 * SWITCH RESISTANCE
-* Drop from the reference pin with and without the test current, BS high then low
-let ron = 0
+* Drop from the reference pin with and without the test current, BS high then low. Every
+* switch prints its own ron_ohm, and every printed value is judged.
 foreach out d1p d2p d3p d1n d2n d3n
   if ( $out eq d1p or $out eq d2p or $out eq d3p )
     set high = vrefp
@@ -84,12 +84,8 @@ foreach out d1p d2p d3p d1n d2n d3n
     echo "$out: resistance not positive"
     let failed = 1
   end
-  if ( rhigh gt ron )
-    let ron = rhigh
-  end
-  if ( rlow gt ron )
-    let ron = rlow
-  end
+  echo "ron_ohm = $&rhigh"
+  echo "ron_ohm = $&rlow"
 end
 
 * SETTLING TO 1 MV AFTER EACH BS EDGE
@@ -101,7 +97,6 @@ if ( tfall lt 0 or trise lt 0 )
   echo "BS edge not found"
   let failed = 1
 end
-let tsettle = 0
 foreach out d1p d2p d3p d1n d2n d3n
   meas tran vfall find v($out) at=295n > /dev/null
   meas tran vrise find v($out) at=495n > /dev/null
@@ -115,22 +110,17 @@ foreach out d1p d2p d3p d1n d2n d3n
     echo "$out: no settling crossing"
     let failed = 1
   end
-  if ( sfall - tfall gt tsettle )
-    let tsettle = sfall - tfall
-  end
-  if ( srise - trise gt tsettle )
-    let tsettle = srise - trise
-  end
+  let t_settle_ns = (sfall - tfall)*1e9
+  echo "t_settle_ns = $&t_settle_ns"
+  let t_settle_ns = (srise - trise)*1e9
+  echo "t_settle_ns = $&t_settle_ns"
 end
 
+* A failed check adds a value that fails the row.
 if ( failed gt 0 )
-  let ron = 1e6
-  let tsettle = 1
+  echo "ron_ohm = 1e6"
+  echo "t_settle_ns = 1e9"
 end
-let ron_ohm = ron
-let t_settle_ns = tsettle*1e9
-echo "ron_ohm = $&ron_ohm"
-echo "t_settle_ns = $&t_settle_ns"
 .endc
 
 .end

@@ -64,8 +64,8 @@ XCCN ZN D1N sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, GBW about 40 MHz at
 * output sense and reference midpoint, 500 k a leg
 XRSP X1P CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
 XRSN X1N CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
-XCSP X1P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF lead across the sense leg
-XCSN X1N CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF lead across the sense leg
+XCSP X1P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg
+XCSN X1N CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg
 XRRP DACP CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
 XRRN DACN CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
 XCR CMR VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ filters DAC switching at CMR

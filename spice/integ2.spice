@@ -71,8 +71,8 @@ XCCN ZN D1N sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at
 * COMMON-MODE FEEDBACK
 XRSP X2P CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
 XRSN X2N CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
-XCSP X2P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF lead across the sense leg
-XCSN X2N CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF lead across the sense leg
+XCSP X2P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg
+XCSN X2N CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg
 XRRP DACP CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
 XRRN DACN CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
 XCR CMR VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ filters DAC switching at CMR
