@@ -59,7 +59,7 @@ at ff_hot, through the resistor networks between the two input pins, and none fr
 
 The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis. One
 `dc_0p3` transient at tt (68 us of about 370 transistors, with the sequencer in Icarus) took 4 min 28 s
-on one core (`make run`, 2026-12-23), and the whole `signoff run` took about 15 minutes on eight cores.
+on one core (`make run`, 2026-12-23), and the whole `signoff run` took 15 to 20 minutes on eight cores.
 
 ## Blocks
 
