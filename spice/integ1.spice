@@ -20,8 +20,23 @@ XRDP3 RDP2 RDP3 VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ 25 k segment, wide
 XRDP4 RDP3 SN VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ 25 k segment, wide for matching
 
 * INTEGRATING CAPACITORS
-XC1P SP X1N sky130_fd_pr__cap_mim_m3_1 w=79.06 l=79.06 $ 12.5 pF, RC = 1.25 us
-XC1N SN X1P sky130_fd_pr__cap_mim_m3_1 w=79.06 l=79.06 $ 12.5 pF, RC = 1.25 us
+* 12.5 pF a side, RC = 1.25 us, as eight 27.83 um units within the generator's 30 um
+XC1P1 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P2 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P3 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P4 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P5 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P6 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P7 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1P8 SP X1N sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N1 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N2 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N3 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N4 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N5 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N6 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N7 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
+XC1N8 SN X1P sky130_fd_pr__cap_mim_m3_1 w=27.83 l=27.83 $ 1/8 of C1, eight have the C of one 79.06 um plate
 
 * BIAS
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode, 10 uA in, 5 uA a finger
@@ -31,15 +46,15 @@ XMNPL PL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.1
 XMPL PL PL VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ matches the loads, long for flicker
 
 * INPUT PAIR
-* four identical devices a side for a common-centroid layout
-XMIP1 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIP2 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIP3 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIP4 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIN1 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIN2 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIN3 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
-XMIN4 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 144 um2, flicker sets the area
+* four identical devices a side, ABBA over BAAB with dummies at the ends
+XMIP1 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIP2 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIP3 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIP4 D1P SP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIN1 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIN2 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIN3 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
+XMIN4 D1N SN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 144 um2 for flicker, four 12 um fingers
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ fixed 20 uA of the 30 uA tail
 XMTC TAIL CMN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ CMFB share of the tail, 10 uA
 
@@ -57,11 +72,14 @@ XML2N X1N PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd
 * MILLER COMPENSATION
 XRZP X1P ZP VSS sky130_fd_pr__res_high_po_1p41 l=16 $ 4 k, zero near the crossover
 XRZN X1N ZN VSS sky130_fd_pr__res_high_po_1p41 l=16 $ 4 k, zero near the crossover
-XCCP ZP D1P sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, GBW about 40 MHz at tt
-XCCN ZN D1N sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, GBW about 40 MHz at tt
+* 2 pF, GBW about 40 MHz at tt, as two 22.29 um units with the bottom plate on the driven side
+XCCP1 D1P ZP sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ half of 2 pF, same area and edge
+XCCP2 D1P ZP sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ half of 2 pF, same area and edge
+XCCN1 D1N ZN sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ half of 2 pF, same area and edge
+XCCN2 D1N ZN sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ half of 2 pF, same area and edge
 
 * COMMON-MODE FEEDBACK
-* output sense and reference midpoint, 500 k a leg
+* output sense and reference midpoint, 500 k a leg, each drawn as one snake of five segments
 XRSP X1P CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
 XRSN X1N CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
 XCSP X1P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg

@@ -17,11 +17,12 @@ xrstbuf RST_RAW VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
 xdvbuf DV_RAW VSS VSS VDD VDD DV sky130_fd_sc_hd__buf_2
 
 * ESTIMATED WIRE LOADS
-* X1 and X2 carry the MIM bottom plates (about 0.035 fF/um2 of metal 3 to substrate).
+* integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 still carries the
+* MIM bottom plates of integ2 (about 0.035 fF/um2 of metal 3 to substrate).
 cw_vinp VINP VSS 30f
 cw_vinn VINN VSS 30f
-cw_x1p X1P VSS 250f
-cw_x1n X1N VSS 250f
+cw_x1p X1P VSS 50f
+cw_x1n X1N VSS 50f
 cw_x2p X2P VSS 120f
 cw_x2n X2N VSS 120f
 cw_iclp ICLP VSS 15f

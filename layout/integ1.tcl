@@ -1,0 +1,421 @@
+# SETUP
+set out [file normalize build/layout]
+file mkdir $out
+foreach f [glob -nocomplain $out/*.mag $out/*.ext] {file delete $f}
+cd $out
+drc off
+units internal
+snap internal
+cellname rename (UNNAMED) integ1
+load integ1
+
+# GEOMETRY
+set pitch 1.0                       ;# track pitch, metal3 0.4 wide
+set margin 2.0                      ;# channel edge to the nearest track or device
+set gap 2.0                         ;# between device cells; keeps separate n-wells apart
+
+proc q {v} {expr {round($v * 200) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc square {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Rectangles of one layer of a generated cell, in um of the cell.
+proc shapes {cell layer} {
+    set file [open $cell.mag]
+    set lines [split [read $file] \n]
+    close $file
+    set inside 0
+    set result {}
+    foreach line $lines {
+        if {[regexp {^<< (.*) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect"} {
+            lappend result [lmap v [lrange $line 1 4] {expr {$v * 0.005}}]
+        } elseif {[lindex $line 1] eq "FIXED_BBOX"} {
+            set ::fixed [lmap v [lrange $line 2 5] {expr {$v * 0.005}}]
+        }
+    }
+    return $result
+}
+
+proc center {r} {
+    lassign $r x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+# Places a generated device with the lower left corner of its fixed box at x y. Returns the cell
+# and the offset of its origin; ::fixed holds the fixed box.
+proc place {name device x y params} {
+    set p [sky130::sky130_fd_pr__${device}_defaults]
+    foreach {key value} $params {dict set p $key $value}
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$p
+    set cell [instance list celldef $name]
+    writeall force $cell
+    shapes $cell FIXED_BBOX
+    list $cell [expr {$x - [lindex $::fixed 0]}] [expr {$y - [lindex $::fixed 1]}]
+}
+
+# A pin is a terminal to be strapped: channel, group (lower tracks serve the row below, upper
+# tracks the row above), net, position and strap kind.
+proc pin {channel group net x y kind} {
+    lappend ::pins [list $channel $group $net $x $y $kind]
+}
+
+proc need {channel group net} {
+    dict lappend ::tracks($channel) $group $net
+}
+
+# PLAN
+# Row 0: input and DAC resistors, CMFB resistors, nulling resistors, MIM capacitors.
+# Sixteen 25 k segments, P and N alternating and mirrored about the centre; each chain of four
+# turns at alternate ends. Top terminal first. The generator draws no dummies, so the end
+# segments are tied to VSS at both ends and LVS drops them.
+set segments {
+    VSS VSS
+    VINP RIP1  VINN RIN1  DACN RDN1  DACP RDP1  RIP2 RIP1  RIN2 RIN1  RDN2 RDN1  RDP2 RDP1
+    RDP2 RDP3  RDN2 RDN3  RIN2 RIN3  RIP2 RIP3  SN RDP3    SP RDN3    SN RIN3    SP RIP3
+    VSS VSS
+}
+set cmfb {XRSP X1P CMS  XRSN X1N CMS  XRRP DACP CMR  XRRN DACN CMR}
+set nulling {X1P ZP  X1N ZN}
+
+# Columns of MIM units: unit side, units, top plate, bottom plate. C1 is 8 units a side in columns
+# P N N P, the Miller capacitors two units each.
+set columns {
+    27.83 4 SP X1N   27.83 4 SN X1P   27.83 4 SN X1P   27.83 4 SP X1N
+    22.29 2 D1P ZP   22.29 2 D1N ZN
+    7 1 X1P CMS      7 1 X1N CMS      15 1 CMR VSS
+}
+
+# Rows 1 to 4: name, device, finger width, length, fingers, drain, gate, source, body.
+# The input pairs are common-centroid, ABBA over BAAB, with a dummy at each end.
+set mosrows {
+    {
+        DUMMY1 nfet_01v8 12 3 1 VSS VSS VSS VSS
+        XMIP1 nfet_01v8 12 3 4 D1P SP TAIL VSS
+        XMIN1 nfet_01v8 12 3 4 D1N SN TAIL VSS
+        XMIN2 nfet_01v8 12 3 4 D1N SN TAIL VSS
+        XMIP2 nfet_01v8 12 3 4 D1P SP TAIL VSS
+        DUMMY2 nfet_01v8 12 3 1 VSS VSS VSS VSS
+    } {
+        DUMMY3 nfet_01v8 12 3 1 VSS VSS VSS VSS
+        XMIN3 nfet_01v8 12 3 4 D1N SN TAIL VSS
+        XMIP3 nfet_01v8 12 3 4 D1P SP TAIL VSS
+        XMIP4 nfet_01v8 12 3 4 D1P SP TAIL VSS
+        XMIN4 nfet_01v8 12 3 4 D1N SN TAIL VSS
+        DUMMY4 nfet_01v8 12 3 1 VSS VSS VSS VSS
+    } {
+        XMT nfet_01v8 4 1 4 TAIL IB VSS VSS
+        XMTC nfet_01v8 4 1 2 TAIL CMN VSS VSS
+        XMCT nfet_01v8 4 1 2 CMT IB VSS VSS
+        XMCS nfet_01v8 4 1 1 CMO CMS CMT VSS
+        XMCR nfet_01v8 4 1 1 CMX CMR CMT VSS
+        XMCN nfet_01v8 4 1 1 CMN CMN VSS VSS
+        XMNB nfet_01v8 4 1 2 IB IB VSS VSS
+        XMNPB nfet_01v8 4 1 2 PB IB VSS VSS
+        XMNPL nfet_01v8 4 1 2 PL IB VSS VSS
+        XM2P nfet_01v8 3 0.5 2 X1P D1P VSS VSS
+        XM2N nfet_01v8 3 0.5 2 X1N D1N VSS VSS
+        XMSPN nfet_01v8_lvt 2 0.15 1 SP RSTE X1N VSS
+        XMSNN nfet_01v8_lvt 2 0.15 1 SN RSTE X1P VSS
+        XMIRN nfet_01v8 0.42 0.5 1 RSTB RST VSS VSS
+        XMIPN nfet_01v8 0.42 0.5 1 PDB PD VSS VSS
+        XMNR3 nfet_01v8 0.42 0.5 1 RSTE RSTB VSS VSS
+        XMNR4 nfet_01v8 0.42 0.5 1 RSTE PD VSS VSS
+        XMREN nfet_01v8 0.42 0.5 1 RSTEB RSTE VSS VSS
+        XMDB nfet_01v8 1 0.15 1 IB PD VSS VSS
+        XMDCN nfet_01v8 1 0.15 1 CMN PD VSS VSS
+        XMDGP nfet_01v8 1 0.15 1 D1P PD VSS VSS
+        XMDGN nfet_01v8 1 0.15 1 D1N PD VSS VSS
+    } {
+        XMLP pfet_01v8 12 6 3 D1P PL VDD VDD
+        XMLN pfet_01v8 12 6 3 D1N PL VDD VDD
+        XMPL pfet_01v8 12 6 2 PL PL VDD VDD
+        XML2P pfet_01v8 4 0.5 10 X1P PB VDD VDD
+        XML2N pfet_01v8 4 0.5 10 X1N PB VDD VDD
+        XMPB pfet_01v8 4 0.5 1 PB PB VDD VDD
+        XMCO pfet_01v8 4 1 1 CMO CMO VDD VDD
+        XMCX pfet_01v8 4 1 1 CMX CMX VDD VDD
+        XMCM pfet_01v8 4 1 1 CMN CMX VDD VDD
+        XMSPP pfet_01v8 2 0.15 1 SP RSTEB X1N VDD
+        XMSNP pfet_01v8 2 0.15 1 SN RSTEB X1P VDD
+        XMIRP pfet_01v8_hvt 0.42 1 1 RSTB RST VDD VDD
+        XMIPP pfet_01v8_hvt 0.42 1 1 PDB PD VDD VDD
+        XMNR1 pfet_01v8_hvt 0.42 1 1 NR1 RSTB VDD VDD
+        XMNR2 pfet_01v8_hvt 0.42 1 1 RSTE PD NR1 VDD
+        XMREP pfet_01v8_hvt 0.42 1 1 RSTEB RSTE VDD VDD
+        XMDPB pfet_01v8 1 0.15 1 PB PDB VDD VDD
+        XMDCO pfet_01v8 1 0.15 1 CMO PDB VDD VDD
+        XMDCX pfet_01v8 1 0.15 1 CMX PDB VDD VDD
+        XMDPL pfet_01v8 1 0.15 1 PL PDB VDD VDD
+    }
+}
+
+# TRACKS
+# Each row has a channel of metal3 tracks below it. Gates and top resistor ends are strapped up
+# on metal2 to the lower tracks of the channel above, everything else down to the upper tracks of
+# the channel below, so no two straps cross. The MIM units are strapped down on metal4. Tracks of
+# one net in several channels meet on a metal2 spine left of the rows.
+foreach {top bottom} [concat $segments $nulling] {need 1 lower $top; need 0 upper $bottom}
+foreach {name top bottom} $cmfb {need 1 lower $top; need 0 upper $bottom}
+foreach {side count top bottom} $columns {need 0 upper $top; need 0 upper $bottom}
+need 0 upper VSS
+need 4 upper VSS
+set row 1
+foreach devices $mosrows {
+    foreach {name device w l nf drain gate source body} $devices {
+        need [expr {$row + 1}] lower $gate
+        foreach net [list $drain $source $body] {need $row upper $net}
+    }
+    incr row
+}
+set channels $row
+for {set c 0} {$c <= $channels} {incr c} {
+    if {![info exists tracks($c)]} {set tracks($c) {}}
+    set order {}
+    foreach group {lower upper} {
+        if {[dict exists $tracks($c) $group]} {
+            foreach net [lsort -unique [dict get $tracks($c) $group]] {lappend order $group $net}
+        }
+    }
+    set tracks($c) $order
+}
+
+# Each channel is placed below its row and its track heights are fixed before the row.
+proc channel {c y} {
+    global tracks trackY pitch margin
+    set i 0
+    foreach {group net} $tracks($c) {
+        set trackY($c,$group,$net) [expr {$y + $margin + $i * $pitch}]
+        incr i
+    }
+    expr {$y + 2 * $margin + max(0, $i - 1) * $pitch}
+}
+
+# ROW 0
+set pins {}
+set y [channel 0 0]
+
+proc resistor {name device x y params nets} {
+    lassign [place $name $device $x $y [concat $params {viagl 100}]] cell ox oy
+    set contacts [lmap r [shapes $cell xpolycontact] {center $r}]
+    set vias [shapes $cell viali]
+    set top [lsort -real -index 0 [lmap c $contacts {if {[lindex $c 1] > 0} {set c} else continue}]]
+    set bottom [lsort -real -index 0 [lmap c $contacts {if {[lindex $c 1] < 0} {set c} else continue}]]
+    set i 0
+    foreach {a b} $nets {
+        foreach end [list [lindex $top $i] [lindex $bottom $i]] net [list $a $b] channel {1 0} group {lower upper} {
+            lassign $end cx cy
+            set px [expr {$ox + $cx}]
+            set py [expr {$oy + $cy}]
+            # The snaked resistor has no li to metal1 via at its ends.
+            set covered 0
+            foreach v $vias {
+                lassign [center $v] vx vy
+                if {abs($vx - $cx) < 0.3 && abs($vy - $cy) < 1.5} {set covered 1}
+            }
+            if {!$covered} {
+                square metal1 $px $py 0.37 1.2
+                square mcon $px $py 0.25 1.0
+            }
+            pin $channel $group $net $px $py via
+        }
+        incr i
+    }
+    pin 0 upper VSS [expr {$ox + [lindex $::fixed 0]}] [expr {$oy + [lindex $::fixed 1] + 1.0}] via
+    set ::rowtop [expr {max($::rowtop, $oy + [lindex $::fixed 3])}]
+    expr {$ox + [lindex $::fixed 2]}
+}
+
+set x 0
+set rowtop $y
+set x [resistor RIN res_high_po_1p41 $x $y {l 107.35 nx 18} $segments]
+foreach {name top bottom} $cmfb {
+    set x [resistor $name res_high_po_0p69 [expr {$x + $gap}] $y {l 105.94 nx 5 snake 1} [list $top $bottom]]
+}
+set x [resistor RZ res_high_po_1p41 [expr {$x + $gap}] $y {l 16 nx 2} $nulling]
+
+# MIM units, each column strapped down on metal4 from every unit.
+set x [expr {$x + 3 * $gap}]
+set unit 0
+foreach {side count top bottom} $columns {
+    set cy $y
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [place C[incr unit] cap_mim_m3_1 $x $cy [list w $side l $side]] cell ox oy
+        lassign [center [lindex [shapes $cell mimcapcontact] 0]] tx ty
+        lassign [center [lindex [shapes $cell via3] 0]] bx by
+        pin 0 upper $top [expr {$ox + $tx}] [expr {$oy + $ty}] top
+        pin 0 upper $bottom [expr {$ox + $bx}] [expr {$oy + $by}] bottom
+        set cy [expr {$cy + [lindex $::fixed 3] - [lindex $::fixed 1] + $gap}]
+    }
+    set rowtop [expr {max($rowtop, $cy)}]
+    set x [expr {$x + [lindex $::fixed 2] - [lindex $::fixed 0] + $gap + 1.5}]
+}
+
+# ROWS 1 TO 4
+proc mos {name device w l nf x y nets row} {
+    lassign $nets drain gate source body
+    lassign [place $name $device $x $y [list w $w l $l nf $nf botc 0 viagl 100]] cell ox oy
+    set left [expr {$ox + [lindex $::fixed 0]}]
+    set gates {}
+    set stripes {}
+    set found {}
+    foreach r [shapes $cell viali] {
+        lassign [center $r] cx cy
+        if {abs($cx - [lindex $::fixed 0]) < 0.2} continue
+        lappend found [list $cx $cy $r]
+    }
+    set highest [tcl::mathfunc::max {*}[lmap f $found {lindex $f 1}]]
+    foreach f $found {
+        if {[lindex $f 1] > $highest - 0.01} {lappend gates [lindex $f 2]} else {lappend stripes $f}
+    }
+
+    # Gate contacts joined on metal1 when there are several fingers.
+    set gx1 [tcl::mathfunc::min {*}[lmap r $gates {lindex $r 0}]]
+    set gx2 [tcl::mathfunc::max {*}[lmap r $gates {lindex $r 2}]]
+    lassign [lindex $gates 0] - gy1 - gy2
+    if {$nf > 1} {
+        rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
+    }
+    pin [expr {$row + 1}] lower $gate [expr {$ox + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate
+
+    set i 0
+    foreach s [lsort -real -index 0 $stripes] {
+        set net [expr {$i % 2 ? $drain : $source}]
+        pin $row upper $net [expr {$ox + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via
+        incr i
+    }
+    pin $row upper $body $left [expr {$oy + [lindex $::fixed 1] + 0.6}] via
+    expr {$ox + [lindex $::fixed 2]}
+}
+
+set row 1
+set ybase [expr {$rowtop + $margin}]
+foreach devices $mosrows {
+    set y [channel $row $ybase]
+    set x 0
+    set ytop $y
+    foreach {name device w l nf drain gate source body} $devices {
+        set x [mos $name $device $w $l $nf $x $y [list $drain $gate $source $body] $row]
+        set ytop [expr {max($ytop, $y + [lindex $::fixed 3] - [lindex $::fixed 1])}]
+        set x [expr {$x + $gap}]
+    }
+    set extent($row) [list [expr {$x - $gap}] $y $ytop]
+    set ybase [expr {$ytop + $margin}]
+    incr row
+}
+channel $row $ybase
+
+# GUARD RINGS
+# A p+ tap ring around the input pairs and one around each other row, tied to VSS in the channel
+# below. The devices keep their own rings too.
+proc ring {x1 y1 x2 y2 channel} {
+    set h 0.085
+    set sides [list \
+        [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side a b c d
+        foreach layer {psd locali} {
+            rect $layer [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
+        }
+        set inset [expr {$b == $d ? [list 0.3 0] : [list 0 0.3]}]
+        lassign $inset dx dy
+        rect psc [expr {$a + $dx - $h}] [expr {$b + $dy - $h}] [expr {$c - $dx + $h}] [expr {$d - $dy + $h}]
+    }
+    square mcon [expr {$x1 + 0.6}] $y1 0.17 0.17
+    pin $channel upper VSS [expr {$x1 + 0.6}] $y1 via
+}
+
+foreach {first last} {1 2 3 3 4 4} {
+    set x2 [expr {max([lindex $extent($first) 0], [lindex $extent($last) 0])}]
+    ring -1.5 [expr {[lindex $extent($first) 1] - 1.0}] [expr {$x2 + 1.0}] [expr {[lindex $extent($last) 2] + 1.0}] $first
+}
+
+# STRAPS
+foreach p $pins {
+    lassign $p c group net x y kind
+    set ty $trackY($c,$group,$net)
+    lappend reach($c,$group,$net) $x
+    # Short overhang at the terminal end, to clear the gate strap of a small device.
+    if {$ty > $y} {
+        set lo [expr {$y - 0.16}]
+        set hi [expr {$ty + 0.2}]
+    } else {
+        set lo [expr {$ty - 0.2}]
+        set hi [expr {$y + 0.16}]
+    }
+    switch $kind {
+        via {
+            square metal1 $x $y 0.26 0.32
+            square via1 $x $y 0.26 0.26
+            rect metal2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+            square via2 $x $ty 0.28 0.28
+        }
+        gate {
+            square metal1 $x $y 0.32 0.26
+            square via1 $x $y 0.26 0.26
+            rect metal2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+            square via2 $x $ty 0.28 0.28
+        }
+        top {
+            rect metal4 [expr {$x - 1.0}] $lo [expr {$x + 1.0}] $hi
+            square via3 $x $ty 0.32 0.32
+        }
+        bottom {
+            rect metal4 [expr {$x - 0.3}] $lo [expr {$x + 0.3}] $hi
+            square via3 $x $ty 0.32 0.32
+        }
+    }
+}
+
+# TRACKS AND SPINES
+set spines {}
+foreach key [array names trackY] {
+    lassign [split $key ,] c group net
+    dict lappend used $net $key
+}
+set column 0
+dict for {net keys} $used {
+    set xs {}
+    foreach key $keys {lappend xs {*}$reach($key)}
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {[llength $keys] > 1} {
+        set sx [expr {-$margin - $column * $pitch}]
+        incr column
+        set x1 $sx
+        set ys [lmap key $keys {set trackY($key)}]
+        rect metal2 [expr {$sx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        foreach ty $ys {square via2 $sx $ty 0.28 0.28}
+    }
+    foreach key $keys {
+        set ty $trackY($key)
+        set tx1 [tcl::mathfunc::min {*}[concat $reach($key) $x1]]
+        if {[llength $keys] == 1} {set tx1 $x1}
+        rect metal3 [expr {$tx1 - 0.3}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}] [expr {$ty + 0.2}]
+    }
+    set labelY($net) [list [expr {$x1 - 0.22}] $trackY([lindex $keys 0])]
+}
+
+# LABELS
+set ports {VINP VINN DACP DACN X1P X1N RST PD IB VDD VSS}
+set probes {SP SN D1P D1N TAIL CMS CMO CMT}
+foreach net [concat $ports $probes] {
+    lassign $labelY($net) lx ly
+    box values [q $lx]um [q $ly]um [q $lx]um [q $ly]um
+    label $net c metal3
+    if {$net in $ports} {port make}
+}
+
+select top cell
+writeall force
+gds write integ1.gds
+quit -noprompt

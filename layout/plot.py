@@ -1,0 +1,18 @@
+# Generates doc/integ1_layout.png from build/layout/integ1.gds.
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/integ1.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/integ1_layout.png"
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 1000, 800)
