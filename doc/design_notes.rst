@@ -35,10 +35,33 @@ Integrators
 - **DAC selectors at the common mode.** With both references at 0.9 V the selectors are nearly off at
   1.62 V, and the noise bench lost the DAC resistors' noise at ss_cold (its resistor check caught it).
   The noise and stability benches replace each selector by its 150 ohm on-resistance.
+- **Noise breakdown lost on extraction.** The noise bench summed the contributions of the input and
+  DAC resistors by instance name and checked them against the 16kTR floor. The extracted netlist
+  renumbers every device, so those names are gone. The bench now takes the floor from a replica
+  resistor's value, checks the replica's own noise against 4kTR, and fails if the total lies below the
+  floor. It prints the rest as one excess figure.
 - **False operating point.** The integrators can hold themselves with both outputs at VSS and the
   input pair off. ngspice's operating point found that state at ss_cold in the noise bench. The bench
   servo is limited to 50 mV and the outputs get nodesets, and the operating-point check fails the bench
   if the state is ever found. Every whole-circuit transient so far has woken from power-down correctly.
+
+First integrator layout
+-----------------------
+
+- **Snaked resistor ends open in LVS.** The generator's snaked res_high_po_0p69 has no contact from
+  its local interconnect to metal1 at the ends. The script paints the contact and metal1 wherever a
+  resistor end lacks them.
+- **MIM to metal3 spacing (capm.11).** The bottom-contact strip of one MIM column came within 1.34 um
+  of the next column's plate. The columns are further apart.
+- **Metal2 spacing at the small devices (met2.2).** Gate and drain straps of the 0.42 um devices came
+  too close. The strap overhang at the terminal end is 0.16 um.
+- **Port labels on via2.** The first labels landed on a via and did not name the track. They now sit
+  on bare metal3.
+- **MIM overlap capacitance in the extraction.** Magic's rules for the PDK add metal4 to metal3
+  overlap capacitance under every MIM top plate, although the plate shields the two metals. It adds
+  about 550 fF (4.4%) across each C1 and 89 fF across each Miller capacitor, and lowers the extracted
+  a Ts by 4 to 5%. We keep it in the netlist that every bench simulates, because it only errs towards a
+  slower first integrator.
 
 Bias and clamp
 --------------
