@@ -1,4 +1,4 @@
-comp with the dac: resolve time at 1 mV, BS timing, supply and power-down current
+comp with the dac: input-referred offset, resolve time at 1 mV, BS timing, supply and power-down current
 
 * SUPPLIES AND REFERENCES
 VDDC vddc 0 {vdd}
@@ -11,19 +11,21 @@ RRN vrn vrefn 10
 VSUM sum 0 {vcm}
 
 * INTEG2 OUTPUTS
-* CLK rises at 50 ns + k 250 ns. The gate differential at the edges is +100 mV, -100 mV, +1 mV,
-* -1 mV, -1 mV, +100 mV and +1 mV, so 1 mV is decided both against and along the previous decision.
+* CLK rises at 50 ns + k 250 ns, and e1 to e7 are the differentials decided at those edges.
+* The offset search uses the first four edges. The timing run then places the gate differential
+* at +100 mV, -100 mV, +1 mV, -1 mV, -1 mV, +100 mV and +1 mV from the comparator's own threshold,
+* so 1 mV is decided both against and along the previous decision.
 * e3 to e7 are first guesses for c = 0.4 and are refined from a first run.
 * The source resistance adds to the 18 k leg of the divider, so it is kept near the closed-loop
 * output resistance of the OTA. A 1 k source would raise c by 5%.
-.param e3=-35.17m e4=35.17m e5=-37.24m e7=37.24m
 .param big=100m
-VINP inp0 0 PWL(0 {vcm+big/2} 70n {vcm+big/2} 71n {vcm-big/2} 320n {vcm-big/2} 321n {vcm+e3/2}
-+ 570n {vcm+e3/2} 571n {vcm+e4/2} 820n {vcm+e4/2} 821n {vcm+e5/2} 1070n {vcm+e5/2} 1071n {vcm+big/2}
-+ 1320n {vcm+big/2} 1321n {vcm+e7/2} 1570n {vcm+e7/2} 1571n {vcm-big/2})
-VINN inn0 0 PWL(0 {vcm-big/2} 70n {vcm-big/2} 71n {vcm+big/2} 320n {vcm+big/2} 321n {vcm-e3/2}
-+ 570n {vcm-e3/2} 571n {vcm-e4/2} 820n {vcm-e4/2} 821n {vcm-e5/2} 1070n {vcm-e5/2} 1071n {vcm-big/2}
-+ 1320n {vcm-big/2} 1321n {vcm-e7/2} 1570n {vcm-e7/2} 1571n {vcm+big/2})
+.param e1=100m e2=-100m e3=-35.17m e4=35.17m e5=-37.24m e6=100m e7=37.24m
+VINP inp0 0 PWL(0 {vcm+e1/2} 70n {vcm+e1/2} 71n {vcm+e2/2} 320n {vcm+e2/2} 321n {vcm+e3/2}
++ 570n {vcm+e3/2} 571n {vcm+e4/2} 820n {vcm+e4/2} 821n {vcm+e5/2} 1070n {vcm+e5/2} 1071n {vcm+e6/2}
++ 1320n {vcm+e6/2} 1321n {vcm+e7/2} 1570n {vcm+e7/2} 1571n {vcm-big/2})
+VINN inn0 0 PWL(0 {vcm-e1/2} 70n {vcm-e1/2} 71n {vcm-e2/2} 320n {vcm-e2/2} 321n {vcm-e3/2}
++ 570n {vcm-e3/2} 571n {vcm-e4/2} 820n {vcm-e4/2} 821n {vcm-e5/2} 1070n {vcm-e5/2} 1071n {vcm-e6/2}
++ 1320n {vcm-e6/2} 1321n {vcm-e7/2} 1570n {vcm-e7/2} 1571n {vcm+big/2})
 RINP inp0 inp 100
 RINN inn0 inn 100
 
@@ -56,10 +58,91 @@ CWBSB bsb 0 50f
 .control
 save v(clk) v(bs) v(bsb) v(vddc) v(inp0) v(inn0) v(xcomp.q) v(xcomp.gp) v(xcomp.gn) i(vddc) i(vdda) i(vrp) i(vrn)
 
+* OFFSET SEARCH
+* Edge 2 follows a +1 decision and edge 4 a -1 decision, and both are bisected in one run for the
+* differential at which Q flips. The flips lie near the DAC term of 36.2 mV at the pins, of
+* opposite sign, and their mean is the offset referred to X2P - X2N. The first two runs check
+* that both flips lie within 24 mV of it, or else the offset prints as 1 V with its sign.
+* Each run makes a new plot, so the search keeps its state in variables.
+set a_lo = 12.2e-3
+set a_hi = 60.2e-3
+set b_lo = -60.2e-3
+set b_hi = -12.2e-3
+set inrange = 1
+alterparam e1 = 0.1
+alterparam e3 = -0.1
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+  set test_a = $a_lo
+  set test_b = $b_lo
+  if $step eq 2
+    set test_a = $a_hi
+    set test_b = $b_hi
+  end
+  if $step gt 2
+    let mid = ($a_lo + $a_hi)/2
+    set test_a = "$&mid"
+    let mid = ($b_lo + $b_hi)/2
+    set test_b = "$&mid"
+  end
+  alterparam e2 = $test_a
+  alterparam e4 = $test_b
+  reset
+  tran 50p 820n
+  meas tran search_vdd find v(vddc) at=40n > /dev/null
+  meas tran q_a find v(xcomp.q) at=540n > /dev/null
+  meas tran q_b find v(xcomp.q) at=815n > /dev/null
+  let high_a = q_a gt search_vdd/2
+  let high_b = q_b gt search_vdd/2
+  if $step eq 1
+    if high_a or high_b
+      set inrange = -1
+    end
+  end
+  if $step eq 2
+    if (high_a eq 0) or (high_b eq 0)
+      let range_flag = 2 * $inrange
+      set inrange = "$&range_flag"
+    end
+  end
+  if $step gt 2
+    if high_a
+      set a_hi = $test_a
+    else
+      set a_lo = $test_a
+    end
+    if high_b
+      set b_hi = $test_b
+    else
+      set b_lo = $test_b
+    end
+  end
+end
+let offset_mv = 1e3*($a_lo + $a_hi + $b_lo + $b_hi)/4
+if $inrange ne 1
+  echo "comparator flip outside the offset search span"
+  let offset_mv = 1e3*sgn($inrange)
+end
+let offset_gate = 0.965e-3*offset_mv
+set offset_text = "$&offset_mv"
+set offset_gate_text = "$&offset_gate"
+
 * GATE DIFFERENTIAL REFINEMENT
 * The divider passes e with a gain of about 0.965, so the first run's error is scaled back to e.
 * The first guesses assume c = 0.4. A first-run miss above 1 mV at any edge means a wrong DAC weight
 * or sign, which the refinement would otherwise hide.
+* The first guesses are shifted by the offset, so that every edge decides as planned and the
+* previous decision sets the DAC term that each guess assumes.
+alterparam e1 = 0.1
+alterparam e2 = -0.1
+let guess = -35.17m + 1e-3*offset_mv
+alterparam e3 = $&guess
+let guess = 35.17m + 1e-3*offset_mv
+alterparam e4 = $&guess
+let guess = -37.24m + 1e-3*offset_mv
+alterparam e5 = $&guess
+let guess = 37.24m + 1e-3*offset_mv
+alterparam e7 = $&guess
+reset
 tran 50p 1560n
 let vgate = v(xcomp.gp) - v(xcomp.gn)
 let vg3 = 1
@@ -70,16 +153,18 @@ meas tran vg3 find vgate at=548n > /dev/null
 meas tran vg4 find vgate at=798n > /dev/null
 meas tran vg5 find vgate at=1048n > /dev/null
 meas tran vg7 find vgate at=1548n > /dev/null
-let firstmiss = (abs(vg3 - 1m) gt 1m) or (abs(vg4 + 1m) gt 1m) or (abs(vg5 + 1m) gt 1m) or (abs(vg7 - 1m) gt 1m)
+let vgos = $offset_gate_text
+let firstmiss = (abs(vg3 - vgos - 1m) gt 1m) or (abs(vg4 - vgos + 1m) gt 1m) or (abs(vg5 - vgos + 1m) gt 1m) or (abs(vg7 - vgos - 1m) gt 1m)
+set firstmiss_text = "$&firstmiss"
 let ein = v(inp0) - v(inn0)
 meas tran ein3 find ein at=548n > /dev/null
 meas tran ein4 find ein at=798n > /dev/null
 meas tran ein5 find ein at=1048n > /dev/null
 meas tran ein7 find ein at=1548n > /dev/null
-let e3new = ein3 + (1m - vg3)/0.965
-let e4new = ein4 + (-1m - vg4)/0.965
-let e5new = ein5 + (-1m - vg5)/0.965
-let e7new = ein7 + (1m - vg7)/0.965
+let e3new = ein3 + ($offset_gate_text + 1m - vg3)/0.965
+let e4new = ein4 + ($offset_gate_text - 1m - vg4)/0.965
+let e5new = ein5 + ($offset_gate_text - 1m - vg5)/0.965
+let e7new = ein7 + ($offset_gate_text + 1m - vg7)/0.965
 alterparam e3 = $&e3new
 alterparam e4 = $&e4new
 alterparam e5 = $&e5new
@@ -99,12 +184,13 @@ meas tran vg3 find vgate at=548n > /dev/null
 meas tran vg4 find vgate at=798n > /dev/null
 meas tran vg5 find vgate at=1048n > /dev/null
 meas tran vg7 find vgate at=1548n > /dev/null
-let vgerror = abs(vg3 - 1m) + abs(vg4 + 1m) + abs(vg5 + 1m) + abs(vg7 - 1m)
+let vgos = $offset_gate_text
+let vgerror = abs(vg3 - vgos - 1m) + abs(vg4 - vgos + 1m) + abs(vg5 - vgos + 1m) + abs(vg7 - vgos - 1m)
 if ( vgerror gt 100u )
   echo "gate differential off target: $&vg3 $&vg4 $&vg5 $&vg7"
   let failed = 1
 end
-if ( tran1.firstmiss gt 0 )
+if $firstmiss_text gt 0
   echo "DAC leg weight or sign wrong: first-run miss above 1 mV"
   let failed = 1
 end
@@ -165,6 +251,7 @@ let i_comp_ua = -icomp*1e6
 let i_pd_na = (abs(ipdc) + abs(ipda) + abs(ipdp) + abs(ipdn))*1e9
 echo "i_comp_ua = $&i_comp_ua"
 echo "i_pd_na = $&i_pd_na"
+echo "offset_mv = $offset_text"
 .endc
 
 .end

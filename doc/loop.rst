@@ -120,3 +120,65 @@ Component values
 The references and the input share one 1.0 V scale, so U and the DAC level track each other, and the
 coefficients depend only on resistor ratios except a and k, which move with the absolute RC product
 (a Ts from 0.30 to 0.53 over the corners).
+
+Comparator offset
+-----------------
+
+The comparator decides on e - c y plus its own offset Vos, referred to its input pins (X2P - X2N).
+Inside the loop the offset enters where the quantization error does, so with ideal integrators it
+leaves the mean untouched. With finite OTA gains A1 and A2 we solve the loop at DC in the dead zone.
+The first integrator's summing node sits at (r - y)/2 V and the second one's at v/4 V, so
+
+.. code-block:: text
+
+   x1 = A1 (r - y)
+   e  = A2 v / (4 · 0.09 V) = 2.78 A2 v,   v = r + x1 - y = (1 + A1)(r - y)
+
+and the comparator holds the mean of e - c y + Vos / 0.09 V near zero. The error of the mean is then
+
+.. code-block:: text
+
+   r - y = (c y - Vos / 0.09 V) / (2.78 A2 (1 + A1)),   so   dy / dVos = 1 / (0.25 V · A2 (1 + A1))
+
+The gains were taken from an AC run of each OTA in place at 10 Hz, with the operating point, loads
+and fixtures of the stability benches (a one-off deck run through ``signoff sim`` on 2026-12-23, not
+kept in the project, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A1 (dB)
+     - A2 (dB)
+   * - tt
+     - 73.6
+     - 72.3
+   * - ss_cold
+     - 74.5
+     - 73.1
+   * - ss_hot
+     - 72.5
+     - 71.2
+   * - ff_hot
+     - 72.5
+     - 71.0
+
+At the lowest gains (ff_hot) one volt of offset moves the mean by 2.7e-7 FS. Giving the offset a tenth
+of the 1% FS accuracy row would allow 3.7 kV, so the mean sets no bound on any offset that the
+comparator can have. The same DC solution shows where the offset goes instead: the mean of e moves by
+Vos / 0.09 V units, and the second integrator's outputs carry that shift on top of their swing. We
+allow the offset a tenth of the 6.5 units of e for which the second integrator is sized, 0.65 units,
+which gives the limit
+
+.. code-block:: text
+
+   |Vos| <= 58 mV at X2P - X2N
+
+The comparator bench finds the offset by bisection. Edge 2 follows a +1 decision and edge 4 a -1
+decision, each is searched for the differential at which the latch flips (ten steps over 48 mV), and
+the offset is the mean of the two flips, so the DAC term of 36.2 mV cancels. The 1 mV resolve-time
+edges are then placed about the comparator's own threshold.
+
+Over the 8 fixed-seed mismatch samples at tt the offset is 0.94, 6.45, 2.11, -1.80, -2.46, 5.18,
+-1.50 and -0.82 mV (sigma 3.3 mV), against the 58 mV limit (``signoff sim signoff/siclide.toml comp
+--corner tt --samples 8``, 2026-12-23, schematic). The nominal comparator is symmetric and reads 0.

@@ -14,21 +14,24 @@ XRVN2 dvn an VSS sky130_fd_pr__res_high_po_0p35 l=300
 
 * THRESHOLD LADDER
 XMLP ltop PD VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens in power-down
-XRLT ltop la VSS sky130_fd_pr__res_high_po_0p35 l=277 $ 1 uA from the references
-XRLM la lb VSS sky130_fd_pr__res_high_po_0p35 l=446 $ la - lb = U/3 a DAC volt
-XRLB lb lbot VSS sky130_fd_pr__res_high_po_0p35 l=277
+XRLT ltop la VSS sky130_fd_pr__res_high_po_0p35 l=280 $ 1 uA from the references
+XRLM la lb VSS sky130_fd_pr__res_high_po_0p35 l=440 $ la - lb = U/3 a DAC volt
+XRLB lb lbot VSS sky130_fd_pr__res_high_po_0p35 l=280
 XMLN lbot pdb VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens in power-down
 
 * TAIL MIRROR
-XMBA IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units of 2.5 uA
-XMBB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMBC IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMBD IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMT1 s1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for headroom, long for matching
-XMT2 s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMT3 r1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMT4 r2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMT5 vcg IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS bias branch
+* Every nA of mismatch in the tails, folds and threshold mirror moves U by about 0.002,
+* because it is referred through 3 times the degeneration resistor. Their lengths are set by
+* that, and their gate areas by how fast IB and vpb charge after power-down.
+XMBA IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of 2.5 uA
+XMBB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMBC IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMBD IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMT1 s1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 2 keeps headroom at -40 C
+XMT2 s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMT3 r1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMT4 r2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMT5 vcg IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ PMOS bias branch
 
 * DEGENERATED PAIRS
 * Each pair device sits in its own p-well over deep n-well with the body tied to its
@@ -42,42 +45,42 @@ XMR2 fr lb r2 r2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128
 XRR r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=670 $ matches XRS
 
 * FOLDING SOURCES AND CASCODES
-XMPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 2.5 uA, large for matching
-XRC vpb vcg VSS sky130_fd_pr__res_high_po_0p35 l=100 $ about 0.25 V across the sources
-XMPS1A fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units a fold
-XMPS1B fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPS2A fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPS2B fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPRA fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPRB fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC1 qn vcg fs1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to 5 uA
-XMC2 qp vcg fs2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR qr vcg fr VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 2.5 uA, long at low W/L for matching
+XRC vpb vcg VSS sky130_fd_pr__res_high_po_0p35 l=70 $ 0.17 V, keeps XMT5 saturated at -40 C
+XMPS1A fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units a fold
+XMPS1B fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPS2A fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPS2B fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPRA fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPRB fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1 qn vcg fs1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ up to 5 uA, low Vgs for the sources
+XMC2 qp vcg fs2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR qr vcg fr VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * THRESHOLD CURRENT
 * qp takes the fold of XMS2, which grows with u, and XMQP removes the fold of its
 * replica XMR2, so only the excess beyond U is left for XMRP. qn is the mirror case.
-XMQR qr qr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low output conductance, matching
-XMQP qp qr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQN qn qr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQR qr qr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, low output conductance, matching
+XMQP qp qr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMQN qn qr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * RECTIFIERS AND OUTPUTS
 * The rectifier diodes hold XMQP and XMQN near the drain voltage of XMQR over the
 * linear range. A larger diode lowers that voltage and moves the knee below U.
-XMRP qp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, fast turn-on
-XMOPA ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two units, gain of 2
-XMOPB ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMXP yp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMYP yp yp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small gate charge
-XMOQA ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, gain of 2
-XMOQB ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRN qn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMRP
-XMONA ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMONB ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMXN yn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMYN yn yn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMYP
-XMOMA ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMOMB ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRP qp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ W/L of a fast diode, area for d
+XMOPA ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, gain of 2
+XMOPB ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMXP yp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMYP yp yp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ matched to its outputs for d
+XMOQA ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two units, gain of 2
+XMOQB ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMRN qn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMRP
+XMONA ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMONB ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMXN yn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMYN yn yn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMYP
+XMOMA ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMOMB ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * POWER-DOWN CLAMPS
 XMZ1 vpb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, gate switches
