@@ -81,6 +81,18 @@ Bias and clamp
 - **Threshold mismatch.** U had a sigma of 0.12 to 0.20 over mismatch, dominated by the PMOS fold
   sources. Larger sources, tails and mirrors bring it to 0.035 to 0.06, which is still more than the
   plan's ±0.1 untrimmed allows for 3 sigma.
+- **Threshold mismatch, second round.** Over 8 samples at tt U spread from 1.22 to 1.38. The spread
+  comes from current mismatch in the fold sources, the tails and the threshold mirror, referred to the
+  input through three times the degeneration resistor (1 nA moves U by about 0.002). The pairs, the
+  divider and the ladder add under 0.003 each. Longer devices at the same gate area brought the sigma
+  from 0.060 to 0.038 and the spread to 1.24 to 1.36. More gate area (95 pF on the PMOS bias node)
+  left the clamp unsettled 15 us after power-down release, so it was not kept. 3 sigma is still
+  0.11, just over the plan's 0.1 untrimmed.
+- **Halved degeneration resistor.** Halving it lowers the mismatch gain, but at ss_cold the 1.66 uA
+  tail is then fully steered at the threshold and U fell to 0.59. It was not kept.
+- **Mismatch draws in analysis decks.** Decks run by ngspice outside the sign-off drew other mismatch
+  samples. The sign-off runs ngspice with ``set ngbehavior=hsa`` in its ``.spiceinit``, and with that
+  setting the predictions matched the samples within 0.003.
 
 Comparator and DAC
 ------------------
@@ -93,5 +105,8 @@ Comparator and DAC
   run misses the target by more than 1 mV.
 - **Coarse time step.** A 0.2 ns step made false decisions that looked like 2 mV of hysteresis. The
   bench uses 50 ps, checked against 20 ps.
+- **Offset search on a fixed stimulus.** The first offset search failed every sample with more than
+  about 1 mV of offset, because its first run assumed that each edge decided as planned. The 1 mV
+  edges and the DAC-leg check are now placed about the measured offset.
 - **meas results read as figures.** ngspice prints every ``meas`` result as ``name = value``, which the
   sign-off reads as a figure. Every ``meas`` in the benches writes to /dev/null.
