@@ -22,7 +22,7 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -31,3 +31,61 @@ lock:
 
 clean:
 	rm -rf build
+
+# First integrator drawn by a Magic script, and its picture for the docs
+.PHONY: layout png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/integ1.gds
+
+# Generates doc/integ1_layout.png, which is committed
+png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/integ1.gds doc/integ1_layout.png
+
+# Corner crossings and listed cases, outside CI and recorded in doc/cases.rst
+.PHONY: crossings cases
+
+CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,ff_rc_high_cold,sf_typ,fs_typ
+CROSSING_BENCHES := startup stab1 stab2 noise clamp comp dac
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+crossings:
+	@mkdir -p build/crossings; status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 \
+	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; done; exit $$status
+
+# The clamp is held in power-down by tying its PD pin to VDD in a copy of the top level.
+build/cases/siclide_clamp_pd.spice: spice/siclide.spice
+	mkdir -p $(dir $@)
+	sed '/^xclamp /s/ PD IBC / VDD IBC /' $< > $@.tmp
+	grep -q '^xclamp .* ICLN VDD IBC VDD VSS clamp$$' $@.tmp
+	mv $@.tmp $@
+
+# Each case is its output folder under build/cases, then the benches and their settings.
+CASES := \
+	"wake_rails wake_rails --corner $(SIGNOFF_CORNERS) --at rail=0,1" \
+	"overload overload overload_noclamp --corner tt,ss_cold" \
+	"overload_hot overload overload_noclamp --corner ss_hot,ff_hot" \
+	"step step --corner tt,ss_cold --at span=1.0,0.9" \
+	"step_noclamp step_noclamp --corner tt --at span=1.0" \
+	"ramp ramp --corner tt,ss_cold,ff_hot" \
+	"ramp_bounded ramp_bounded --corner tt,ff_hot" \
+	"dc_ss_cold dc_level dc_level_noclamp --corner ss_cold --at vin=0.95,0.97,1.0" \
+	"dc_tt dc_level dc_level_noclamp --corner tt --at vin=0.97,1.0" \
+	"dc_0p95 dc_level dc_level_noclamp --corner tt,ss_hot,ff_hot --at vin=0.95" \
+	"dc_0p9 dc_level --corner ss_cold --at vin=0.9,-0.9" \
+	"overload_1p5 overload overload_noclamp --corner tt --at over=1.5" \
+	"clamp_wide clamp_wide --corner $(SIGNOFF_CORNERS)"
+
+cases: SHELL := /bin/bash
+crossings: SHELL := /bin/bash
+cases: rtl build/cases/siclide_clamp_pd.spice
+	@status=0; for case in $(CASES); do set -- $$case; folder=$$1; shift; \
+	  signoff sim sweeps/cases.toml "$$@" --samples 0 -j 3 --out build/cases/$$folder 2>&1 \
+	    | tee build/cases/$$folder.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; done; exit $$status

@@ -106,9 +106,11 @@ def test_missing_file_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_garbled_file_fails(capsys):
+@pytest.mark.parametrize("mode", [["dc", "--input", "0.3"], ["step"], ["headroom", "--from-us", "0"],
+                                  ["current", "--vector", "power", "--from-us", "0"]])
+def test_garbled_file_fails(capsys, mode):
     garbled = ROOT / "tests" / "cases" / "garbled.txt"
-    assert bitstream.main(["dc", "--input", "0.3", "--wave", str(garbled)]) == 1
+    assert bitstream.main(mode + ["--wave", str(garbled)]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -130,3 +132,176 @@ def test_wake_without_data_valid_fails(tmp_path, capsys):
     wave = tmp_path / "wave.txt"
     waves.wake_wave(wave, 0.3, valid=1e-6)
     assert bitstream.main(["wake", "--input", "0.3", "--wave", str(wave)]) == 1
+
+
+# STEP AND RECOVERY
+
+# From -1 to +0.5 the error of a window that still holds m old bits at its start is
+# 1.5 m (m + 1) / 2 / 10100, which is within 2% FS for m <= 15. With the new bits 60 cycles after
+# the step the first such window starts 45 cycles (11.25 us) after it.
+def test_step_recovery_known_answer(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5)
+    code, found = figures(capsys, "step", "--wave", str(wave))
+    assert code == 0
+    assert found["input_before"] == pytest.approx(-1.0)
+    assert found["input_after"] == pytest.approx(0.5)
+    assert found["t_step_us"] == pytest.approx(10.03, abs=0.01)
+    assert found["t_recover_us"] == pytest.approx(11.25, abs=0.3)
+    assert found["err_end_pct"] < 0.2
+
+
+def test_step_down_recovers_alike(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, 1.0, -0.5)
+    found = figures(capsys, "step", "--wave", str(wave))[1]
+    assert found["input_after"] == pytest.approx(-0.5)
+    assert found["t_recover_us"] == pytest.approx(11.25, abs=0.3)
+
+
+def test_recovery_counts_from_the_step(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5, step_cycle=80, lag=20)
+    assert figures(capsys, "step", "--wave", str(wave))[1]["t_recover_us"] == pytest.approx(1.25, abs=0.3)
+
+
+def test_recovery_waits_for_a_late_glitch(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5, lag=20, late_glitch=(150, 30))
+    found = figures(capsys, "step", "--wave", str(wave))[1]
+    assert found["t_recover_us"] > 150 * 0.25 - 10
+
+
+def test_stream_against_the_input_never_recovers(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, 1.0, 0.5, lag=10)
+    waves.step_wave(wave, -1.0, -0.5, lag=10)
+    text = wave.read_text().splitlines()
+    names = text[0].split()
+    column = names.index("vin")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = f"{-float(row[column]):.9e}"
+    wave.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    code, found = figures(capsys, "step", "--wave", str(wave))
+    assert code == 0
+    assert "t_recover_us" not in found
+    assert found["err_end_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_step_headroom_over_the_run(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5)
+    text = wave.read_text().replace(" 9.000000000e-01", " 1.700000000e+00", 1)
+    wave.write_text(text)
+    found = figures(capsys, "step", "--wave", str(wave))[1]
+    assert found["headroom_mv"] == pytest.approx(900)
+
+
+def test_outputs_clear_the_rails_after_the_step(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5, railed=("x1p", 0.1, 100))
+    found = figures(capsys, "step", "--wave", str(wave))[1]
+    # 100 cycles less the step at 40.125 cycles
+    assert found["t_clear_us"] == pytest.approx(14.97, abs=0.01)
+    assert found["headroom_mv"] == pytest.approx(100)
+    waves.step_wave(wave, -1.0, 0.5, railed=("x2n", 1.7, 100))
+    assert figures(capsys, "step", "--wave", str(wave))[1]["t_clear_us"] == pytest.approx(14.97, abs=0.01)
+    assert figures(capsys, "step", "--margin-mv", "75", "--wave", str(wave))[1]["t_clear_us"] == 0
+
+
+def test_outputs_on_a_rail_at_the_end_never_clear(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5, railed=("x1n", 0.02, 1000))
+    code, found = figures(capsys, "step", "--wave", str(wave))
+    assert code == 0
+    assert "t_clear_us" not in found
+    assert found["headroom_mv"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("before, after", [(0.3, 0.3), (0.3, 0.35)])
+def test_no_step_fails(tmp_path, capsys, before, after):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, before, after)
+    assert bitstream.main(["step", "--wave", str(wave)]) == 1
+    assert "no input step" in capsys.readouterr().err
+
+
+def test_step_before_release_fails(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5, step_cycle=4, release_cycle=8)
+    assert bitstream.main(["step", "--wave", str(wave)]) == 1
+
+
+def test_short_run_after_step_fails(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.step_wave(wave, -1.0, 0.5, step_cycle=40, lag=5, cycles=230)
+    assert bitstream.main(["step", "--wave", str(wave)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_step_without_input_vector_fails(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.dc_wave(wave, 0.3)
+    assert bitstream.main(["step", "--wave", str(wave)]) == 1
+    assert "missing vectors: vin" in capsys.readouterr().err
+
+
+# CURRENTS AND HEADROOM OVER A WINDOW
+
+def test_current_signed_mean_and_peak(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    # +2 uA over the first half of the window and -6 uA over the second; a 50 uA spike lies outside
+    waves.level_wave(wave, {"irefp": [(0, 50e-6), (1e-6, 2e-6), (3e-6, -6e-6)],
+                            "irefn": [(0, 0.0), (1e-6, -1e-6)]})
+    code, found = figures(capsys, "current", "--vector", "irefp", "--vector", "irefn",
+                          "--from-us", "1", "--to-us", "5", "--label", "ramp", "--wave", str(wave))
+    assert code == 0
+    assert found["irefp_ramp_mean_ua"] == pytest.approx(-2.0, abs=0.01)
+    assert found["irefp_ramp_peak_ua"] == pytest.approx(-6.0)
+    assert found["irefn_ramp_mean_ua"] == pytest.approx(-1.0, abs=0.01)
+    assert found["irefn_ramp_peak_ua"] == pytest.approx(-1.0)
+
+
+def test_current_peak_keeps_the_larger_magnitude_in_either_order(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.level_wave(wave, {"irefp": [(0, 3e-6), (5e-6, -4e-6)]})
+    assert figures(capsys, "current", "--vector", "irefp", "--from-us", "0", "--wave", str(wave))[1]["irefp_window_peak_ua"] == pytest.approx(-4.0)
+    waves.level_wave(wave, {"irefp": [(0, -4e-6), (5e-6, 3e-6)]})
+    assert figures(capsys, "current", "--vector", "irefp", "--from-us", "0", "--wave", str(wave))[1]["irefp_window_peak_ua"] == pytest.approx(-4.0)
+    waves.level_wave(wave, {"irefp": [(0, 4e-6), (5e-6, -3e-6)]})
+    assert figures(capsys, "current", "--vector", "irefp", "--from-us", "0", "--wave", str(wave))[1]["irefp_window_peak_ua"] == pytest.approx(4.0)
+
+
+def test_current_of_a_missing_vector_fails(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.level_wave(wave, {"irefp": [(0, 1e-6)]})
+    assert bitstream.main(["current", "--vector", "irefn", "--from-us", "0", "--wave", str(wave)]) == 1
+    assert "missing vectors: irefn" in capsys.readouterr().err
+
+
+def test_window_outside_the_run_fails(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.level_wave(wave, {"irefp": [(0, 1e-6)]})
+    assert bitstream.main(["current", "--vector", "irefp", "--from-us", "5", "--to-us", "50",
+                           "--wave", str(wave)]) == 1
+
+
+def test_window_modes_need_a_start(tmp_path):
+    with pytest.raises(SystemExit):
+        bitstream.main(["headroom", "--wave", str(tmp_path / "wave.txt")])
+    with pytest.raises(SystemExit):
+        bitstream.main(["current", "--from-us", "0", "--wave", str(tmp_path / "wave.txt")])
+
+
+@pytest.mark.parametrize("low, high", [("x2n", "x1p"), ("x1p", "x2n")])
+def test_headroom_over_a_window(tmp_path, capsys, low, high):
+    wave = tmp_path / "wave.txt"
+    # One node sits 50 mV above VSS until 2 us, the other 120 mV below VDD from 4 us
+    waves.level_wave(wave, {}, nodes={low: [(0, 0.05), (2e-6, 0.9)], high: [(0, 0.9), (4e-6, 1.68)]})
+    early = figures(capsys, "headroom", "--from-us", "0", "--to-us", "3", "--wave", str(wave))[1]
+    assert early["headroom_mv"] == pytest.approx(50)
+    assert early[f"{low}_min_v"] == pytest.approx(0.05)
+    late = figures(capsys, "headroom", "--from-us", "3", "--wave", str(wave))[1]
+    assert late["headroom_mv"] == pytest.approx(120)
+    assert late[f"{high}_max_v"] == pytest.approx(1.68)

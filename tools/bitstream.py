@@ -183,20 +183,140 @@ def wake_figures(wave, expected, valid_within):
     return figures
 
 
+def input_step(wave):
+    """Instant of the input step, with the input before and after it, from the recorded vin."""
+    time, vin = wave["time"], wave["vin"]
+    before, after = vin[0], vin[-1]
+    if abs(after - before) < 0.1:
+        raise WaveError(f"no input step: vin runs from {before:.4g} to {after:.4g}")
+    edge = "rise" if after > before else "fall"
+    steps = crossings(time, vin, (before + after) / 2, edge)
+    if len(steps) != 1:
+        raise WaveError(f"{len(steps)} input steps, one expected")
+    return steps[0], before, after
+
+
+def recovery(wave, edges, expected, within):
+    """Start of the first 200-cycle window from which every later window is within the error."""
+    windows = len(edges) - MEAN_CYCLES + 1
+    if windows < 1:
+        raise WaveError(f"{len(edges)} cycles after the step, {MEAN_CYCLES} needed")
+    bits = bits_at(wave, edges)
+    errors = [error_pct(bits[start:start + MEAN_CYCLES], expected) for start in range(windows)]
+    settled = None
+    for start in reversed(range(windows)):
+        if errors[start] > within:
+            break
+        settled = start
+    return settled, errors[-1]
+
+
+def last_near_rail(time, supply, nodes, start, margin):
+    """Last instant from start on at which any node is within margin volts of either rail."""
+    last = None
+    for node in nodes:
+        for t, v, rail in zip(time, node, supply):
+            if t >= start and min(v, rail - v) < margin:
+                last = t if last is None else max(last, t)
+    return last
+
+
+def step_figures(wave, within, margin):
+    need(wave, "time", "clk", "bs", "rst", "vdd", "x1p", "x1n", "x2p", "x2n", "vin")
+    release = last_fall(wave, "rst")
+    step, before, after = input_step(wave)
+    if step <= release:
+        raise WaveError("the input steps before the reset is released")
+    edges = clock_edges_after(wave, step)
+    settled, last_error = recovery(wave, edges, after, within)
+    nodes = [wave[name] for name in ("x1p", "x1n", "x2p", "x2n")]
+    figures = {
+        "input_before": before,
+        "input_after": after,
+        "t_step_us": 1e6 * step,
+        "err_end_pct": last_error,
+        "headroom_mv": 1000 * closest_to_rail(wave["time"], wave["vdd"], nodes, release, wave["time"][-1]),
+    }
+    if settled is not None:
+        figures["t_recover_us"] = 1e6 * (edges[settled] - step)
+
+    # Outputs still near a rail at the end of the run leave t_clear_us unprinted.
+    near = last_near_rail(wave["time"], wave["vdd"], nodes, step, margin)
+    if near is None:
+        figures["t_clear_us"] = 0.0
+    elif near < wave["time"][-1]:
+        figures["t_clear_us"] = 1e6 * (near - step)
+    return figures
+
+
+def window_bounds(wave, from_us, to_us):
+    start = 1e-6 * from_us
+    stop = wave["time"][-1] if to_us is None else 1e-6 * to_us
+    if not wave["time"][0] <= start < stop <= wave["time"][-1]:
+        raise WaveError(f"window {from_us} to {to_us} us lies outside the run")
+    return start, stop
+
+
+def current_figures(wave, vectors, label, start, stop):
+    """Signed mean and the sample of largest magnitude of each current, in uA."""
+    need(wave, "time", *vectors)
+    time = wave["time"]
+    figures = {}
+    for name in vectors:
+        inside = [value for t, value in zip(time, wave[name]) if start <= t <= stop]
+        if not inside:
+            raise WaveError(f"no sample of {name} in the window")
+        figures[f"{name}_{label}_mean_ua"] = 1e6 * time_mean(time, wave[name], start, stop)
+        figures[f"{name}_{label}_peak_ua"] = 1e6 * max(inside, key=abs)
+    return figures
+
+
+def headroom_figures(wave, start, stop):
+    names = ("x1p", "x1n", "x2p", "x2n")
+    need(wave, "time", "vdd", *names)
+    time = wave["time"]
+    figures = {"headroom_mv": 1000 * closest_to_rail(time, wave["vdd"], [wave[name] for name in names], start, stop)}
+    for name in names:
+        inside = [value for t, value in zip(time, wave[name]) if start <= t <= stop]
+        figures[f"{name}_min_v"] = min(inside)
+        figures[f"{name}_max_v"] = max(inside)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a whole-circuit transient")
-    parser.add_argument("mode", choices=["dc", "wake"])
-    parser.add_argument("--input", type=float, required=True, help="DC input in full-scale units")
+    parser.add_argument("mode", choices=["dc", "wake", "step", "current", "headroom"])
+    parser.add_argument("--input", type=float, help="dc, wake: DC input in full-scale units")
     parser.add_argument("--wave", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt"))
     parser.add_argument("--valid-within", type=float, default=2.0,
-                        help="wake: largest error in %% FS for which the wake-up time is reported")
+                        help="wake, step: largest error in %% FS of a valid stream")
+    parser.add_argument("--margin-mv", type=float, default=150.0,
+                        help="step: distance from either rail that the integrator outputs must clear")
+    parser.add_argument("--vector", action="append", default=[], help="current: a current vector in A")
+    parser.add_argument("--label", default="window", help="current: name of the window in the figures")
+    parser.add_argument("--from-us", type=float, help="current, headroom: window start")
+    parser.add_argument("--to-us", type=float, help="current, headroom: window end (default: end of run)")
     args = parser.parse_args(argv)
+    if args.mode in ("dc", "wake") and args.input is None:
+        parser.error(f"{args.mode} needs --input")
+    if args.mode in ("current", "headroom") and args.from_us is None:
+        parser.error(f"{args.mode} needs --from-us")
+    if args.mode == "current" and not args.vector:
+        parser.error("current needs --vector")
     try:
         wave = read_wave(args.wave)
         if args.mode == "dc":
             figures = dc_figures(wave, args.input)
-        else:
+        elif args.mode == "wake":
             figures = wake_figures(wave, args.input, args.valid_within)
+        elif args.mode == "step":
+            figures = step_figures(wave, args.valid_within, 1e-3 * args.margin_mv)
+        elif args.mode == "current":
+            start, stop = window_bounds(wave, args.from_us, args.to_us)
+            figures = current_figures(wave, args.vector, args.label, start, stop)
+        else:
+            start, stop = window_bounds(wave, args.from_us, args.to_us)
+            figures = headroom_figures(wave, start, stop)
     except WaveError as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1
@@ -206,6 +326,11 @@ def main(argv=None):
     # An invalid stream after data-valid leaves t_valid_us unprinted, so its row fails as missing.
     if args.mode == "wake" and "t_valid_us" not in figures:
         print(f"bitstream: error {figures['err_pct']:.3g} % FS after data-valid, no valid time",
+              file=sys.stderr)
+
+    # A stream that never settles leaves t_recover_us unprinted in the same way.
+    if args.mode == "step" and "t_recover_us" not in figures:
+        print(f"bitstream: error {figures['err_end_pct']:.3g} % FS at the end of the run, no recovery",
               file=sys.stderr)
     return 0
 

@@ -91,3 +91,56 @@ def wake_wave(path, mean, release=2e-6, valid=9.5e-6, cycles=280, power_down=(0.
         "vdd": [SUPPLY] * len(times),
     }
     write(path, columns)
+
+
+def step_wave(path, before, after, step_cycle=40, lag=60, cycles=400, release_cycle=8, late_glitch=None,
+              railed=None):
+    """Input step at step_cycle; the bits follow the new input lag cycles later.
+
+    Until then they are those of a first-order modulator on the old input. late_glitch =
+    (cycle, count) replaces count bits from that cycle with the old input's sign. railed =
+    (name, level, until_cycle) holds one integrator output at level until that cycle.
+    """
+    times = timeline(cycles)
+    step = step_cycle * PERIOD + PERIOD / 8
+    switch = step_cycle + lag
+    bits = first_order(before, switch) + first_order(after, cycles - switch + 1)
+    if late_glitch:
+        start, count = late_glitch
+        wrong = 1 if before > 0 else -1
+        bits[start:start + count] = [wrong] * count
+    release = release_cycle * PERIOD + PERIOD / 4
+    columns = {
+        "time": times,
+        "clk": [SUPPLY * clock(t) for t in times],
+        "bs": stream(bits, PERIOD / 2 + 2e-9 - PERIOD, times),
+        "rst": [SUPPLY * square(t, -1.0, release) for t in times],
+        "vdd": [SUPPLY] * len(times),
+        "x1p": [0.9] * len(times),
+        "x1n": [0.9] * len(times),
+        "x2p": [0.9] * len(times),
+        "x2n": [0.9] * len(times),
+        "vin": [before + (after - before) * square(t, step, 1.0) for t in times],
+    }
+    if railed:
+        name, level, until = railed
+        columns[name] = [level if t < until * PERIOD else 0.9 for t in times]
+    write(path, columns)
+
+
+def level_wave(path, levels, nodes=None, cycles=40):
+    """Piecewise-constant vectors: levels maps a name to [(from_s, value), ...] in time order."""
+    times = timeline(cycles)
+    columns = {"time": times, "vdd": [SUPPLY] * len(times)}
+    for name in ("x1p", "x1n", "x2p", "x2n"):
+        columns[name] = [0.9] * len(times)
+    for name, steps in {**(nodes or {}), **levels}.items():
+        values = []
+        for instant in times:
+            current = steps[0][1]
+            for start, value in steps:
+                if instant >= start:
+                    current = value
+            values.append(current)
+        columns[name] = values
+    write(path, columns)

@@ -1,0 +1,12 @@
+Siclide whole circuit with the clamp held in power-down, DC input near full scale
+* The copy of the top level is made by make cases, with the clamp's PD pin tied to VDD.
+.include build/cases/siclide_clamp_pd.spice
+.include benches/fixtures/macro.inc
+
+* vin is set by --at, in full-scale units.
+vinp INPS 0 {vcm + vin/2}
+vinn INNS 0 {vcm - vin/2}
+vpd PDS 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+
+.include benches/fixtures/dc_record.inc
+.end
