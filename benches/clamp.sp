@@ -1,4 +1,4 @@
-Dead-zone clamp threshold and gain, swept in u both ways
+Dead-zone clamp threshold, gain and lock margin, swept in u both ways
 
 * SOURCES
 * u and r are set by two bench sources, and behavioural sources turn them into
@@ -40,12 +40,13 @@ save uu vclp#branch vcln#branch
 
 * SWEEPS
 * dc1 sweeps x1 at r = 0 over both signs. dc2 and dc3 hold r at +0.9 and -0.9
-* and sweep x1 = u - r.
-dc vu -2.2 2.2 0.02
+* and sweep x1 = u - r. The sweeps run to 5 units, past the railed first
+* integrator, so that the lock margin covers an overload.
+dc vu -5 5 0.02
 alter vr dc = 0.9
-dc vu 0.9 2.2 0.02
+dc vu 0.9 5 0.02
 alter vr dc = -0.9
-dc vu -2.2 -0.9 0.02
+dc vu -5 -0.9 0.02
 
 * LINE FITS
 * Side 1 is u > 0 and side 2 is u < 0. The current that reduces v is fitted
@@ -80,6 +81,18 @@ foreach plot dc1 dc2 dc3
     end
     set u_{$plot}_{$side} = "$&ufit"
     set d_{$plot}_{$side} = "$&dfit"
+
+    * LOCK MARGIN
+    * The least of |u| - c(u) from 1.3 to 5 units, with c in uA. A sweep that
+    * stops short of 5 units leaves too few points and prints -1.
+    let current = sgn * (vcln#branch - vclp#branch) / 2 * 1e6
+    let reach = (x ge 1.2999) and (x le 5.0001)
+    let points = mean(reach) * length(reach)
+    let lock = -1
+    if points > 180
+      let lock = vecmin(reach * (x - current) + (1 - reach) * 100)
+    end
+    set lock_{$plot}_{$side} = "$&lock"
   end
 
   let dead = abs(v(uu)) le 1.1
@@ -99,6 +112,10 @@ echo "d_pos = $d_dc1_1"
 echo "d_pos = $d_dc2_1"
 echo "d_neg = $d_dc1_2"
 echo "d_neg = $d_dc3_2"
+echo "lock_margin = $lock_dc1_1"
+echo "lock_margin = $lock_dc2_1"
+echo "lock_margin = $lock_dc1_2"
+echo "lock_margin = $lock_dc3_2"
 foreach idead $idead_p_dc1 $idead_n_dc1 $idead_p_dc2 $idead_n_dc2 $idead_p_dc3 $idead_n_dc3
   let i_dead_na = 1e9 * $idead
   echo "i_dead_na = $&i_dead_na"

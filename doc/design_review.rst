@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it by hand and
 with a behavioural model of the normalised loop. A second reading of the plan added the last two
-cases. Each case below failed the plan as first written. The table gives the fix that was taken and the
+cases, and readings of the landed circuits added the rest. Each case below failed the plan or the
+circuit as first written. The table gives the fix that was taken and the
 run that now covers it. A case marked "not built" is carried in ``signoff/pending``.
 
 .. list-table::
@@ -73,12 +74,12 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - At 0.95 FS the second integrator reaches about 10 units, close to the rail at ss_cold. A step
        from -FS to +FS ratchets x1.
      - Recorded as listed cases outside CI.
-     - not built
+     - ``dc_level`` and ``step`` in ``make cases``, recorded in ``doc/cases.rst``
    * - 9
      - minor
      - References present while VDD ramps forward-bias the PMOS selector junctions.
      - The datasheet bounds the references and input to VDD + 0.3 V, and a ramp case is recorded.
-     - not built
+     - ``ramp`` and ``ramp_bounded`` in ``make cases`` (see case 19)
    * - 10
      - minor
      - Power coming up with PD low leaves the sequencer's flops unknown, so DV can rise before any
@@ -114,3 +115,47 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - A clamp bench holds U within 1.2 to 1.4 and d within 0.7 to 1.3, with the right sign, for
        both polarities at every corner. A disconnected clamp is planted as a fault.
      - ``clamp`` rows and the ``clamp_open`` fault
+   * - 15
+     - serious
+     - A gap between telemetry bursts lasts milliseconds, but ``wake`` powered down for 5 us only.
+       The floating integrator outputs can drift to a rail, and ``.op`` had found a state with both
+       first-integrator outputs at VSS.
+     - The whole circuit is started in power-down with all four integrator outputs at VSS, and again
+       at VDD, at every corner. Every start gave a valid stream 7.50 us after release, so the false
+       state was not reached from any of these starts. From VDD, X1 leaves the rail 0.75 us before
+       RST falls at ss_cold, which is the smallest margin.
+     - ``wake_rails`` in ``make cases``, recorded in ``doc/cases.rst``
+   * - 16
+     - minor
+     - The clamp hardly acts in this second-order loop. At 0.9 FS it changes neither the error nor
+       the headroom at tt.
+     - The overload and near-full-scale cases run with the clamp working and with it held in
+       power-down, and ``doc/cases.rst`` states what it changes. The model's curve of SNDR against
+       amplitude both ways is not built.
+     - ``overload``, ``step`` and ``dc_level`` with their ``_noclamp`` twins in ``make cases``
+   * - 17
+     - minor
+     - The clamp threshold's mismatch sigma was 0.035 to 0.06 units, so 1.2 to 1.4 was not held at
+       3 sigma, and no row had samples.
+     - Longer current sources at the same gate area in the threshold path. The clamp rows have
+       companions over 8 fixed-seed samples at tt.
+     - ``clamp_*_mismatch`` rows
+   * - 18
+     - serious
+     - After 1.1 FS for 20 us and a return to 0.5 FS the loop never recovered at tt, ss_hot and
+       ff_hot, and a step from -FS to +FS locked at tt. Beyond its knee the clamp's current grew
+       two to three times faster than d = 1, so with x1 on its rail the clamp current exceeded
+       u - r. The second integrator then held a mean below r, and x1 was never driven off the rail.
+       The same balance held x1 at 2.2 to 2.4 units at 0.9 FS at ss_cold (headroom 44 mV).
+     - Each side of the clamp is sensed on the pair device with the high gate, whose tail keeps its
+       headroom, so beyond the knee c(u) only flattens. A new row holds |u| - c(u) at 1.1 units or
+       more from U to 5 units. It reads 1.21 to 1.30 over the corners, and the overload recovers at
+       every corner.
+     - ``clamp_lock_margin`` rows, ``overload`` and ``dc_level`` in ``make cases``
+   * - 19
+     - minor
+     - With the references at full value while VDD ramps from zero, VREFP sinks up to 35 mA through
+       the selector junctions (ff_hot), until VDD passes 1.0 to 1.3 V.
+     - The datasheet bounds the references and the input to VDD + 0.3 V. Within that bound the
+       peak is 22 uA at ff_hot, and every start is clean.
+     - ``ramp`` and ``ramp_bounded`` in ``make cases``

@@ -40,8 +40,8 @@ XMT5 vcg IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 p
 XMS1 fs1 ap s1 s1 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide lvt, headroom at -40 C
 XMS2 fs2 an s2 s2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRS s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=670 $ sets d
-XMR1 VDD la r1 r1 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ replica of XMS1
-XMR2 fr lb r2 r2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ replica of XMS2
+XMR1 fr la r1 r1 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ replica of XMS1, folded into qr
+XMR2 VDD lb r2 r2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ replica of XMS2, drain at VDD
 XRR r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=670 $ matches XRS
 
 * FOLDING SOURCES AND CASCODES
@@ -58,38 +58,42 @@ XMC2 qp vcg fs2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 
 XMCR qr vcg fr VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * THRESHOLD CURRENT
-* qp takes the fold of XMS2, which grows with u, and XMQP removes the fold of its
-* replica XMR2, so only the excess beyond U is left for XMRP. qn is the mirror case.
+* Each side is sensed on the pair device with the high gate. The low gate falls by
+* u/6 and its tail leaves saturation near |u| = 2.5, so a fold taken on that side
+* rises two to three times too steeply past the knee and can hold x1 on a rail.
+* qn takes the fold of XMS1, which falls as u rises, and XMQN sinks the fold of
+* its replica XMR1, so beyond +U the rectifier XMRN supplies the difference. qp is
+* the mirror case.
 XMQR qr qr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, low output conductance, matching
 XMQP qp qr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMQN qn qr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * RECTIFIERS AND OUTPUTS
-* The rectifier diodes hold XMQP and XMQN near the drain voltage of XMQR over the
-* linear range. A larger diode lowers that voltage and moves the knee below U.
-XMRP qp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ W/L of a fast diode, area for d
-XMOPA ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, gain of 2
-XMOPB ICLP qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMXP yp qp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMYP yp yp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ matched to its outputs for d
-XMOQA ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two units, gain of 2
-XMOQB ICLN yp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMRN qn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMRP
-XMONA ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMONB ICLN qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMXN yn qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMYN yn yn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMYP
-XMOMA ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMOMB ICLP yn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* The rectifiers are hvt to hold qn and qp at least 0.2 V below the cascode
+* sources at ff_hot, so XMC1 and XMC2 stay saturated while the clamp conducts.
+XMRN qn qn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ rectifier beyond +U
+XMOQA ICLN qn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two units, gain of 2
+XMOQB ICLN qn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMXP yp qn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ output PMOS match the rectifier for d
+XMYP yp yp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matched to its outputs for d
+XMOPA ICLP yp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, gain of 2
+XMOPB ICLP yp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRP qp qp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMRN, beyond -U
+XMOMA ICLP qp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMOQA
+XMOMB ICLP qp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMXN yn qp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMXP
+XMYN yn yn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMYP
+XMONA ICLN yn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMOPA
+XMONB ICLN yn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * POWER-DOWN CLAMPS
 XMZ1 vpb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, gate switches
-XMZ2 yp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZ3 yn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ2 qn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ3 qp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZ4 IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZ5 qr PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZ6 qp PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZ7 qn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ6 yp PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ7 yn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZ8 la PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZ9 lb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
