@@ -656,7 +656,20 @@ does. At ss_cold it gives 2.16 uA at u = 3, above the 2.05 that x1 needs at 0.95
 second operating point seen in the DC runs. With x1 on its rail (about 3.5 units at tt) the clamp
 gives 3.70 uA at u = 4, which holds the stream mean at 4.0 - 3.70 = 0.30, as measured, below the
 0.5 FS input, so x1 is never driven off the rail. The clamp must give less than u - 1 of current at
-every u up to the rail value of x1 at every corner. The clamp's circuit was not changed in this work.
+every u up to the rail value of x1 at every corner. The tables above were made on that clamp.
+
+The clamp was then mended: each side is sensed on the pair device with the high gate, and the clamp
+bench holds |u| - c(u) at 1.1 units or more (``clamp_lock_margin``). On the mended clamp, again on
+2026-12-23 with integ1 extracted and the rest schematic:
+
+- ``signoff sim sweeps/cases.toml overload --corner tt,ff_hot`` recovered at both corners (error at
+  the end 0.02 and 0.00% FS, recovery 0.25 us). A copy of the same clamp also recovered at ss_cold
+  and ss_hot, after the reversed overload and after the full-scale step at tt.
+- ``signoff sim signoff/siclide.toml dc_0p9 --corner tt,ss_cold,ss_hot,ff_hot`` met both rows,
+  headroom 519 to 713 mV (ss_cold 520 mV).
+- c(u) at u = 2, 3, 4, 5 is 0.67, 1.56, 2.12, 2.32 uA at tt and 0.76, 1.79, 2.54, 2.76 uA at ff_hot.
+
+The near-full-scale DC, step and overload tables were not re-run in full on the mended clamp.
 
 Runs
 ----

@@ -27,9 +27,14 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/siclide.toml` on 2026-12-23, on the
-schematic (no block is drawn yet), with the kit's corner models, estimated wire loads and junction
-areas. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V
+The table below comes from one run of `signoff run signoff/siclide.toml` on 2026-12-23 made before
+the first integrator was drawn and the clamp was mended, on the schematic, with the kit's corner
+models, estimated wire loads and junction areas. The first integrator is now drawn in Magic
+(`doc/layout.rst`) and every bench simulates it extracted. Single-bench runs on the extracted first
+integrator (`signoff sim`, 2026-12-23) gave noise of 14.9 to 18.0 uVrms, integ1 phase margins of
+70.8 to 86.9 deg (dm) and 86.0 to 96.1 deg (cm), and 0.9 FS headroom of 519 to 713 mV over the four
+corners. The clamp's lock margin, the comparator offset and the 0 FS offset rows are new, and a
+whole sign-off run on the present design has not been made yet, so the table is not final. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V
 and 85 C, with resistors and capacitors high at ss and low at ff.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
@@ -65,7 +70,7 @@ on one core (`make run`, 2026-12-23), and the whole `signoff run` took 15 to 20 
 
 | cell | file | function |
 |---|---|---|
-| `integ1` | `spice/integ1.spice` | first integrator: two-stage Miller OTA with CT CMFB, 100 k input and DAC resistors, C1 = 12.5 pF |
+| `integ1` | `spice/integ1.spice`, `layout/integ1.tcl` | first integrator (drawn): two-stage Miller OTA with CT CMFB, 100 k input and DAC resistors, C1 = 12.5 pF |
 | `integ2` | `spice/integ2.spice` | second integrator: smaller OTA, 500 k / 250 k / 500 k inputs, C2 = 5.6 pF, summing nodes brought out for the clamp |
 | `clamp` | `spice/clamp.spice` | dead-zone transconductor: u/3 divider, degenerated pairs against a reference ladder, U = 1.3, d = 1 |
 | `comp` | `spice/comp.spice` | summing divider for e - c y, StrongARM, SR latch, retiming flip-flop on the falling edge |
@@ -116,3 +121,5 @@ are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
 - `doc/loop.rst`: the loop, its coefficients and the component values
 - `doc/design_review.rst`: the cases found against the plan and the run that covers each
 - `doc/design_notes.rst`: failures met while designing, with their causes and fixes
+- `doc/layout.rst`: the drawn first integrator, its matching and its extracted figures
+- `doc/cases.rst`: the corner crossings and listed cases (`make crossings`, `make cases`), failures included
