@@ -27,33 +27,38 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from one run of `signoff run signoff/siclide.toml` on 2026-12-23 made before
-the first integrator was drawn and the clamp was mended, on the schematic, with the kit's corner
-models, estimated wire loads and junction areas. The first integrator is now drawn in Magic
-(`doc/layout.rst`) and every bench simulates it extracted. Single-bench runs on the extracted first
-integrator (`signoff sim`, 2026-12-23) gave noise of 14.9 to 18.0 uVrms, integ1 phase margins of
-70.8 to 86.9 deg (dm) and 86.0 to 96.1 deg (cm), and 0.9 FS headroom of 519 to 713 mV over the four
-corners. The clamp's lock margin, the comparator offset and the 0 FS offset rows are new, and a
-whole sign-off run on the present design has not been made yet, so the table is not final. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V
-and 85 C, with resistors and capacitors high at ss and low at ff.
+The table below comes from one whole run of `signoff run signoff/siclide.toml` on 2026-12-23 (commit
+d8b0aae, 1434 s on eight cores), which ended SIGNOFF OPEN with 27 of 35 rows met and every failing row
+in `signoff/pending`. Every bench simulated the first integrator extracted from its Magic layout
+(`doc/layout.rst`, capacitance only) and the other blocks on the schematic, with the kit's corner
+models, estimated wire loads and junction areas. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and
+-40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with resistors and capacitors high at ss and low
+at ff. Mismatch rows run 8 fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 16.2 | 14.9 | 17.9 | 16.9 | schematic, .noise |
-| 0.9 FS DC error (% FS) | <= 2 | 0.02 | 0.04 | 0.04 | 0.02 | schematic |
-| 0.9 FS headroom to either rail (mV) | >= 150 | 737 | 451 | 520 | 529 | schematic |
-| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0.02 to 0.10 | | | | schematic |
-| active power at 0.3 FS (mW) | <= 1.7 | 0.905 | | | | schematic |
-| power-down release to data-valid (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | schematic |
-| error over 200 cycles after data-valid (% FS) | <= 2 | 0.02 | 0.02 | 0.02 | 0.00 | schematic |
-| power-down current, +0.9 / -0.9 FS (uA) | <= 1 | | | | 0.0074 / 0.0057 | schematic |
-| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 93 / 103 | 101 / 108 | 99 / 108 | 86 / 99 | schematic |
-| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 79 / 102 | 82 / 105 | 80 / 106 | 76 / 99 | schematic |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.8 | 14.4 | 17.8 | 16.6 | extracted integ1, .noise |
+| 0.9 FS DC error (% FS) | <= 2 | 0.02 | 0.06 | 0.04 | 0.02 | extracted integ1 |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 713 | 519 | 621 | 519 | extracted integ1 |
+| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
+| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.12 | | | | extracted integ1 |
+| active power at 0.3 FS (mW) | <= 1.7 | 0.901 | | | | extracted integ1 |
+| power-down release to data-valid (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
+| error over 200 cycles after data-valid (% FS) | <= 2 | 0.02 | 0.06 | 0.02 | 0.00 | extracted integ1 |
+| power-down current (uA) | <= 1 | | | | 0.0062 to 0.0079 | extracted integ1 |
+| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 78 / 91 | 87 / 96 | 86 / 96 | 71 / 86 | extracted integ1 |
+| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 79 / 102 | 82 / 105 | 80 / 106 | 76 / 99 | extracted integ1 |
 | bias start-up (us) | <= 2 | 0.33 | 0.53 | 0.35 | 0.13 | schematic |
-| clamp threshold U, either polarity | 1.2 to 1.4 | 1.30 | 1.31 | 1.30 | 1.29 | schematic |
-| clamp gain d, either polarity | 0.7 to 1.3 | 0.98 | 0.89 | 0.85 | 1.09 | schematic |
+| clamp threshold U, either polarity | 1.2 to 1.4 | 1.30 | 1.32 | 1.30 | 1.27 | schematic |
+| clamp threshold U, 8 mismatch samples | 1.2 to 1.4 | 1.24 to 1.33 | | | | schematic |
+| clamp gain d, either polarity | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
+| clamp gain d, 8 mismatch samples | 0.7 to 1.3 | 0.87 to 1.03 | | | | schematic |
+| clamp lock margin (DAC units) | >= 1.1 | 1.29 | 1.30 | 1.29 | 1.21 | schematic |
+| clamp lock margin, 8 mismatch samples | >= 1.1 | 1.22 to 1.30 | | | | schematic |
 | comparator resolution of 1 mV (ns) | <= 20 | 0.80 | 1.30 | 1.04 | 0.72 | schematic |
+| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.4 | | | | schematic |
 | DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
+| first integrator a Ts, alone (`signoff run signoff/integ1.toml`, 2026-12-23) | 0.30 to 0.53 | 0.38 | 0.31 | | 0.48 | extracted integ1 |
 | model SNDR at -6 dBFS and at 0.8 FS | >= 74 / 65 dB | not built | | | | model |
 | model against transistors, RMS swing of x1 | <= 10 % | not built | | | | model |
 
@@ -64,7 +69,8 @@ at ff_hot, through the resistor networks between the two input pins, and none fr
 
 The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis. One
 `dc_0p3` transient at tt (68 us of about 370 transistors, with the sequencer in Icarus) took 4 min 28 s
-on one core (`make run`, 2026-12-23), and the whole `signoff run` took 15 to 20 minutes on eight cores.
+on one core (`make run`, 2026-12-23). The whole `signoff run` above took 24 minutes on eight cores, and
+CI on a clean clone (`.ci/run`, the same commit) took 1438 s.
 
 ## Blocks
 
