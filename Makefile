@@ -80,7 +80,8 @@ CASES := \
 	"dc_0p95 dc_level dc_level_noclamp --corner tt,ss_hot,ff_hot --at vin=0.95" \
 	"dc_0p9 dc_level --corner ss_cold --at vin=0.9,-0.9" \
 	"overload_1p5 overload overload_noclamp --corner tt --at over=1.5" \
-	"clamp_wide clamp_wide --corner $(SIGNOFF_CORNERS)"
+	"clamp_wide clamp_wide --corner $(SIGNOFF_CORNERS)" \
+	"currents currents --corner tt,ff_hot --at pd=0,1"
 
 cases: SHELL := /bin/bash
 crossings: SHELL := /bin/bash
@@ -89,3 +90,57 @@ cases: rtl build/cases/siclide_clamp_pd.spice
 	  signoff sim sweeps/cases.toml "$$@" --samples 0 -j 3 --out build/cases/$$folder 2>&1 \
 	    | tee build/cases/$$folder.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || status=1; done; exit $$status
+
+# Sequencer's testbench and stock flow by hand, outside signoff
+.PHONY: seq_tb seq_flow
+
+seq_tb:
+	bash benches/logic/seq_tb.sh
+
+seq_flow:
+	bash benches/logic/seq_flow.sh
+
+# Model sweeps, outside CI and recorded in doc/model.rst
+.PHONY: sweep-tsc sweep-amplitude
+
+sweep-tsc:
+	mkdir -p build/sweeps
+	python3 tools/modelsweep.py ts_c --out build/sweeps/ts_c.csv -j 4
+
+sweep-amplitude:
+	mkdir -p build/sweeps
+	python3 tools/modelsweep.py amplitude --out build/sweeps/amplitude.csv -j 4
+
+# Datasheet plots from the model bench, the amplitude sweep and the wake bench at tt, outside CI.
+# Run without -j: the sweep and the benches already use several cores.
+.PHONY: plots
+PLOTS_DIR ?= build/plots
+MODEL_BITS := $(PLOTS_DIR)/model/spec/model/tt/sndr_m6dbfs_db.bits
+WAKE_WAVE := $(PLOTS_DIR)/wake/spec/wake/tt/wave.txt
+
+plots: $(PLOTS_DIR)/spectrum.png $(PLOTS_DIR)/amplitude.png $(PLOTS_DIR)/wake.png
+
+$(MODEL_BITS): rtl model/siclide.sv model/siclide_tb.sv tools/modelbench.py
+	rm -rf $(PLOTS_DIR)/model
+	signoff sim signoff/siclide.toml model --corner tt --out $(PLOTS_DIR)/model
+	test -s $@
+
+$(PLOTS_DIR)/spectrum.csv: $(MODEL_BITS) tools/sndr.py
+	python3 tools/sndr.py $< --fin 1000 --amplitude 0.5012 --skip 2048 --spectrum $@
+
+$(PLOTS_DIR)/amplitude.csv: model/siclide.sv tools/modelsweep.py tools/modelbench.py
+	mkdir -p $(dir $@)
+	python3 tools/modelsweep.py amplitude -j 2 --work $(PLOTS_DIR)/sweeps --out $@
+
+$(WAKE_WAVE): build/rtl/seq.vvp benches/wake.sp $(wildcard spice/*.spice)
+	rm -rf $(PLOTS_DIR)/wake
+	signoff sim signoff/siclide.toml wake --corner tt --out $(PLOTS_DIR)/wake || { rm -f $@; exit 1; }
+
+$(PLOTS_DIR)/spectrum.png: $(PLOTS_DIR)/spectrum.csv tools/plots.py
+	python3 tools/plots.py spectrum $< $@
+
+$(PLOTS_DIR)/amplitude.png: $(PLOTS_DIR)/amplitude.csv tools/plots.py
+	python3 tools/plots.py amplitude $< $@
+
+$(PLOTS_DIR)/wake.png: $(WAKE_WAVE) tools/plots.py
+	python3 tools/plots.py wake $< $@

@@ -117,3 +117,29 @@ Comparator and DAC
   edges and the DAC-leg check are now placed about the measured offset.
 - **meas results read as figures.** ngspice prints every ``meas`` result as ``name = value``, which the
   sign-off reads as a figure. Every ``meas`` in the benches writes to /dev/null.
+
+Model and its benches
+---------------------
+
+- **Time steps drifting off the clock.** With a 1 ps time precision the model's step of 250 ns / 32 was
+  rounded, and the steps slid along the clock by half a nanosecond in every thousand. Edges were then
+  seen a step early or late at random, which read as a white floor and 63 dB at -6 dBFS. The model and
+  its testbench use a 1 fs precision, in which every step and half step is exact.
+- **Clamp acting in the AC fixture.** The shared fixture of the noise, stability and model benches held
+  both references at the common mode, and the clamp takes its threshold from a ladder on them. Its dead
+  zone closed, so the clamp acted on the second integrator around zero. The integ2 rate read 0.63 of its
+  design value in the first model deck, which is how it was found. The clamp's ladder now takes the
+  true references in the fixture. The noise at tt fell from 15.83 to 15.41 uVrms and the phase
+  margins did not move.
+- **Open X2 in the AC fixture.** The fixture holds X2 with a servo that crosses over near 0.3 Hz, so
+  between about 1 Hz and a few hundred hertz X2 runs open and drives the comparator's divider, whose
+  current reaches the first integrator through the 10 ohm reference lines. The first integrator's
+  transfer then showed a DC gain of 40. The model decks read each OTA's gain from its output over its
+  own summing nodes.
+- **Top-level cells missing in a command bench.** A command bench gets only the cells that it lists,
+  and the top level also uses the kit's hd buffer for RST and DV. The agreement bench lists it.
+- **Sequencer not loaded in a command bench.** The composed deck included ``spice/siclide.spice`` as a
+  file, so its ``$ROOT`` reached ngspice unfilled, Icarus found no sequencer, and the run went on with
+  RST and DV undriven. The bench now writes the project's included files inline with ``$ROOT`` filled
+  in, fails on "unable to open", and fails when DV has not risen by the end of settling.
+

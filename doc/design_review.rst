@@ -159,3 +159,22 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - The datasheet bounds the references and the input to VDD + 0.3 V. Within that bound the
        peak is 22 uA at ff_hot, and every start is clean.
      - ``ramp`` and ``ramp_bounded`` in ``make cases``
+   * - 20
+     - minor
+     - The AC fixture of the noise and stability benches held both references at the common mode,
+       which also closed the clamp's dead zone, so every AC bench ran the clamp as a gain of about 0.4
+       on the second integrator and added its noise.
+     - The clamp's ladder takes the true references in the fixture. Noise at tt fell from 15.83 to
+       15.41 uVrms.
+     - ``noise``, ``stab1``, ``stab2``, and ``integ2_ac`` in the ``model`` bench, whose k Ts reads
+       0.98 at tt
+   * - 21
+     - serious
+     - Over the corners' RC spread (a Ts from 0.29 to 0.48) the model's SNDR at -6 dBFS falls to
+       74.6 dB at ff_hot, 0.6 dB above the specification's 74 dB, and the stretch row of 80 dB is
+       missed everywhere. The quantization noise sets it, because a Ts · k Ts is about 0.4.
+     - No fix taken. The joint sweep of a Ts and c shows that no single c lifts the worst corner by
+       more than the sweep's spread, and that a larger a Ts with c = 0.6 would reach about 78 dB,
+       which needs a smaller C1 in the drawn integrator (``doc/model.rst``).
+     - ``model`` bench, ``make sweep-tsc``
+

@@ -1,0 +1,17 @@
+set period 250.0
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+
+# PD is not timed. Its assertion clears every register at once. At the first edge after its release
+# every register but the first synchronising flip-flop still sees its cleared value at its D input.
+set_false_path -from [get_ports pd]
+set_input_transition 0.5 [get_ports {clk pd}]
+
+# RST and DV drive the kit buffers ahead of the analog switches.
+set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {rst dv}]
+set_load 0.02 [get_ports {rst dv}]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -1,0 +1,189 @@
+// Self-checking testbench of the wake-up sequencer driving the modulator model.
+`timescale 1ns / 1fs
+
+module seq_tb;
+
+  localparam real TS_NS      = 250.0;
+  localparam real EDGE_GAP   = 60.0;    // PD moves this long after a rising edge
+  localparam int  SYNC       = 2;       // synchroniser stages
+  localparam int  N_BIAS     = 12;
+  localparam int  N_SETTLE   = 16;
+  localparam int  RST_EDGE   = SYNC + N_BIAS;
+  localparam int  DV_EDGE    = RST_EDGE + N_SETTLE;
+  localparam int  FOLLOW     = DV_EDGE + 4;
+  localparam int  WINDOW     = 200;
+  localparam real VIN        = 0.3;
+  localparam real MEAN_TOL   = 0.02;    // 2 % FS, as the wake-up error row
+  localparam int  MAX_RUN    = 8;       // longest run of equal bits at 0.3 FS
+  localparam int  MAX_CYCLES = 2000;
+
+  logic clk = 1'b0;
+  logic pd  = 1'b1;
+  logic rst, dv, bs;
+  real  vin = VIN;
+  real  x1_v, x2_v;
+
+  int failures = 0;
+  int cycles   = 0;
+  int rst_fall, dv_rise;
+
+  seq sequencer (.clk(clk), .pd(pd), .rst(rst), .dv(dv));
+
+  siclide_model modulator (
+    .clk(clk), .pd(pd), .rst(rst), .vin(vin), .bs(bs), .x1_v(x1_v), .x2_v(x2_v)
+  );
+
+  always #(TS_NS / 2.0) clk = ~clk;
+
+  // CYCLE GUARD
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles > MAX_CYCLES) $fatal(1, "no result after %0d cycles", MAX_CYCLES);
+  end
+
+  // CHECKS
+  task automatic check(input bit pass, input string what);
+    if (!pass) begin
+      failures++;
+      $display("FAIL %0.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  task automatic to_gap();
+    @(posedge clk);
+    #(EDGE_GAP);
+  endtask
+
+  // Holds PD for a number of rising edges and checks the outputs at each of them.
+  task automatic hold_pd(input int edges, input string label);
+    bit held = 1'b1;
+    pd = 1'b1;
+    #1;
+    check(rst === 1'b1 && dv === 1'b0, {label, ": RST not high or DV not low at once on PD"});
+    repeat (edges) begin
+      @(posedge clk);
+      #1;
+      if (rst !== 1'b1 || dv !== 1'b0) held = 1'b0;
+    end
+    check(held, {label, ": RST or DV moved while PD was high"});
+    #(EDGE_GAP - 1.0);
+    pd = 1'b0;
+  endtask
+
+  // Counts rising edges after a release and notes the first with RST low and the first with DV high.
+  task automatic follow(input int edges, input string label);
+    bit steady = 1'b1;
+    rst_fall = 0;
+    dv_rise  = 0;
+    for (int n = 1; n <= edges; n++) begin
+      @(posedge clk);
+      #1;
+      // Icarus 13 calls any concatenation unknown here, so each output is tested alone.
+      if ($isunknown(rst) || $isunknown(dv)) steady = 1'b0;
+      if (rst_fall == 0 && rst === 1'b0) rst_fall = n;
+      if (dv_rise == 0 && dv === 1'b1) dv_rise = n;
+      if (rst_fall != 0 && rst !== 1'b0) steady = 1'b0;
+      if (dv_rise != 0 && dv !== 1'b1) steady = 1'b0;
+      if (rst === 1'b1 && dv !== 1'b0) steady = 1'b0;
+    end
+    check(steady, {label, ": RST rose again, DV fell, DV was high with RST, or an output was unknown"});
+  endtask
+
+  task automatic full_count(input string label);
+    follow(FOLLOW, label);
+    check(rst_fall == RST_EDGE,
+          $sformatf("%s: RST fell at edge %0d after the release, expected %0d", label, rst_fall, RST_EDGE));
+    check(dv_rise - rst_fall == N_SETTLE,
+          $sformatf("%s: DV rose %0d edges after RST fell, expected %0d",
+                    label, dv_rise - rst_fall, N_SETTLE));
+  endtask
+
+  // Bit n is decided at a rising edge and read a quarter period later. The mean is sinc2-weighted.
+  task automatic stream(input string label);
+    real weighted = 0.0, total = 0.0, weight, mean;
+    int run = 0, longest = 0;
+    bit last, valid = 1'b1, known = 1'b1;
+    for (int n = 0; n < WINDOW; n++) begin
+      @(posedge clk);
+      #(TS_NS / 4.0);
+      if ($isunknown(bs)) known = 1'b0;
+      if (rst !== 1'b0 || dv !== 1'b1) valid = 1'b0;
+      weight = (n < WINDOW / 2) ? n + 1 : WINDOW - n;
+      weighted += weight * (bs ? 1.0 : -1.0);
+      total += weight;
+      run = (n > 0 && bs == last) ? run + 1 : 1;
+      if (run > longest) longest = run;
+      last = bs;
+    end
+    mean = weighted / total;
+    check(known, {label, ": BS unknown"});
+    check(valid, {label, ": RST or DV moved during the bit-stream window"});
+    check(mean > VIN - MEAN_TOL && mean < VIN + MEAN_TOL,
+          $sformatf("%s: bit-stream mean %.4f against %.2f", label, mean, VIN));
+    check(longest <= MAX_RUN, $sformatf("%s: %0d equal bits in a row", label, longest));
+  endtask
+
+  initial begin
+    // PLAIN RELEASE
+    to_gap();
+    hold_pd(4, "power-up");
+    full_count("plain release");
+    stream("plain release");
+
+    // PD DURING THE BIAS COUNT
+    to_gap();
+    hold_pd(2, "before the bias count");
+    follow(8, "bias count");
+    check(rst_fall == 0 && dv_rise == 0,
+          $sformatf("bias count: RST fell at edge %0d or DV rose at edge %0d, before edge 8",
+                    rst_fall, dv_rise));
+    #(EDGE_GAP - 1.0);
+    hold_pd(3, "PD in the bias count");
+    full_count("release after the bias count");
+
+    // PD DURING THE SETTLE COUNT
+    to_gap();
+    hold_pd(2, "before the settle count");
+    follow(RST_EDGE + 6, "settle count");
+    check(rst_fall == RST_EDGE && dv_rise == 0,
+          $sformatf("settle count: RST fell at edge %0d, expected %0d, and DV rose at edge %0d",
+                    rst_fall, RST_EDGE, dv_rise));
+    #(EDGE_GAP - 1.0);
+    hold_pd(3, "PD in the settle count");
+    full_count("release after the settle count");
+
+    // PD GLITCHES
+    // PD clears every register at once, so a glitch of any width restarts the whole count from its
+    // falling edge, synchroniser included.
+    to_gap();
+    hold_pd(2, "before the glitches");
+    follow(RST_EDGE + 6, "settle count before a glitch");
+    #(EDGE_GAP - 1.0);
+    pd = 1'b1;
+    #1;
+    check(rst === 1'b1 && dv === 1'b0, "40 ns glitch: RST not high or DV not low at once");
+    #39;
+    pd = 1'b0;
+    full_count("after a 40 ns glitch between edges");
+
+    #(TS_NS - 50.0 - 1.0);
+    pd = 1'b1;
+    #1;
+    check(rst === 1'b1 && dv === 1'b0, "100 ns glitch: DV not low or RST not high at once");
+    #99;
+    pd = 1'b0;
+    full_count("after a 100 ns glitch across an edge");
+    stream("after the glitches");
+
+    // PD WHILE DATA IS VALID
+    to_gap();
+    check(dv === 1'b1, "data valid: DV low before PD");
+    hold_pd(4, "PD while data is valid");
+    full_count("release after data valid");
+    stream("release after data valid");
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,478 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "modelbench"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import modelbench  # noqa: E402
+from modelbench import E_UNIT, TS, X1_UNIT, BenchError  # noqa: E402
+from modelsweep import TYPICAL  # noqa: E402
+from sndr import SndrError  # noqa: E402
+
+HEADER = "/corner/header.spice"
+NETLIST = "/corner/netlist.spice"
+
+A_RATE = TYPICAL["a_ts"] / TS
+K_RATE = TYPICAL["k_ts"] / TS
+GAIN1 = TYPICAL["gain1"]
+GAIN2 = TYPICAL["gain2"]
+FU1 = TYPICAL["fu1_hz"]
+FU2 = TYPICAL["fu2_hz"]
+
+# Leaks as in the model, from x1 = A1 (r - y) and e = A2 v / (4 E_UNIT) at DC
+LEAK1 = A_RATE / GAIN1
+LEAK2 = K_RATE * 4 * E_UNIT / GAIN2
+
+
+# DECKS
+
+def project(tmp_path):
+    """A small project: a top level that names $ROOT, a fixture that includes another, a cell file."""
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "benches" / "fixtures").mkdir(parents=True)
+    (tmp_path / "spice" / "siclide.spice").write_text(
+        '.subckt siclide A\n.ends\n.model seq_logic d_cosim sim_args=["$ROOT/build/rtl/seq.vvp"]\n')
+    (tmp_path / "spice" / "integ1.spice").write_text(".subckt integ1 A\n.ends\n")
+    (tmp_path / "benches" / "fixtures" / "loop.inc").write_text(
+        "Vloop LOOP 0 1\n.include benches/fixtures/inner.inc\n")
+    (tmp_path / "benches" / "fixtures" / "inner.inc").write_text("Rinner LOOP 0 1k\n")
+    return str(tmp_path)
+
+
+def composed(root, text=None):
+    if text is None:
+        text = (CASES / "deck.sp").read_text()
+    return modelbench.compose(text, HEADER, NETLIST, root).splitlines()
+
+
+def test_header_and_netlist_follow_the_title(tmp_path):
+    assert composed(project(tmp_path))[:4] == [
+        "compose case: the title line stays first",
+        ".option num_threads=1",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+    ]
+
+
+def test_cells_are_dropped_and_project_files_inlined_in_order(tmp_path):
+    root = project(tmp_path)
+    assert composed(root)[4:] == [
+        "* spice/siclide.spice",
+        ".subckt siclide A",
+        ".ends",
+        f'.model seq_logic d_cosim sim_args=["{root}/build/rtl/seq.vvp"]',
+        "* benches/fixtures/loop.inc",
+        "Vloop LOOP 0 1",
+        "* benches/fixtures/inner.inc",
+        "Rinner LOOP 0 1k",
+        ".include /fixed/stab.inc",
+        f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/seq.vvp"] delay=100p',
+        "Vdd VDD 0 1.8",
+        ".end",
+    ]
+
+
+def test_every_listed_cell_is_dropped(tmp_path):
+    text = "\n".join(composed(project(tmp_path)))
+    for cell in modelbench.CELLS:
+        assert f"spice/{cell}.spice" not in text
+    assert ".subckt integ1" not in text
+
+
+def test_project_deck_leaves_no_relative_include():
+    lines = composed(str(ROOT), (ROOT / "benches" / "model" / "integ1_ac.sp").read_text())
+    assert "* benches/fixtures/loop.inc" in lines
+    assert "* benches/model/ac.inc" in lines
+    assert not any(line.lower().startswith(".include") and "/" not in line.split()[1][:1]
+                   for line in lines)
+    assert not any("$ROOT" in line for line in lines)
+
+
+def test_root_in_an_include_is_replaced_once(tmp_path):
+    root = project(tmp_path)
+    lines = composed(root, "title\n.include $ROOT/benches/fixtures/inner.inc\n")
+    assert lines[4:] == ["* " + root + "/benches/fixtures/inner.inc", "Rinner LOOP 0 1k"]
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        composed(project(tmp_path), "title\n.include benches/fixtures/gone.inc\n")
+
+
+def test_include_loop_fails(tmp_path):
+    root = project(tmp_path)
+    (tmp_path / "benches" / "fixtures" / "inner.inc").write_text(".include benches/fixtures/loop.inc\n")
+    with pytest.raises(BenchError, match="includes itself"):
+        composed(root, "title\n.include benches/fixtures/loop.inc\n")
+
+
+def test_empty_deck_fails():
+    with pytest.raises(BenchError):
+        modelbench.compose("", HEADER, NETLIST, "/project")
+
+
+# FIGURES
+
+def test_figures_are_read_in_order_and_other_lines_ignored():
+    figures = modelbench.parse_figures((CASES / "ngspice.log").read_text())
+    finite = {name: values for name, values in figures.items() if all(map(math.isfinite, values))}
+    assert finite == {
+        "ota_gain": [5460.2],
+        "h_re_10k": [-0.00918],
+        "h_im_10k": [-12.7323],
+        "u_pos": [1.28, 1.32],
+        "d_pos": [0.95],
+    }
+    assert set(figures) - set(finite) <= {"drift", "skew", "trim", "offset"}
+
+
+@pytest.mark.parametrize("value", ["abc", "1.2.3", "12mV", "-1.#IND", "nan", "-nan", "inf", "1e999"])
+def test_garbled_value_is_never_a_finite_figure(value):
+    figures = modelbench.parse_figures(f"a_ts = {value}\n")
+    assert all(not math.isfinite(number) for number in figures.get("a_ts", []))
+    with pytest.raises(BenchError):
+        modelbench.one(figures, "a_ts", "deck")
+
+
+@pytest.mark.parametrize("text", ["u_pos = 1.3\nu_pos = abc\n", "u_pos = abc\nu_pos = 1.3\n"],
+                         ids=["garbled_last", "garbled_first"])
+def test_garbled_repeat_of_a_figure_fails(text):
+    with pytest.raises(BenchError):
+        modelbench.one(modelbench.parse_figures(text), "u_pos", "clamp")
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_repeated_values_are_averaged(values):
+    assert modelbench.one({"u_pos": values}, "u_pos", "clamp") == pytest.approx(1.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("figures", [{}, {"u_pos": []}, {"u_neg": [1.3]}])
+def test_missing_figure_fails(figures):
+    with pytest.raises(BenchError, match="clamp: no 'u_pos"):
+        modelbench.one(figures, "u_pos", "clamp")
+
+
+@pytest.mark.parametrize("values", [[math.nan], [math.inf], [1.3, math.nan], [-math.inf, 1.3]])
+def test_non_finite_figure_fails(values):
+    with pytest.raises(BenchError, match="not finite"):
+        modelbench.one({"u_pos": values}, "u_pos", "clamp")
+
+
+# INTEGRATORS
+
+def transfer(frequency, rate, pole_hz, leak, sign):
+    omega = 2 * math.pi * frequency
+    return sign * rate / (1j * omega + leak) / (1 + 1j * frequency / pole_hz)
+
+
+def ac_figures(rate, pole_hz, gain, leak=0.0, sign=1):
+    """Figures of an AC deck for an integrator of rate V/V/s with a leak (rad/s) and an extra pole."""
+    low = transfer(modelbench.RATE_HZ, rate, pole_hz, leak, sign)
+    high = transfer(modelbench.LAG_HZ, rate, pole_hz, leak, sign)
+    return {
+        "ota_gain": [gain],
+        "h_re_10k": [low.real],
+        "h_im_10k": [low.imag],
+        "h_re_2meg": [high.real],
+        "h_im_2meg": [high.imag],
+    }
+
+
+INTEGRATORS = {
+    "integ1": (A_RATE * X1_UNIT, X1_UNIT, FU1, GAIN1, LEAK1),
+    "integ2": (K_RATE * E_UNIT, E_UNIT, FU2, GAIN2, LEAK2),
+}
+
+
+@pytest.mark.parametrize("name", INTEGRATORS)
+def test_integrator_without_leak_gives_rate_gain_and_bandwidth(name):
+    rate, unit, pole, gain, _ = INTEGRATORS[name]
+    measured = modelbench.integrator(ac_figures(rate, pole, gain), unit, name)
+    assert measured[0] == pytest.approx(rate / unit, rel=0.01)
+    assert measured[1] == pytest.approx(gain, rel=1e-9)
+    assert measured[2] == pytest.approx(pole, rel=0.01)
+
+
+# The leak adds about 0.25 degrees at 10 kHz, which is 3 % of the lag at 2 MHz.
+@pytest.mark.parametrize("name", INTEGRATORS)
+def test_integrator_with_leak_gives_rate_gain_and_bandwidth(name):
+    rate, unit, pole, gain, leak = INTEGRATORS[name]
+    measured = modelbench.integrator(ac_figures(rate, pole, gain, leak), unit, name)
+    assert measured[0] == pytest.approx(rate / unit, rel=0.01)
+    assert measured[1] == pytest.approx(gain, rel=1e-9)
+    assert measured[2] == pytest.approx(pole, rel=0.02)
+
+
+def test_double_rate_and_double_pole_are_read_as_such():
+    rate, unit, pole, gain, _ = INTEGRATORS["integ1"]
+    single = modelbench.integrator(ac_figures(rate, pole, gain), unit, "integ1")
+    fast = modelbench.integrator(ac_figures(2 * rate, pole, gain), unit, "integ1")
+    wide = modelbench.integrator(ac_figures(rate, 2 * pole, gain), unit, "integ1")
+    assert fast[0] == pytest.approx(2 * single[0], rel=0.01)
+    assert fast[2] == pytest.approx(single[2], rel=0.01)
+    assert wide[2] == pytest.approx(2 * single[2], rel=0.02)
+    assert wide[0] == pytest.approx(single[0], rel=0.01)
+
+
+def test_rate_is_counted_in_the_given_unit():
+    rate, _, pole, gain, _ = INTEGRATORS["integ1"]
+    in_x1 = modelbench.integrator(ac_figures(rate, pole, gain), X1_UNIT, "integ1")[0]
+    in_e = modelbench.integrator(ac_figures(rate, pole, gain), E_UNIT, "integ1")[0]
+    assert in_e / in_x1 == pytest.approx(X1_UNIT / E_UNIT, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", INTEGRATORS)
+def test_inverting_integrator_fails(name):
+    rate, unit, pole, gain, leak = INTEGRATORS[name]
+    with pytest.raises(BenchError, match="non-inverting"):
+        modelbench.integrator(ac_figures(rate, pole, gain, leak, sign=-1), unit, name)
+
+
+@pytest.mark.parametrize("leak", [0.0, LEAK1, LEAK2], ids=["ideal", "leak1", "leak2"])
+def test_response_without_lag_fails(leak):
+    rate, unit, _, gain, _ = INTEGRATORS["integ1"]
+    with pytest.raises(BenchError, match="excess phase"):
+        modelbench.integrator(ac_figures(rate, math.inf, gain, leak), unit, "integ1")
+
+
+def test_resistive_response_fails():
+    rate, unit, pole, gain, _ = INTEGRATORS["integ1"]
+    leak = 20 * math.pi * modelbench.RATE_HZ
+    with pytest.raises(BenchError, match="non-inverting"):
+        modelbench.integrator(ac_figures(rate, pole, gain, leak), unit, "integ1")
+
+
+def test_gain_below_10_fails():
+    rate, unit, pole, _, _ = INTEGRATORS["integ1"]
+    assert modelbench.integrator(ac_figures(rate, pole, 10.0), unit, "integ1")[1] == 10.0
+    with pytest.raises(BenchError, match="OTA gain"):
+        modelbench.integrator(ac_figures(rate, pole, 9.9), unit, "integ1")
+
+
+@pytest.mark.parametrize("name", ["ota_gain", "h_re_10k", "h_im_10k", "h_re_2meg", "h_im_2meg"])
+def test_integrator_with_a_missing_or_non_finite_figure_fails(name):
+    rate, unit, pole, gain, leak = INTEGRATORS["integ1"]
+    figures = ac_figures(rate, pole, gain, leak)
+    del figures[name]
+    with pytest.raises(BenchError, match=name):
+        modelbench.integrator(figures, unit, "integ1_ac")
+    figures[name] = [math.nan]
+    with pytest.raises(BenchError, match=name):
+        modelbench.integrator(figures, unit, "integ1_ac")
+
+
+# COEFFICIENTS
+
+NOISE_UVRMS = 15.8
+
+
+def block_figures(ron=(91.0, 110.0, 77.0)):
+    return {
+        "integ1_ac": ac_figures(A_RATE * X1_UNIT, FU1, GAIN1, LEAK1),
+        "integ2_ac": ac_figures(K_RATE * E_UNIT, FU2, GAIN2, LEAK2),
+        "comp_c": {"c": [0.40]},
+        "clamp": {
+            "u_pos": [1.28, 1.34], "u_neg": [1.27, 1.29], "d_pos": [0.90, 1.02], "d_neg": [0.86, 0.92],
+            "lock_margin": [1.29, 1.30],
+        },
+        "noise": {"in_uvrms": [NOISE_UVRMS], "r_floor_uvrms": [12.1], "op_fail": [0.0]},
+        "dac": {"ron_ohm": list(ron), "t_settle_ns": [3.2]},
+    }
+
+
+def test_coefficients_of_a_full_set():
+    coefficient = modelbench.coefficients(block_figures())
+    assert coefficient["a_ts"] == pytest.approx(TYPICAL["a_ts"], rel=1e-3)
+    assert coefficient["k_ts"] == pytest.approx(TYPICAL["k_ts"], rel=1e-3)
+    assert coefficient["gain1"] == GAIN1
+    assert coefficient["gain2"] == GAIN2
+    assert coefficient["fu1_hz"] == pytest.approx(FU1, rel=0.05)
+    assert coefficient["fu2_hz"] == pytest.approx(FU2, rel=0.05)
+    assert coefficient["c"] == pytest.approx(0.40, rel=1e-12)
+    assert coefficient["u_pos"] == pytest.approx(1.31, rel=1e-12)
+    assert coefficient["u_neg"] == pytest.approx(1.28, rel=1e-12)
+    assert coefficient["d_pos"] == pytest.approx(0.96, rel=1e-12)
+    assert coefficient["d_neg"] == pytest.approx(0.89, rel=1e-12)
+    assert coefficient["level"] == pytest.approx(100e3 / 100110, rel=1e-12)
+    density = NOISE_UVRMS * 1e-6 / math.sqrt(20e3 - 20)
+    assert coefficient["noise_v_rthz"] == pytest.approx(density, rel=1e-9)
+    assert set(coefficient) == set(modelbench.PARAMETERS.values())
+
+
+@pytest.mark.parametrize("ron", [(110.0, 91.0, 77.0), (91.0, 110.0, 77.0), (77.0, 91.0, 110.0)])
+def test_level_takes_the_largest_switch_resistance(ron):
+    level = modelbench.coefficients(block_figures(ron))["level"]
+    assert level == pytest.approx(100e3 / 100110, rel=1e-12)
+
+
+@pytest.mark.parametrize("ron", [(), (math.nan,), (91.0, math.nan), (math.nan, 91.0), (91.0, 1e6), (0.0,)])
+def test_missing_or_failed_switch_resistance_fails(ron):
+    with pytest.raises(BenchError, match="dac"):
+        modelbench.coefficients(block_figures(ron))
+
+
+def test_failed_noise_operating_point_fails():
+    figures = block_figures()
+    figures["noise"]["op_fail"] = [1.0]
+    with pytest.raises(BenchError, match="operating point"):
+        modelbench.coefficients(figures)
+
+
+@pytest.mark.parametrize("deck, name", [
+    ("integ1_ac", "h_im_10k"), ("integ2_ac", "h_re_2meg"), ("integ2_ac", "ota_gain"), ("comp_c", "c"),
+    ("clamp", "u_pos"), ("clamp", "u_neg"), ("clamp", "d_pos"), ("clamp", "d_neg"),
+    ("noise", "in_uvrms"), ("noise", "op_fail"), ("dac", "ron_ohm"),
+])
+def test_missing_deck_figure_fails(deck, name):
+    figures = block_figures()
+    del figures[deck][name]
+    with pytest.raises(BenchError, match=deck):
+        modelbench.coefficients(figures)
+
+
+def test_negative_direct_term_fails():
+    figures = block_figures()
+    figures["comp_c"]["c"] = [-0.40]
+    with pytest.raises(BenchError, match="coefficient c"):
+        modelbench.coefficients(figures)
+
+
+# MODEL
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    workdir = tmp_path_factory.mktemp("model")
+    return modelbench.compile_model(TYPICAL, str(ROOT), str(workdir)), workdir
+
+
+def test_sine_run_is_centred_and_has_its_amplitude(model):
+    binary, workdir = model
+    stream = modelbench.run_model(binary, workdir, "sine", 0.5, 1e3, 4096)
+    assert len(stream) == 4096
+    assert set(np.unique(stream)) == {-1.0, 1.0}
+    assert stream[:4000].mean() == pytest.approx(0.0, abs=0.01)
+    result = modelbench.sndr_of(stream, 0.5, 1e3)
+    assert result.amplitude == pytest.approx(0.5, rel=0.02)
+    assert result.sndr_db > 60
+    with pytest.raises(SndrError):
+        modelbench.sndr_of(-stream, 0.5, 1e3)
+
+
+# A quarter period of 250 Hz in 4096 clocks moves the input slowly from 0 to the amplitude. The mean
+# of 1024 bits can stray from the input by the swing of x1 over 1024 a Ts, near 0.007 FS.
+@pytest.mark.parametrize("amplitude", [0.6, -0.6])
+def test_slow_input_is_followed_by_the_bit_stream_mean(model, amplitude):
+    binary, workdir = model
+    stream = modelbench.run_model(binary, workdir, f"slow{amplitude:+.1f}", amplitude, 250, 4096)
+    clocks = np.arange(4096)
+    inputs = amplitude * np.sin(2 * np.pi * 250 * clocks * TS)
+    for start in range(0, 4096, 1024):
+        block = slice(start, start + 1024)
+        assert stream[block].mean() == pytest.approx(inputs[block].mean(), abs=0.01)
+
+
+def test_missing_binary_fails(tmp_path):
+    with pytest.raises(BenchError, match="did not finish"):
+        modelbench.run_model(str(tmp_path / "none.vvp"), tmp_path, "none", 0.5, 1e3, 64)
+
+
+@pytest.mark.parametrize("key, value", [("a_ts", math.nan), ("c", math.inf), ("level", -math.inf)])
+def test_non_finite_coefficient_fails(tmp_path, key, value):
+    with pytest.raises(BenchError):
+        modelbench.compile_model(dict(TYPICAL, **{key: value}), str(ROOT), str(tmp_path))
+
+
+def test_missing_model_source_fails(tmp_path):
+    with pytest.raises(BenchError, match="iverilog failed"):
+        modelbench.compile_model(TYPICAL, str(tmp_path), str(tmp_path))
+
+
+def stand_in(tmp_path, **parameters):
+    binary = tmp_path / "short.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "short_tb"]
+    for name, value in parameters.items():
+        command += ["-P", f"short_tb.{name}={value}"]
+    subprocess.run(command + [str(CASES / "short_tb.sv")], check=True, capture_output=True)
+    return str(binary)
+
+
+def test_stand_in_bit_file_is_read(tmp_path):
+    stream = modelbench.run_model(stand_in(tmp_path), tmp_path, "good", 0.5, 1e3, 5)
+    assert stream.tolist() == [1.0, 1.0, 1.0, 1.0, -1.0]
+
+
+@pytest.mark.parametrize("parameters", [{"SHORT": 1}, {"GARBLE": 1}, {"FINISH": 0}])
+def test_short_or_garbled_bit_file_fails(tmp_path, parameters):
+    with pytest.raises(BenchError):
+        modelbench.run_model(stand_in(tmp_path, **parameters), tmp_path, "bad", 0.5, 1e3, 5)
+
+
+# ENVIRONMENT
+
+VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def test_environment_of_a_signoff_run(signoff_env):
+    assert modelbench.environment() == {
+        "header": "/corner/header.spice",
+        "netlist": "/corner/netlist.spice",
+        "root": str(signoff_env),
+    }
+
+
+@pytest.mark.parametrize("bench", ["model", "agree"])
+@pytest.mark.parametrize("variable", VARIABLES)
+@pytest.mark.parametrize("unset", [True, False])
+def test_unset_variable_fails_in_one_line(signoff_env, monkeypatch, capsys, bench, variable, unset):
+    if unset:
+        monkeypatch.delenv(variable)
+    else:
+        monkeypatch.setenv(variable, "")
+    with pytest.raises(BenchError, match=variable):
+        modelbench.environment()
+    assert modelbench.main([bench]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1
+    assert captured.err.startswith(f"{bench}: ") and variable in captured.err
+
+
+# The run folder holds no benches, so the first deck cannot be read and no simulator is started.
+@pytest.mark.parametrize("bench", ["model", "agree"])
+def test_missing_deck_fails_in_one_line(signoff_env, capsys, bench):
+    assert modelbench.main([bench]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1
+    assert "cannot read benches/model/integ1_ac.sp" in captured.err
+
+
+# DATA VALID
+
+@pytest.mark.parametrize("dv, expected", [
+    ([0.0, 0.0, 1.8, 1.8], 2e-6),
+    ([0.0, 1.8, 1.8, 1.8], 1e-6),
+    ([1.8, 0.0, 0.0, 1.8], 3e-6),
+])
+def test_data_valid_is_the_first_rising_edge(dv, expected):
+    assert modelbench.data_valid([0.0, 1e-6, 2e-6, 3e-6], dv) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("dv", [[0.0, 0.0, 0.0, 0.0], [1.8, 1.8, 1.8, 1.8], [1.8, 1.8, 0.0, 0.0]])
+def test_data_valid_that_never_rises_is_none(dv):
+    assert modelbench.data_valid([0.0, 1e-6, 2e-6, 3e-6], dv) is None

@@ -1,0 +1,70 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PARTS = ["rtl", "model", "tools", "benches/logic"]
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "project"
+    for part in PARTS:
+        shutil.copytree(ROOT / part, copy / part)
+    return copy
+
+
+def bench(copy):
+    environment = dict(os.environ, SIGNOFF_DIR=str(copy / "run"))
+    result = subprocess.run(["bash", "benches/logic/seq_tb.sh"], cwd=copy, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result.returncode, {name: int(value) for name, value in figures.items()}
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_sequencer_as_it_stands_passes(tmp_path):
+    assert bench(project_copy(tmp_path)) == (0, {"failures": 0, "unknown_outputs": 0})
+
+
+def test_planted_fault_is_caught(tmp_path):
+    copy = project_copy(tmp_path)
+    patch = ROOT / "tests" / "faults" / "seq_short_settle.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    code, figures = bench(copy)
+    assert code == 0
+    assert figures["failures"] > 0
+    assert figures["unknown_outputs"] == 0
+
+
+def test_one_cycle_late_data_valid_is_caught(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv", "N_SETTLE = 16", "N_SETTLE = 17")
+    assert bench(copy)[1]["failures"] > 0
+
+
+def test_data_valid_left_out_of_the_reset_is_unknown(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv", "      dv    <= 1'b0;\n", "")
+    assert bench(copy)[1]["unknown_outputs"] > 0
+
+
+def test_missing_source_fails(tmp_path):
+    copy = project_copy(tmp_path)
+    (copy / "model" / "siclide.sv").unlink()
+    code, figures = bench(copy)
+    assert code != 0
+    assert figures == {}
+
+
+def test_bench_stopped_by_its_cycle_guard_fails(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq_tb.sv", "MAX_CYCLES = 2000", "MAX_CYCLES = 100")
+    code, figures = bench(copy)
+    assert code != 0
+    assert "failures" not in figures

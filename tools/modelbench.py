@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sndr import SndrError, measure, verdict  # noqa: E402
+from swing import rms_swing  # noqa: E402
+from bitstream import WaveError, read_wave, need  # noqa: E402
+
+CELLS = ("integ1", "integ2", "clamp", "comp", "dac", "bias")
+TS = 250e-9
+FS = 1 / TS
+X1_UNIT = 0.5        # V differential a unit of x1
+E_UNIT = 0.09        # V differential a unit of e
+R1_NOMINAL = 100e3   # integ1's DAC resistor, for the DAC level
+NOISE_BAND = (20.0, 20e3)
+STEPS = 32
+SKIP = 2048
+CLOCKS = 2 ** 15 + SKIP
+M6DBFS = 10 ** (-6 / 20)
+
+# Frequencies of the AC decks: the integration rate is read at RATE_HZ, the OTA's lag at LAG_HZ.
+RATE_HZ = 1e4
+LAG_HZ = 2e6
+
+BLOCK_DECKS = {
+    "integ1_ac": "benches/model/integ1_ac.sp",
+    "integ2_ac": "benches/model/integ2_ac.sp",
+    "comp_c": "benches/model/comp_c.sp",
+    "clamp": "benches/clamp.sp",
+    "noise": "benches/noise.sp",
+    "dac": "benches/dac.sp",
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+
+def compose(text, header, netlist, root):
+    """A bench deck with the corner's header and cells in place of the project's own cell files.
+
+    The project's own included files are written inline, so that $ROOT is filled in everywhere.
+    """
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError("empty deck")
+    head = [lines[0], ".option num_threads=1", f".include {header}", f".include {netlist}"]
+    return "\n".join(head + inline(lines[1:], root, set())) + "\n"
+
+
+def inline(lines, root, seen):
+    cells = tuple(f"spice/{cell}.spice" for cell in CELLS)
+    body = []
+    for line in (line.replace("$ROOT", root) for line in lines):
+        match = INCLUDE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        path = match.group(1).strip("\"'")
+        if path in cells:
+            continue
+        full = path if os.path.isabs(path) else os.path.join(root, path)
+        if not os.path.abspath(full).startswith(os.path.abspath(root) + os.sep):
+            body.append(f".include {full}")
+            continue
+        if full in seen:
+            raise BenchError(f"{path} includes itself")
+        try:
+            with open(full) as handle:
+                included = handle.read().splitlines()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error.strerror}")
+        body.append(f"* {path}")
+        body += inline(included, root, seen | {full})
+    return body
+
+
+def parse_figures(text):
+    """Every 'name = number' line, as lists of values in order."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = float("nan")
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def one(figures, name, deck):
+    values = figures.get(name)
+    if not values:
+        raise BenchError(f"{deck}: no '{name} = ...' line")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{deck}: {name} is not finite")
+    return sum(values) / len(values)
+
+
+def run_deck(name, path, env, workdir):
+    root = env["root"]
+    try:
+        with open(os.path.join(root, path)) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    deck = os.path.join(workdir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(compose(text, env["header"], env["netlist"], root))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "unable to open" in line.lower()]
+    if errors:
+        raise BenchError(f"{name}: {errors[0]}")
+    return parse_figures(result.stdout)
+
+
+# COEFFICIENTS
+
+def integrator(figures, unit, deck):
+    """Rate in units per second per FS, OTA gain and closed-loop lag from an AC deck."""
+    gain = one(figures, "ota_gain", deck)
+    rate_h = complex(one(figures, "h_re_10k", deck), one(figures, "h_im_10k", deck))
+    lag_h = complex(one(figures, "h_re_2meg", deck), one(figures, "h_im_2meg", deck))
+    if rate_h.imag >= 0 or abs(rate_h.imag) < 10 * abs(rate_h.real):
+        raise BenchError(f"{deck}: the transfer at 10 kHz is not a non-inverting integrator ({rate_h:.4g})")
+    if gain < 10:
+        raise BenchError(f"{deck}: OTA gain of {gain:.4g}")
+
+    # An integrator g / (j w) in volts over FS, with its unit of unit volts.
+    omega = 2 * math.pi * RATE_HZ
+    rate = omega / abs((1 / rate_h).imag) / unit
+
+    # The lag is the phase that the response at LAG_HZ loses against an ideal integrator's -90 deg.
+    lag = -cmath.phase(1j * lag_h)
+    if not 0.005 < lag < 1.4:
+        raise BenchError(f"{deck}: excess phase of {math.degrees(lag):.3g} deg at {LAG_HZ:g} Hz")
+    bandwidth = LAG_HZ / math.tan(lag)
+    return rate, gain, bandwidth
+
+
+def coefficients(figures):
+    a_rate, gain1, fu1 = integrator(figures["integ1_ac"], X1_UNIT, "integ1_ac")
+    k_rate, gain2, fu2 = integrator(figures["integ2_ac"], E_UNIT, "integ2_ac")
+    c = one(figures["comp_c"], "c", "comp_c")
+    clamp = figures["clamp"]
+    noise_uv = one(figures["noise"], "in_uvrms", "noise")
+    if one(figures["noise"], "op_fail", "noise") != 0:
+        raise BenchError("noise: the operating point failed")
+    ron = float(np.max(figures["dac"].get("ron_ohm") or [float("nan")]))
+    if not 0 < ron < 10e3:
+        raise BenchError(f"dac: switch resistance {ron}")
+    coefficient = {
+        "a_ts": a_rate * TS,
+        "k_ts": k_rate * TS,
+        "gain1": gain1,
+        "gain2": gain2,
+        "fu1_hz": fu1,
+        "fu2_hz": fu2,
+        "c": c,
+        "u_pos": one(clamp, "u_pos", "clamp"),
+        "u_neg": one(clamp, "u_neg", "clamp"),
+        "d_pos": one(clamp, "d_pos", "clamp"),
+        "d_neg": one(clamp, "d_neg", "clamp"),
+        "level": R1_NOMINAL / (R1_NOMINAL + ron),
+        "noise_v_rthz": noise_uv * 1e-6 / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0]),
+    }
+    for name, value in coefficient.items():
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"coefficient {name} = {value}")
+    return coefficient
+
+
+def block_figures(env, workdir):
+    return {name: run_deck(name, path, env, workdir) for name, path in BLOCK_DECKS.items()}
+
+
+# MODEL
+
+PARAMETERS = {
+    "A_TS": "a_ts", "K_TS": "k_ts", "GAIN1": "gain1", "GAIN2": "gain2", "FU1_HZ": "fu1_hz",
+    "FU2_HZ": "fu2_hz", "C": "c", "U_POS": "u_pos", "U_NEG": "u_neg", "D_POS": "d_pos",
+    "D_NEG": "d_neg", "LEVEL": "level", "NOISE_V_RTHZ": "noise_v_rthz",
+}
+
+
+def compile_model(coefficient, root, workdir, name="model", clamp=True, seed=1):
+    if not all(math.isfinite(coefficient[key]) for key in PARAMETERS.values()):
+        raise BenchError("a model coefficient is not finite")
+    binary = os.path.join(workdir, f"{name}.vvp")
+    command = ["iverilog", "-g2012", "-o", binary, "-s", "siclide_tb"]
+    for parameter, key in PARAMETERS.items():
+        command += ["-P", f"siclide_tb.{parameter}={coefficient[key]:.9g}"]
+    command += ["-P", f"siclide_tb.STEPS={STEPS}", "-P", f"siclide_tb.SEED={seed}"]
+    command += ["-P", f"siclide_tb.CLAMP={1 if clamp else 0}"]
+    command += [os.path.join(root, "model/siclide.sv"), os.path.join(root, "model/siclide_tb.sv")]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {(result.stderr or result.stdout).strip()[:300]}")
+    return binary
+
+
+def run_model(binary, workdir, stem, amplitude, freq, clocks, wave=False):
+    bits = os.path.join(workdir, f"{stem}.bits")
+    command = ["vvp", "-n", binary, f"+amplitude={amplitude:.9g}", f"+freq={freq:.9g}",
+               f"+clocks={clocks}", f"+bits={bits}"]
+    if wave:
+        command += [f"+wave={os.path.join(workdir, stem + '.wave')}", "+wave_step_ns=5"]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0 or "$finish called" not in result.stdout + result.stderr:
+        raise BenchError(f"the model run {stem} did not finish: {result.stderr.strip()[:300]}")
+    with open(bits) as handle:
+        stream = [line.strip() for line in handle]
+    if len(stream) != clocks or any(bit not in ("0", "1") for bit in stream):
+        raise BenchError(f"{stem}: {len(stream)} bits of {clocks}, or a bit that is not 0 or 1")
+    return np.array([1.0 if bit == "1" else -1.0 for bit in stream])
+
+
+def sndr_of(stream, amplitude, freq):
+    result = measure(stream[SKIP:], FS, freq, start=SKIP)
+    verdict(result, amplitude)
+    return result
+
+
+# BENCHES
+
+def bench_model(env, workdir):
+    coefficient = coefficients(block_figures(env, workdir))
+    binary = compile_model(coefficient, env["root"], workdir)
+    figures = dict(coefficient)
+    for name, amplitude in (("sndr_m6dbfs_db", M6DBFS), ("sndr_0p8fs_db", 0.8)):
+        stream = run_model(binary, workdir, name, amplitude, 1e3, CLOCKS)
+        figures[name] = sndr_of(stream, amplitude, 1e3).sndr_db
+    return figures
+
+
+def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
+    coefficient = coefficients(block_figures(env, workdir))
+
+    # TRANSISTORS
+    run_deck("agree", "benches/agree.sp", env, workdir)
+    wave = read_wave(os.path.join(workdir, "agree.txt"))
+    need(wave, "x1p", "x1n", "dv")
+    valid = data_valid(wave["time"], wave["dv"])
+    if valid is None or valid > settle:
+        raise BenchError(f"agree: DV did not rise before {settle * 1e6:g} us, so the sequencer did not run")
+    transistor = rms_swing(wave["time"], wave["x1p"], wave["x1n"], freq, settle)
+
+    # MODEL
+    # The same sine from t = 0, recorded to the end of the transistors' run.
+    clocks = int(math.ceil(wave["time"][-1] / TS)) + 1
+    binary = compile_model(coefficient, env["root"], workdir)
+    run_model(binary, workdir, "agree_model", amplitude, freq, clocks, wave=True)
+    model_wave = read_wave(os.path.join(workdir, "agree_model.wave"))
+    need(model_wave, "x1d")
+    zero = [0.0] * len(model_wave["time"])
+    model = rms_swing(model_wave["time"], model_wave["x1d"], zero, freq, settle)
+
+    figures = dict(coefficient)
+    figures["x1_rms_mv"] = 1e3 * transistor
+    figures["x1_rms_model_mv"] = 1e3 * model
+    figures["swing_err_pct"] = 100 * abs(model - transistor) / transistor
+    return figures
+
+
+def data_valid(time, dv):
+    """First time at which DV crosses half of its swing upwards, or None."""
+    level = (max(dv) + min(dv)) / 2
+    if max(dv) - min(dv) < 0.5:
+        return None
+    for index in range(1, len(time)):
+        if dv[index - 1] < level <= dv[index]:
+            return time[index]
+    return None
+
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "root": os.getcwd(),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model and agreement benches of the Siclide modulator")
+    parser.add_argument("bench", choices=("model", "agree"))
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        workdir = os.environ["SIGNOFF_DIR"]
+        figures = bench_model(env, workdir) if args.bench == "model" else bench_agree(env, workdir)
+    except (BenchError, SndrError, WaveError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

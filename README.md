@@ -83,7 +83,8 @@ CI on a clean clone (`.ci/run`, the same commit) took 1438 s.
 | `dac` | `spice/dac.spice` | three break-before-make reference selectors |
 | `bias` | `spice/bias.spice` | beta multiplier with start-up and power-down, three 10 uA outputs |
 | `siclide` | `spice/siclide.spice` | top wiring, estimated wire loads and the sequencer in co-simulation |
-| `seq` | `rtl/seq.sv` | wake-up sequencer |
+| `seq` | `rtl/seq.sv`, `flow/seq/` | wake-up sequencer, taken through the stock OpenROAD flow on sky130hd |
+| `siclide_model` | `model/siclide.sv` | real-number model of the loop, with coefficients from the blocks at each corner |
 
 ## Ports
 
@@ -117,14 +118,23 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 |---|---|
 | `make run` | the whole circuit at tt (`CORNER=...` for another) on the 0.3 FS input, printing its figures |
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+| `make layout`, `make png` | the first integrator's layout from `layout/integ1.tcl`, and its picture |
+| `make seq_tb`, `make seq_flow` | the sequencer's testbench and reset test, and its run through the stock flow |
+| `make sweep-tsc`, `make sweep-amplitude` | the model's joint sweep of a Ts and c, and its SNDR against amplitude with and without the clamp |
+| `make crossings`, `make cases` | the corner crossings and the listed whole-circuit cases |
+| `make plots` | the datasheet's plots from the runs above |
 
-The benches are plain ngspice decks under `benches/`. The bit-stream mean, headroom, power and
+The benches are plain ngspice decks under `benches/`, except three command benches: `model` and `agree`
+(`tools/modelbench.py`) simulate the blocks at the corner through the sign-off's header and netlist and
+run the model with those coefficients, and `seq_tb` and `seq_flow` (`benches/logic/`) run the logic. The bit-stream mean, headroom, power and
 wake-up time are computed by `tools/bitstream.py`, tested under `tests/`. The specification's limits
 are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with every figure's source and run
 - `doc/loop.rst`: the loop, its coefficients and the component values
+- `doc/model.rst`: the real-number model, its coefficients by corner and the joint sweep of a Ts and c
 - `doc/design_review.rst`: the cases found against the plan and the run that covers each
 - `doc/design_notes.rst`: failures met while designing, with their causes and fixes
 - `doc/layout.rst`: the drawn first integrator, its matching and its extracted figures
