@@ -171,7 +171,7 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
    * - 21
      - serious
      - Over the corners' RC spread (a Ts from 0.29 to 0.48) the model's SNDR at -6 dBFS falls to
-       74.6 dB at ff_hot, 0.6 dB above the specification's 74 dB, and the stretch row of 80 dB is
+       74.8 dB at ff_hot, 0.8 dB above the specification's 74 dB, and the stretch row of 80 dB is
        missed everywhere. The quantization noise sets it, because a Ts · k Ts is about 0.4.
      - No fix taken. The joint sweep of a Ts and c shows that no single c lifts the worst corner by
        more than the sweep's spread, and that a larger a Ts with c = 0.6 would reach about 78 dB,

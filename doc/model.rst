@@ -75,8 +75,8 @@ The SNDR is measured by ``tools/sndr.py`` over 2^15 clocks after 2048 settling c
 Coefficients and SNDR by corner
 -------------------------------
 
-From ``signoff sim signoff/siclide.toml model --corner ...`` on 2026-12-23 (model, with coefficients
-from the extracted first integrator and the rest schematic):
+From the ``model`` bench in ``.ci/run`` on a clean clone of commit f9c2622, 2026-12-23 (model, with
+coefficients from the extracted first integrator and the rest schematic):
 
 .. list-table::
    :header-rows: 1
@@ -94,40 +94,40 @@ from the extracted first integrator and the rest schematic):
      - 0.377
      - 0.981
      - 5460 / 4090
-     - 15.3 / 13.1
+     - 15.6 / 13.5
      - 0.400
      - 1.30 / 0.95
      - 109
-     - 77.6 / 80.6
+     - 77.7 / 80.2
    * - ss_cold
      - 0.307
      - 0.805
      - 6050 / 4500
-     - 11.8 / 9.8
+     - 11.9 / 10.0
      - 0.400
      - 1.32 / 0.88
      - 102
-     - 76.8 / 80.4
+     - 76.3 / 80.4
    * - ss_hot
      - 0.289
      - 0.757
      - 4740 / 3610
-     - 11.6 / 9.6
+     - 11.7 / 9.8
      - 0.400
      - 1.30 / 0.83
      - 125
-     - 76.9 / 80.6
+     - 77.0 / 80.6
    * - ff_hot
      - 0.477
      - 1.237
      - 4700 / 3510
-     - 19.4 / 17.5
+     - 20.3 / 18.7
      - 0.400
      - 1.27 / 1.05
      - 113
-     - 74.6 / 77.7
+     - 74.8 / 76.1
 
-The specification's 74 dB at -6 dBFS is met at every corner, with 0.6 dB to spare at ff_hot, and the
+The specification's 74 dB at -6 dBFS is met at every corner, with 0.8 dB to spare at ff_hot, and the
 stretch row of 80 dB is missed at every corner. The thermal noise alone would allow about 87 dB at
 -6 dBFS, so the quantization noise of this loop sets the figure: with a Ts · k Ts near 0.4 its noise
 transfer in the band is about 8 dB above that of a loop with a unity product.
@@ -198,8 +198,8 @@ Agreement with the transistors
 The ``agree`` bench runs ``benches/agree.sp`` (the whole circuit with its sequencer, 0.5 FS at 20 kHz,
 125 us) and the model with the same sine and that corner's coefficients, and compares the RMS of the
 differential x1 over the two whole periods after 25 us. From ``signoff sim signoff/siclide.toml agree
---corner tt,ss_cold,ss_hot,ff_hot`` on 2026-12-23 (model against the extracted first integrator with
-the rest schematic):
+--corner tt,ss_cold,ss_hot,ff_hot`` on 2026-12-23, the same figures as the ``agree`` bench in
+``.ci/run`` of commit f9c2622 (model against the extracted first integrator with the rest schematic):
 
 .. list-table::
    :header-rows: 1

@@ -27,17 +27,19 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from one whole run of `signoff run signoff/siclide.toml` on 2026-12-23 (commit
-d8b0aae, 1434 s on eight cores), which ended SIGNOFF OPEN with 27 of 35 rows met and every failing row
-in `signoff/pending`. Every bench simulated the first integrator extracted from its Magic layout
-(`doc/layout.rst`, capacitance only) and the other blocks on the schematic, with the kit's corner
-models, estimated wire loads and junction areas. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and
--40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with resistors and capacitors high at ss and low
-at ff. Mismatch rows run 8 fixed-seed samples at tt.
+The table below comes from `.ci/run` on a clean clone of commit f9c2622 on 2026-12-23, whose
+`signoff run signoff/siclide.toml` ended SIGNOFF OPEN with 34 of 35 rows met (spec 2179 s on eight
+cores) and `signoff run signoff/integ1.toml` ended SIGNOFF PASS. The one row missed, the model's
+agreement at ff_hot, is listed in `signoff/pending`. Every transistor bench simulated the first
+integrator extracted from its Magic layout (`doc/layout.rst`, capacitance only) and the other blocks
+on the schematic, with the kit's corner models, estimated wire loads and junction areas. The model rows
+run the real-number model with coefficients simulated at the same corner (`doc/model.rst`). Corners: tt
+is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with
+resistors and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.8 | 14.4 | 17.8 | 16.6 | extracted integ1, .noise |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
 | 0.9 FS DC error (% FS) | <= 2 | 0.02 | 0.06 | 0.04 | 0.02 | extracted integ1 |
 | 0.9 FS headroom to either rail (mV) | >= 150 | 713 | 519 | 621 | 519 | extracted integ1 |
 | 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
@@ -58,19 +60,25 @@ at ff. Mismatch rows run 8 fixed-seed samples at tt.
 | comparator resolution of 1 mV (ns) | <= 20 | 0.80 | 1.30 | 1.04 | 0.72 | schematic |
 | comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.4 | | | | schematic |
 | DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
-| first integrator a Ts, alone (`signoff run signoff/integ1.toml`, 2026-12-23) | 0.30 to 0.53 | 0.38 | 0.31 | | 0.48 | extracted integ1 |
-| model SNDR at -6 dBFS and at 0.8 FS | >= 74 / 65 dB | not built | | | | model |
-| model against transistors, RMS swing of x1 | <= 10 % | not built | | | | model |
+| first integrator a Ts, alone (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.38 | 0.31 | | 0.48 | extracted integ1 |
+| SNDR at -6 dBFS, 1 kHz (dB) | >= 74 | 77.7 | 76.3 | 77.0 | 74.8 | model |
+| SNDR at 0.8 FS, 1 kHz (dB) | >= 65 | 80.2 | 80.4 | 80.6 | 76.1 | model |
+| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 0.2 | 5.2 | 1.0 | 11.0 (missed) | model and extracted integ1 |
+| sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus, model |
+| sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 197.1 / 0.105 | | | | stock flow, sky130hd slow and fast |
 
-The stretch noise row (15 uVrms) is missed at every corner but ss_cold. The power-down row applies
+The stretch rows are missed: noise (15 uVrms) at every corner but ss_cold, and SNDR (80 dB) at every
+corner. The sequencer's flow times setup at ss, -40 C, 1.60 V and hold at ff, -40 C, 1.95 V, the
+kit's hd Liberty nearest to the supply range, which has none above 1.95 V. The power-down row applies
 at ff_hot only, and the accuracy at 0.3 FS and the active power at tt only, as the specification
 states. Offsets are untrimmed. The input draws 2.2 uA (+0.9 FS) and 2.6 uA (-0.9 FS) in power-down
 at ff_hot, through the resistor networks between the two input pins, and none from the supply.
 
 The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis. One
 `dc_0p3` transient at tt (68 us of about 370 transistors, with the sequencer in Icarus) took 4 min 28 s
-on one core (`make run`, 2026-12-23). The whole `signoff run` above took 24 minutes on eight cores, and
-CI on a clean clone (`.ci/run`, the same commit) took 1438 s.
+on one core (`make run`, 2026-12-23). CI on a clean clone (`.ci/run`, commit f9c2622) took 2466 s,
+above the 30 minutes aimed at. The comparator's offset search (about 4 minutes a run, 12 runs) and the
+agreement bench (about 12 minutes a corner) take most of it.
 
 ## Blocks
 
