@@ -708,3 +708,12 @@ crossings were run with the commands of ``make crossings`` at ``-j 1``.
      - headroom rows missed as listed there
    * - ``signoff sim sweeps/cases.toml clamp_wide --corner tt,ss_cold,ss_hot,ff_hot``
      - figures only, no row
+
+Currents of the references and the input
+----------------------------------------
+
+The case ``currents`` (``benches/cases/currents.sp``) converts a 0.3 FS DC input, or holds PD high
+throughout, and prints the mean current drawn from each source over 20 to 30 us. Run with
+``signoff sim sweeps/cases.toml currents --corner tt,ff_hot --at pd=0,1 --samples 0`` on 2026-12-23
+(extracted first integrator). The results are in the datasheet's table of currents
+(``doc/datasheet.rst``). Every run completed.
