@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from modelbench import CLOCKS, M6DBFS, BenchError, compile_model, run_model, sndr_of  # noqa: E402
+from modelbench import CLOCKS, FS, M6DBFS, SKIP, BenchError, compile_model, run_model  # noqa: E402
 from sndr import SndrError, measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,8 +34,7 @@ def point(workdir, name, coefficient, amplitude, clamp=True, seed=1):
     os.makedirs(folder, exist_ok=True)
     binary = compile_model(coefficient, ROOT, folder, clamp=clamp, seed=seed)
     stream = run_model(binary, folder, "run", amplitude, 1e3, CLOCKS)
-    result = measure(stream[2048:], 4e6, 1e3, start=2048)
-    return result
+    return measure(stream[SKIP:], FS, 1e3, start=SKIP)
 
 
 def sweep_ts_c(workdir, jobs):
@@ -48,10 +47,10 @@ def sweep_ts_c(workdir, jobs):
             for label, amplitude in (("m6dbfs", M6DBFS), ("0p8fs", 0.8)):
                 for seed in SEEDS:
                     tasks.append((f"a{a_ts:.2f}_c{c:.2f}_{label}_s{seed}", coefficient, amplitude,
-                                  (a_ts, c, label, seed)))
+                                  True, seed, (a_ts, c, label)))
     rows = run_all(workdir, tasks, jobs)
     table = {}
-    for (a_ts, c, label, _), result in rows:
+    for (a_ts, c, label), result in rows:
         table.setdefault((a_ts, c), {}).setdefault(label, []).append(result.sndr_db)
     out = []
     for (a_ts, c), values in sorted(table.items()):
@@ -70,8 +69,8 @@ def sweep_amplitude(workdir, jobs):
     for amplitude in amplitudes:
         for clamp in (True, False):
             tag = "clamp" if clamp else "noclamp"
-            tasks.append((f"amp{amplitude:.4f}_{tag}", TYPICAL, amplitude, (amplitude, clamp)))
-    rows = run_all(workdir, tasks, jobs, clamp_from_key=True)
+            tasks.append((f"amp{amplitude:.4f}_{tag}", TYPICAL, amplitude, clamp, 1, (amplitude, clamp)))
+    rows = run_all(workdir, tasks, jobs)
     table = {}
     for (amplitude, clamp), result in rows:
         table.setdefault(amplitude, {})[clamp] = result
@@ -88,11 +87,9 @@ def sweep_amplitude(workdir, jobs):
     return out
 
 
-def run_all(workdir, tasks, jobs, clamp_from_key=False):
+def run_all(workdir, tasks, jobs):
     def one(task):
-        name, coefficient, amplitude, key = task
-        clamp = key[1] if clamp_from_key else True
-        seed = key[-1] if not clamp_from_key else 1
+        name, coefficient, amplitude, clamp, seed, key = task
         return key, point(workdir, name, coefficient, amplitude, clamp=clamp, seed=seed)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
