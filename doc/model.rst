@@ -20,11 +20,16 @@ the first step after it. With r the input over 1.0 V, y the DAC level and the un
    v    = u - y - dz(u)                        dz: d+ (u - U+) above U+, d- (u + U-) below -U-
    e'   = k v - (k / (A2 / 0.36)) e            integ2's summing node sits at v/4, e is 0.09 V a unit
    eo'  = 2 pi fu2 (e - eo)
-   bit  = (eo - c y) > 0 on CLK rising, y = ±level from CLK falling
+   bit  = (eo - c y) > 0 at CLK rising, y = ±level from td after CLK falling
 
 The leak terms give x1 = A1 (r - y) and e = A2 v / (4 · 0.09 V) at DC, which is the DC solution of
-``doc/loop.rst``. The lags are stepped exactly (``1 - exp(-2 pi fu dt)``), so a bandwidth above the
-step rate stays stable. Reset holds every state at zero, and power-down freezes the states and the bit.
+``doc/loop.rst``. Reset holds every state at zero, and power-down freezes the states and the bit.
+
+The edges are placed exactly, not on the step grid. The comparator reads eo at the time of the rising
+edge, interpolated over the step before it. The DAC's edge falls td after the falling edge, and the
+part of a step before it integrates the old level. The lags are solved exactly for a state that moves
+linearly over the step, so a ramp of x1 or e comes out of them delayed by 1 / (2 pi fu), and u takes the
+mean of x1o over the step. The outputs x1_v and x2_v hold each step's opening value.
 
 The input noise is a seeded Gaussian sequence added to r, with a variance of S / (2 dt) for the one-sided
 density S of the ``.noise`` run, so that it has that density at low frequency. It is an estimate: it
@@ -64,6 +69,14 @@ is kept between benches or runs.
    * - noise
      - ``benches/noise.sp``
      - the input-referred noise over 20 Hz to 20 kHz, as a flat density
+   * - td
+     - ``benches/model/dac_edge.sp``
+     - comparator, DAC and integ1 in place, with the comparator's input flipped every clock: the mean
+       time from each CLK falling edge to the zero crossing of D1P - D1N
+
+The ``dac_edge`` deck also gives the kink of x1 at each edge, where the lines fitted to x1 before and
+after it meet (``x1_kink_ns``). For a DAC edge at td and a first-order lag it lies at td + 1 / (2 pi fu1),
+so it checks the lag that the model takes from the AC deck against a large-signal step.
 
 The fixture of the AC decks runs X2 open at low frequencies, and X2 then reaches the first integrator
 through the shared reference lines. The OTA gains are therefore read from the OTA's own output over its

@@ -17,6 +17,7 @@ module siclide_model #(
   parameter real D_NEG       = 1.00,
   parameter bit  CLAMP       = 1'b1,    // 0 removes the clamp
   parameter real LEVEL       = 1.00,    // DAC level, full-scale units
+  parameter real TD_NS       = 1.0,     // CLK falling edge to the DAC's edge
   parameter real NOISE_V_RTHZ = 0.0,    // input-referred noise density, V/rtHz
   parameter int  SEED        = 1
 ) (
@@ -42,14 +43,19 @@ module siclide_model #(
   localparam real K_RATE   = K_TS / (TS_NS * 1.0e-9);
   localparam real LEAK1    = A_RATE / GAIN1;
   localparam real LEAK2    = K_RATE / (GAIN2 / (4.0 * E_UNIT));
-  localparam real LAG1     = 1.0 - $exp(-2.0 * PI * FU1_HZ * DT);
-  localparam real LAG2     = 1.0 - $exp(-2.0 * PI * FU2_HZ * DT);
+  localparam real TAU1     = 1.0 / (2.0 * PI * FU1_HZ);
+  localparam real TAU2     = 1.0 / (2.0 * PI * FU2_HZ);
+  localparam real DECAY1   = $exp(-DT / TAU1);
+  localparam real DECAY2   = $exp(-DT / TAU2);
 
   // A held white sequence of variance S fstep / 2 has the one-sided density S at low frequency.
   localparam real NOISE_SIGMA = NOISE_V_RTHZ / FS_V * $sqrt(1.0 / (2.0 * DT));
 
   real x1, x1o, e, eo;  // integrator states and their lagged outputs
-  real r, u, v, y;
+  real x1_old, e_old, eo_old, x1o_mid;
+  real r, u, v, y, y_next, y_step;
+  real t_step, t_rise, t_fall, t_dac, e_edge;
+  bit  dac_pending;
   int  seed_state;
   logic clk_seen;
 
@@ -73,41 +79,85 @@ module siclide_model #(
   initial begin
     seed_state = SEED;
     x1 = 0.0; x1o = 0.0; e = 0.0; eo = 0.0;
-    y = -LEVEL;
+    eo_old = 0.0;
+    y = -LEVEL; y_next = -LEVEL;
+    dac_pending = 1'b0;
     bs = 1'b0;
     clk_seen = 1'b0;
   end
 
-  assign x1_v = X1_UNIT * x1o;
-  assign x2_v = E_UNIT * eo;
+  // Edge times, for the comparator's sampling instant and the DAC's edge.
+  always @(posedge clk) t_rise = $realtime * 1.0e-9;
+  always @(negedge clk) t_fall = $realtime * 1.0e-9;
+
+  // RAMP-INVARIANT LAG
+  // A lag of time constant tau driven by a state that moves linearly over the step, solved exactly.
+  function automatic real lagged(input real out, input real from, input real to, input real tau,
+                                 input real decay);
+    real slope_tau;
+    slope_tau = (to - from) * tau / DT;
+    return to - slope_tau + (out - from + slope_tau) * decay;
+  endfunction
+
+  // The outputs hold each step's opening value, so that they never run ahead of the time.
+  initial begin
+    x1_v = 0.0;
+    x2_v = 0.0;
+  end
 
   // LOOP
   // Steps sit half a step off the clock grid, so an edge is seen at the first step after it and
-  // never races the clock's own process.
+  // never races the clock's own process. Each step runs from t_step to t_step + DT. The comparator
+  // reads eo at its rising edge, interpolated within the step before. The DAC switches TD after the
+  // falling edge: the part of a step before that instant integrates the old level.
   initial begin
     #(TS_NS / STEPS / 2.0);
     forever begin
+      t_step = $realtime * 1.0e-9;
+      x1_v = X1_UNIT * x1o;
+      x2_v = E_UNIT * eo;
       r = vin / FS_V + NOISE_SIGMA * gaussian();
 
       if (!pd && clk && !clk_seen) begin
         // StrongARM on the rising edge, against the bit still applied
-        bs <= (eo - C * y) > 0.0;
+        e_edge = eo_old + (eo - eo_old) * (t_rise - (t_step - DT)) / DT;
+        bs <= (e_edge - C * y) > 0.0;
       end
       if (!pd && !clk && clk_seen) begin
-        // retiming flip-flop on the falling edge
-        y = bs ? LEVEL : -LEVEL;
+        // retiming flip-flop on the falling edge, DAC edge TD later
+        y_next = bs ? LEVEL : -LEVEL;
+        t_dac = t_fall + TD_NS * 1.0e-9;
+        dac_pending = 1'b1;
+        if (t_dac < t_step) begin
+          // the edge fell in the step before: put back what the old level gave since
+          x1 = x1 - A_RATE * (y_next - y) * (t_step - t_dac);
+          e  = e  - K_RATE * (y_next - y) * (t_step - t_dac);
+          y = y_next;
+          dac_pending = 1'b0;
+        end
       end
       clk_seen = clk;
 
+      y_step = y;
+      if (dac_pending && t_dac < t_step + DT) begin
+        y_step = (y * (t_dac - t_step) + y_next * (t_step + DT - t_dac)) / DT;
+        y = y_next;
+        dac_pending = 1'b0;
+      end
+
+      eo_old = eo;
       if (rst) begin
-        x1 = 0.0; x1o = 0.0; e = 0.0; eo = 0.0;
+        x1 = 0.0; x1o = 0.0; e = 0.0; eo = 0.0; eo_old = 0.0;
       end else if (!pd) begin
-        u   = r + x1o;
-        v   = u - y - dead_zone(u);
-        x1  = x1 + DT * (A_RATE * (r - y) - LEAK1 * x1);
-        e   = e + DT * (K_RATE * v - LEAK2 * e);
-        x1o = x1o + LAG1 * (x1 - x1o);
-        eo  = eo + LAG2 * (e - eo);
+        x1_old  = x1;
+        x1      = x1 + DT * (A_RATE * (r - y_step) - LEAK1 * x1);
+        x1o_mid = x1o;
+        x1o     = lagged(x1o, x1_old, x1, TAU1, DECAY1);
+        u       = r + 0.5 * (x1o_mid + x1o);
+        v       = u - y_step - dead_zone(u);
+        e_old   = e;
+        e       = e + DT * (K_RATE * v - LEAK2 * e);
+        eo      = lagged(eo, e_old, e, TAU2, DECAY2);
       end
 
       #(TS_NS / STEPS);

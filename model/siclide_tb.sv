@@ -18,6 +18,7 @@ module siclide_tb;
   parameter real D_NEG        = 1.00;
   parameter bit  CLAMP        = 1'b1;
   parameter real LEVEL        = 1.00;
+  parameter real TD_NS        = 1.0;
   parameter real NOISE_V_RTHZ = 0.0;
   parameter int  SEED         = 1;
 
@@ -37,7 +38,7 @@ module siclide_tb;
   siclide_model #(
     .TS_NS(TS_NS), .STEPS(STEPS), .A_TS(A_TS), .K_TS(K_TS), .GAIN1(GAIN1), .GAIN2(GAIN2),
     .FU1_HZ(FU1_HZ), .FU2_HZ(FU2_HZ), .C(C), .U_POS(U_POS), .U_NEG(U_NEG), .D_POS(D_POS),
-    .D_NEG(D_NEG), .CLAMP(CLAMP), .LEVEL(LEVEL), .NOISE_V_RTHZ(NOISE_V_RTHZ), .SEED(SEED)
+    .D_NEG(D_NEG), .CLAMP(CLAMP), .LEVEL(LEVEL), .TD_NS(TD_NS), .NOISE_V_RTHZ(NOISE_V_RTHZ), .SEED(SEED)
   ) dut (
     .clk(clk), .pd(pd), .rst(rst), .vin(vin), .bs(bs), .x1_v(x1_v), .x2_v(x2_v)
   );

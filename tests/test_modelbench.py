@@ -283,6 +283,7 @@ def block_figures(ron=(91.0, 110.0, 77.0)):
         },
         "noise": {"in_uvrms": [NOISE_UVRMS], "r_floor_uvrms": [12.1], "op_fail": [0.0]},
         "dac": {"ron_ohm": list(ron), "t_settle_ns": [3.2]},
+        "dac_edge": {"dac_delay_ns": [1.27], "x1_kink_ns": [11.4]},
     }
 
 
@@ -302,6 +303,7 @@ def test_coefficients_of_a_full_set():
     assert coefficient["level"] == pytest.approx(100e3 / 100110, rel=1e-12)
     density = NOISE_UVRMS * 1e-6 / math.sqrt(20e3 - 20)
     assert coefficient["noise_v_rthz"] == pytest.approx(density, rel=1e-9)
+    assert coefficient["td_ns"] == pytest.approx(1.27, rel=1e-12)
     assert set(coefficient) == set(modelbench.PARAMETERS.values())
 
 
@@ -341,6 +343,60 @@ def test_negative_direct_term_fails():
     figures["comp_c"]["c"] = [-0.40]
     with pytest.raises(BenchError, match="coefficient c"):
         modelbench.coefficients(figures)
+
+
+# EDGE DELAYS
+
+def edge_record(td_ns, tau_ns, shift_ns=0.0, dac_sign=1.0, stop=6e-6):
+    """CLK falling at 125 ns + k 250 ns, y flipping td (and shift) after each fall, x1 integrating -y
+    through a lag.
+
+    The lag is stepped exactly for a ramp, so the kink of x1 lies at td + tau.
+    """
+    step = 0.1e-9
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time, 250e-9)
+    clk = np.where(phase < 125e-9, 1.8, 0.0)
+    bit = np.floor((time - 125e-9 - td_ns * 1e-9 - shift_ns * 1e-9) / 250e-9)
+    y = np.where(np.mod(bit, 2) == 0, 1.0, -1.0)
+    d1 = dac_sign * y
+    x1 = np.cumsum(-0.8e6 * y) * step
+    decay = math.exp(-step / (tau_ns * 1e-9))
+    lagged = np.empty_like(x1)
+    out = x1[0]
+    for index, value in enumerate(x1):
+        slope_tau = (value - (x1[index - 1] if index else value)) * tau_ns * 1e-9 / step
+        out = value - slope_tau + (out - (x1[index - 1] if index else value) + slope_tau) * decay
+        lagged[index] = out
+    return time, clk, d1, lagged
+
+
+@pytest.mark.parametrize("td_ns, tau_ns", [(1.3, 10.0), (2.6, 5.0)])
+def test_edge_delays_give_the_dac_edge_and_the_kink(td_ns, tau_ns):
+    dac, kink = modelbench.edge_delays(*edge_record(td_ns, tau_ns))
+    assert dac * 1e9 == pytest.approx(td_ns, abs=0.1)
+    assert kink * 1e9 == pytest.approx(td_ns + tau_ns, abs=0.2)
+
+
+def test_x1_that_turns_at_the_rising_edge_fails():
+    with pytest.raises(BenchError, match="does not (turn|run straight)"):
+        modelbench.edge_delays(*edge_record(1.3, 10.0, shift_ns=125.0))
+
+
+def test_dac_of_the_wrong_sign_fails():
+    with pytest.raises(BenchError, match="wrong way"):
+        modelbench.edge_delays(*edge_record(1.3, 10.0, dac_sign=-1.0))
+
+
+def test_too_short_a_record_fails():
+    with pytest.raises(BenchError, match="falling edges"):
+        modelbench.edge_delays(*edge_record(1.3, 10.0, stop=4.3e-6))
+
+
+def test_clock_that_does_not_switch_fails():
+    time, clk, d1, x1 = edge_record(1.3, 10.0)
+    with pytest.raises(BenchError, match="CLK"):
+        modelbench.edge_delays(time, np.zeros_like(clk), d1, x1)
 
 
 # MODEL

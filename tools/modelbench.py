@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sndr import SndrError, measure, verdict  # noqa: E402
 from swing import rms_swing  # noqa: E402
-from bitstream import WaveError, read_wave, need  # noqa: E402
+from bitstream import WaveError, crossings, read_wave, need  # noqa: E402
 
 CELLS = ("integ1", "integ2", "clamp", "comp", "dac", "bias")
 TS = 250e-9
@@ -37,7 +37,19 @@ BLOCK_DECKS = {
     "clamp": "benches/clamp.sp",
     "noise": "benches/noise.sp",
     "dac": "benches/dac.sp",
+    "dac_edge": "benches/model/dac_edge.sp",
 }
+
+# The dac_edge deck's record, and the windows of its edges: edges from EDGE_START on, lines fitted to
+# x1 over FIT_BEFORE and FIT_AFTER about each falling edge of CLK, the DAC's crossing sought within
+# CROSS_WITHIN after it.
+EDGE_WAVE = "dac_edge.txt"
+EDGE_START = 3.5e-6
+FIT_BEFORE = (-180e-9, -5e-9)
+FIT_AFTER = (70e-9, 230e-9)
+CROSS_WITHIN = 40e-9
+MIN_EDGES = 4
+STRAIGHT = 0.02  # largest RMS departure of x1 from its fitted line, over the line's rise in the window
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -184,6 +196,7 @@ def coefficients(figures):
         "d_neg": one(clamp, "d_neg", "clamp"),
         "level": R1_NOMINAL / (R1_NOMINAL + ron),
         "noise_v_rthz": noise_uv * 1e-6 / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0]),
+        "td_ns": one(figures["dac_edge"], "dac_delay_ns", "dac_edge"),
     }
     for name, value in coefficient.items():
         if not (math.isfinite(value) and value > 0):
@@ -192,7 +205,59 @@ def coefficients(figures):
 
 
 def block_figures(env, workdir):
-    return {name: run_deck(name, path, env, workdir) for name, path in BLOCK_DECKS.items()}
+    figures = {name: run_deck(name, path, env, workdir) for name, path in BLOCK_DECKS.items()}
+    wave = read_wave(os.path.join(workdir, EDGE_WAVE))
+    need(wave, "clk", "d1", "x1")
+    dac, kink = edge_delays(wave["time"], wave["clk"], wave["d1"], wave["x1"])
+    figures["dac_edge"].update({"dac_delay_ns": [1e9 * dac], "x1_kink_ns": [1e9 * kink]})
+    return figures
+
+
+# EDGE DELAYS
+
+def edge_delays(time, clk, d1, x1, start=EDGE_START):
+    """Mean delays from CLK's falling edges to the DAC's zero crossing and to the kink in x1.
+
+    The deck makes every bit differ from the last, so x1 turns at every falling edge. The kink is
+    where the lines fitted to x1 before and after the edge meet: the DAC's edge plus the lag of
+    integ1 in place, as a ramp sees it.
+    """
+    time, clk, d1, x1 = (np.asarray(vector, dtype=float) for vector in (time, clk, d1, x1))
+    half = (np.max(clk) + np.min(clk)) / 2
+    if np.max(clk) - np.min(clk) < 0.5:
+        raise BenchError("dac_edge: CLK does not switch")
+    edges = [edge for edge in crossings(time, clk, half, "fall")
+             if edge >= start and edge + FIT_AFTER[1] <= time[-1]]
+    if len(edges) < MIN_EDGES:
+        raise BenchError(f"dac_edge: {len(edges)} falling edges after {start * 1e6:g} us, {MIN_EDGES} needed")
+    dac, kink = [], []
+    for edge in edges:
+        before = line_fit(time, x1, edge + FIT_BEFORE[0], edge + FIT_BEFORE[1], edge)
+        after = line_fit(time, x1, edge + FIT_AFTER[0], edge + FIT_AFTER[1], edge)
+        if before[0] * after[0] >= 0:
+            raise BenchError(f"dac_edge: x1 does not turn at the edge at {edge * 1e6:.4g} us")
+        kink.append((after[1] - before[1]) / (before[0] - after[0]))
+        window = (time > edge) & (time <= edge + CROSS_WITHIN)
+        found = crossings(time[window], d1[window], 0.0, "rise" if after[0] < 0 else "fall")
+        if not found:
+            raise BenchError(f"dac_edge: the DAC does not cross zero within {CROSS_WITHIN * 1e9:g} ns "
+                             f"of the edge at {edge * 1e6:.4g} us, or crosses the wrong way")
+        dac.append(found[0] - edge)
+    return float(np.mean(dac)), float(np.mean(kink))
+
+
+def line_fit(time, value, begin, end, origin):
+    """Slope and intercept at origin of the line fitted to value over begin to end."""
+    grid = np.arange(begin, end, 0.5e-9)
+    if grid.size < 10 or begin < time[0]:
+        raise BenchError(f"dac_edge: no record from {begin * 1e6:.4g} to {end * 1e6:.4g} us")
+    samples = np.interp(grid, time, value)
+    slope, intercept = np.polyfit(grid - origin, samples, 1)
+    residual = samples - (slope * (grid - origin) + intercept)
+    if np.sqrt(np.mean(residual ** 2)) > STRAIGHT * abs(slope) * (end - begin):
+        raise BenchError(f"dac_edge: x1 does not run straight from {begin * 1e6:.4g} to {end * 1e6:.4g} us, "
+                         "so it does not turn at the falling edge alone")
+    return slope, intercept
 
 
 # MODEL
@@ -200,7 +265,7 @@ def block_figures(env, workdir):
 PARAMETERS = {
     "A_TS": "a_ts", "K_TS": "k_ts", "GAIN1": "gain1", "GAIN2": "gain2", "FU1_HZ": "fu1_hz",
     "FU2_HZ": "fu2_hz", "C": "c", "U_POS": "u_pos", "U_NEG": "u_neg", "D_POS": "d_pos",
-    "D_NEG": "d_neg", "LEVEL": "level", "NOISE_V_RTHZ": "noise_v_rthz",
+    "D_NEG": "d_neg", "LEVEL": "level", "NOISE_V_RTHZ": "noise_v_rthz", "TD_NS": "td_ns",
 }
 
 
@@ -245,9 +310,10 @@ def sndr_of(stream, amplitude, freq):
 # BENCHES
 
 def bench_model(env, workdir):
-    coefficient = coefficients(block_figures(env, workdir))
+    blocks = block_figures(env, workdir)
+    coefficient = coefficients(blocks)
     binary = compile_model(coefficient, env["root"], workdir)
-    figures = dict(coefficient)
+    figures = dict(coefficient, x1_kink_ns=one(blocks["dac_edge"], "x1_kink_ns", "dac_edge"))
     for name, amplitude in (("sndr_m6dbfs_db", M6DBFS), ("sndr_0p8fs_db", 0.8)):
         stream = run_model(binary, workdir, name, amplitude, 1e3, CLOCKS)
         figures[name] = sndr_of(stream, amplitude, 1e3).sndr_db
@@ -255,7 +321,8 @@ def bench_model(env, workdir):
 
 
 def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
-    coefficient = coefficients(block_figures(env, workdir))
+    blocks = block_figures(env, workdir)
+    coefficient = coefficients(blocks)
 
     # TRANSISTORS
     run_deck("agree", "benches/agree.sp", env, workdir)
@@ -276,7 +343,7 @@ def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
     zero = [0.0] * len(model_wave["time"])
     model = rms_swing(model_wave["time"], model_wave["x1d"], zero, freq, settle)
 
-    figures = dict(coefficient)
+    figures = dict(coefficient, x1_kink_ns=one(blocks["dac_edge"], "x1_kink_ns", "dac_edge"))
     figures["x1_rms_mv"] = 1e3 * transistor
     figures["x1_rms_model_mv"] = 1e3 * model
     figures["swing_err_pct"] = 100 * abs(model - transistor) / transistor

@@ -16,9 +16,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Typical coefficients from the model bench at tt (signoff sim, 2026-12-23, extracted integ1). The
 # sweeps move a Ts, k Ts, c and the input amplitude about them.
 TYPICAL = {
-    "a_ts": 0.377, "k_ts": 0.981, "gain1": 5460.0, "gain2": 4090.0, "fu1_hz": 15.3e6,
-    "fu2_hz": 13.1e6, "c": 0.40, "u_pos": 1.30, "u_neg": 1.30, "d_pos": 0.95, "d_neg": 0.95,
-    "level": 0.9991, "noise_v_rthz": 109e-9,
+    "a_ts": 0.377, "k_ts": 0.981, "gain1": 5460.0, "gain2": 4090.0, "fu1_hz": 15.6e6,
+    "fu2_hz": 13.5e6, "c": 0.40, "u_pos": 1.30, "u_neg": 1.30, "d_pos": 0.95, "d_neg": 0.95,
+    "level": 0.9991, "noise_v_rthz": 109e-9, "td_ns": 1.27,
 }
 
 # k Ts over a Ts is a ratio of two RC products of the same kit, so the spread moves them together.
