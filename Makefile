@@ -101,7 +101,7 @@ seq_flow:
 	bash benches/logic/seq_flow.sh
 
 # Model sweeps, outside CI and recorded in doc/model.rst
-.PHONY: sweep-tsc sweep-amplitude
+.PHONY: sweep-tsc sweep-amplitude sweep-corners
 
 sweep-tsc:
 	mkdir -p build/sweeps
@@ -110,6 +110,12 @@ sweep-tsc:
 sweep-amplitude:
 	mkdir -p build/sweeps
 	python3 tools/modelsweep.py amplitude --out build/sweeps/amplitude.csv -j 4
+
+# Each corner's coefficients from a fresh model run, then c moved over them with eight noise seeds
+sweep-corners: rtl
+	rm -rf build/sweeps/model
+	signoff sim signoff/siclide.toml model --corner $(SIGNOFF_CORNERS) -j 4 --out build/sweeps/model
+	python3 tools/modelsweep.py corners --runs build/sweeps/model/spec/model --out build/sweeps/corners.csv -j 4
 
 # Datasheet plots from the model bench, the amplitude sweep and the wake bench at tt, outside CI.
 # Run without -j: the sweep and the benches already use several cores.

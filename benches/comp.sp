@@ -15,11 +15,11 @@ VSUM sum 0 {vcm}
 * The offset search uses the first four edges. The timing run then places the gate differential
 * at +100 mV, -100 mV, +1 mV, -1 mV, -1 mV, +100 mV and +1 mV from the comparator's own threshold,
 * so 1 mV is decided both against and along the previous decision.
-* e3 to e7 are first guesses for c = 0.4 and are refined from a first run.
+* e3 to e7 are first guesses for c = 0.45 and are refined from a first run.
 * The source resistance adds to the 18 k leg of the divider, so it is kept near the closed-loop
 * output resistance of the OTA. A 1 k source would raise c by 5%.
 .param big=100m
-.param e1=100m e2=-100m e3=-35.17m e4=35.17m e5=-37.24m e6=100m e7=37.24m
+.param e1=100m e2=-100m e3=-39.70m e4=39.70m e5=-41.78m e6=100m e7=41.78m
 VINP inp0 0 PWL(0 {vcm+e1/2} 70n {vcm+e1/2} 71n {vcm+e2/2} 320n {vcm+e2/2} 321n {vcm+e3/2}
 + 570n {vcm+e3/2} 571n {vcm+e4/2} 820n {vcm+e4/2} 821n {vcm+e5/2} 1070n {vcm+e5/2} 1071n {vcm+e6/2}
 + 1320n {vcm+e6/2} 1321n {vcm+e7/2} 1570n {vcm+e7/2} 1571n {vcm-big/2})
@@ -60,14 +60,14 @@ save v(clk) v(bs) v(bsb) v(vddc) v(inp0) v(inn0) v(xcomp.q) v(xcomp.gp) v(xcomp.
 
 * OFFSET SEARCH
 * Edge 2 follows a +1 decision and edge 4 a -1 decision, and both are bisected in one run for the
-* differential at which Q flips. The flips lie near the DAC term of 36.2 mV at the pins, of
+* differential at which Q flips. The flips lie near the DAC term of 40.7 mV at the pins, of
 * opposite sign, and their mean is the offset referred to X2P - X2N. The first two runs check
 * that both flips lie within 24 mV of it, or else the offset prints as 1 V with its sign.
 * Each run makes a new plot, so the search keeps its state in variables.
-set a_lo = 12.2e-3
-set a_hi = 60.2e-3
-set b_lo = -60.2e-3
-set b_hi = -12.2e-3
+set a_lo = 16.7e-3
+set a_hi = 64.7e-3
+set b_lo = -64.7e-3
+set b_hi = -16.7e-3
 set inrange = 1
 alterparam e1 = 0.1
 alterparam e3 = -0.1
@@ -122,25 +122,25 @@ if $inrange ne 1
   echo "comparator flip outside the offset search span"
   let offset_mv = 1e3*sgn($inrange)
 end
-let offset_gate = 0.965e-3*offset_mv
+let offset_gate = 0.961e-3*offset_mv
 set offset_text = "$&offset_mv"
 set offset_gate_text = "$&offset_gate"
 
 * GATE DIFFERENTIAL REFINEMENT
-* The divider passes e with a gain of about 0.965, so the first run's error is scaled back to e.
-* The first guesses assume c = 0.4. A first-run miss above 1 mV at any edge means a wrong DAC weight
+* The divider passes e with a gain of about 0.961, so the first run's error is scaled back to e.
+* The first guesses assume c = 0.45. A first-run miss above 1 mV at any edge means a wrong DAC weight
 * or sign, which the refinement would otherwise hide.
 * The first guesses are shifted by the offset, so that every edge decides as planned and the
 * previous decision sets the DAC term that each guess assumes.
 alterparam e1 = 0.1
 alterparam e2 = -0.1
-let guess = -35.17m + 1e-3*offset_mv
+let guess = -39.70m + 1e-3*offset_mv
 alterparam e3 = $&guess
-let guess = 35.17m + 1e-3*offset_mv
+let guess = 39.70m + 1e-3*offset_mv
 alterparam e4 = $&guess
-let guess = -37.24m + 1e-3*offset_mv
+let guess = -41.78m + 1e-3*offset_mv
 alterparam e5 = $&guess
-let guess = 37.24m + 1e-3*offset_mv
+let guess = 41.78m + 1e-3*offset_mv
 alterparam e7 = $&guess
 reset
 tran 50p 1560n
@@ -161,10 +161,10 @@ meas tran ein3 find ein at=548n > /dev/null
 meas tran ein4 find ein at=798n > /dev/null
 meas tran ein5 find ein at=1048n > /dev/null
 meas tran ein7 find ein at=1548n > /dev/null
-let e3new = ein3 + ($offset_gate_text + 1m - vg3)/0.965
-let e4new = ein4 + ($offset_gate_text - 1m - vg4)/0.965
-let e5new = ein5 + ($offset_gate_text - 1m - vg5)/0.965
-let e7new = ein7 + ($offset_gate_text + 1m - vg7)/0.965
+let e3new = ein3 + ($offset_gate_text + 1m - vg3)/0.961
+let e4new = ein4 + ($offset_gate_text - 1m - vg4)/0.961
+let e5new = ein5 + ($offset_gate_text - 1m - vg5)/0.961
+let e7new = ein7 + ($offset_gate_text + 1m - vg7)/0.961
 alterparam e3 = $&e3new
 alterparam e4 = $&e4new
 alterparam e5 = $&e5new

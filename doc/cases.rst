@@ -183,8 +183,8 @@ limits those of its wake-up row. The specification gives no limit for recovery.
 DC input near full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 0.9 FS rows repeat the specification's binding DC row at ss_cold with the clamp as it now
-stands, and they miss its headroom limit.
+The 0.9 FS rows repeat the specification's binding DC row at ss_cold, run with the ``dc_level``
+testbench (the ``dc_0p9`` testbench with the input set by ``--at``).
 
 .. list-table::
    :header-rows: 1
@@ -199,20 +199,20 @@ stands, and they miss its headroom limit.
      - 0.9
      - working
      - 0.06
-     - 43.7
-     - fail (headroom)
+     - 519.5
+     - pass
    * - ss_cold
      - -0.9
      - working
-     - 0.02
-     - 50.4
-     - fail (headroom)
+     - 0.06
+     - 516.1
+     - pass
    * - ss_cold
      - 0.95
      - working
-     - 0.27
-     - 23.2
-     - fail (headroom below 150 mV)
+     - 0.15
+     - 382.2
+     - pass
    * - ss_cold
      - 0.95
      - held in power-down
@@ -222,20 +222,20 @@ stands, and they miss its headroom limit.
    * - ss_cold
      - 0.97
      - working
-     - 0.31
-     - 12.7
-     - fail (headroom)
+     - 0.21
+     - 282.3
+     - pass
    * - ss_cold
      - 0.97
      - held in power-down
      - 0.27
-     - 273.3
+     - 273.2
      - pass
    * - ss_cold
      - 1.0
      - working
      - 0.00
-     - 1.4
+     - 1.5
      - fail (headroom)
    * - ss_cold
      - 1.0
@@ -246,20 +246,20 @@ stands, and they miss its headroom limit.
    * - tt
      - 0.95
      - working
-     - 0.19
-     - 417.0
+     - 0.21
+     - 395.0
      - pass
    * - tt
      - 0.95
      - held in power-down
-     - 0.29
-     - 250.1
+     - 0.01
+     - 650.1
      - pass
    * - ss_hot
      - 0.95
      - working
-     - 0.15
-     - 550.8
+     - 0.09
+     - 541.5
      - pass
    * - ss_hot
      - 0.95
@@ -270,8 +270,8 @@ stands, and they miss its headroom limit.
    * - ff_hot
      - 0.95
      - working
-     - 0.11
-     - 269.9
+     - 0.13
+     - 243.1
      - pass
    * - ff_hot
      - 0.95
@@ -282,9 +282,9 @@ stands, and they miss its headroom limit.
    * - tt
      - 0.97
      - working
-     - 0.49
-     - 143.7
-     - fail (headroom)
+     - 0.01
+     - 539.2
+     - pass
    * - tt
      - 0.97
      - held in power-down
@@ -304,6 +304,7 @@ stands, and they miss its headroom limit.
      - -0.2
      - fail (headroom)
 
+Every input up to 0.97 FS meets the 0.9 FS row's limits at the corners run, with the clamp working.
 At 1.0 FS the stream is all ones and the second integrator runs into its rails with or without the
 clamp, as expected for a single-bit loop at full scale.
 
@@ -325,44 +326,42 @@ The input steps 20 us after the reset release (at 24.0 us) and the run ends 76 u
    * - tt
      - -1.0 to +1.0
      - working
-     - -7.1
-     - none
-     - 22.10
-     -
+     - -6.4
+     - 0.25
+     - 0.00
+     - -
    * - tt
      - -1.0 to +1.0
      - held in power-down
      - -4.7
      - 0.25
      - 0.00
-     -
+     - -
    * - ss_cold
      - -1.0 to +1.0
      - working
-     - 1.5
+     - 1.9
      - 0.25
      - 0.00
-     -
+     - -
    * - tt
      - -0.9 to +0.9
      - working
-     - 512.1
+     - 651.0
      - 0.25
-     - 0.08
+     - 0.00
      - 0
    * - ss_cold
      - -0.9 to +0.9
      - working
-     - 54.4
+     - 472.7
      - 0.25
-     - 0.04
-     - 0.12
+     - 0.02
+     - 0
 
 A step between the full-scale values has no meaningful recovery, because both end states rail the
-second integrator, so we ran -0.9 to +0.9 FS as well. That step recovers within the first window at
-both corners. At ss_cold its headroom is only 54 mV, reached before the step, where the first
-integrator sits near -2.4 units of x1 (X1P near 0.28 V and X1N near 1.50 V) at -0.9 FS. The
-full-scale step at tt with the clamp working does not recover (see the clamp findings below).
+second integrator, so we ran -0.9 to +0.9 FS as well. Every step recovers within the first window, and
+the -0.9 to +0.9 FS step keeps at least 473 mV of headroom.
 
 Overload
 ~~~~~~~~
@@ -384,24 +383,24 @@ The input is held beyond full scale for the 20 us after the reset release and re
    * - tt
      - 1.1
      - working
-     - 1.9
-     - none
-     - 19.64
-     -
+     - -4.4
+     - 0.25
+     - 0.02
+     - 5.41
    * - tt
      - 1.1
      - held in power-down
-     - -5.6
+     - -5.7
      - 0.25
-     - 0.02
-     - 5.84
+     - 0.00
+     - 5.52
    * - ss_cold
      - 1.1
      - working
-     - -3.2
+     - -3.4
      - 0.25
      - 0.04
-     - 6.03
+     - 5.26
    * - ss_cold
      - 1.1
      - held in power-down
@@ -412,10 +411,10 @@ The input is held beyond full scale for the 20 us after the reset release and re
    * - ss_hot
      - 1.1
      - working
-     - -0.6
-     - none
-     - 88.71
-     -
+     - -2.0
+     - 0.25
+     - 0.02
+     - 5.88
    * - ss_hot
      - 1.1
      - held in power-down
@@ -426,10 +425,10 @@ The input is held beyond full scale for the 20 us after the reset release and re
    * - ff_hot
      - 1.1
      - working
-     - 1.1
-     - none
-     - 81.49
-     -
+     - -4.5
+     - 0.25
+     - 0.00
+     - 5.02
    * - ff_hot
      - 1.1
      - held in power-down
@@ -440,10 +439,10 @@ The input is held beyond full scale for the 20 us after the reset release and re
    * - tt
      - 1.5
      - working
-     - -4.1
+     - -5.0
      - 0.25
-     - 0.00
-     - 1.52
+     - 0.02
+     - 6.25
    * - tt
      - 1.5
      - held in power-down
@@ -452,7 +451,8 @@ The input is held beyond full scale for the 20 us after the reset release and re
      - 0.00
      - 6.34
 
-Every overload takes an integrator to its rail, so no headroom figure here meets 150 mV.
+Every overload takes an integrator to its rail, so no headroom figure here meets 150 mV. Every corner
+recovers within the first window, and the outputs clear the rails 5.0 to 6.3 us after the return.
 
 Supply ramp
 ~~~~~~~~~~~
@@ -531,104 +531,70 @@ from 9 us (after data-valid) to the end of the run.
      - error after DV (% FS)
      - release to DV (us)
      - headroom after DV (mV)
-     - X1 common mode back within 0.15 V of 0.9 V (us after release)
      - result
    * - tt
      - VSS
      - 0.02
      - 7.50
      - 726
-     - 1.37
      - pass
    * - tt
      - VDD
      - 0.02
      - 7.50
      - 726
-     - 1.72
      - pass
    * - ss_cold
      - VSS
-     - 0.06
+     - 0.04
      - 7.50
      - 621
-     - 2.20
      - pass
    * - ss_cold
      - VDD
      - 0.02
      - 7.50
-     - 619
-     - 2.75
+     - 624
      - pass
    * - ss_hot
      - VSS
      - 0.02
      - 7.50
      - 638
-     - 1.47
      - pass
    * - ss_hot
      - VDD
      - 0.02
      - 7.50
      - 638
-     - 1.90
      - pass
    * - ff_hot
      - VSS
      - 0.00
      - 7.50
-     - 650
-     - 0.96
+     - 663
      - pass
    * - ff_hot
      - VDD
      - 0.00
      - 7.50
-     - 650
-     - 1.18
+     - 663
      - pass
 
 No start stuck. The false operating point with both outputs at VSS (see the design notes) was not
-reached in any transient. From VSS the first integrator's outputs swing up to within 0.1 V of VDD
-before the common-mode loop pulls them back, and from VDD they stay there for up to 2.75 us. RST
-falls 3.5 us after the release, so the margin is 0.75 us at ss_cold. The column X1 is from the
-recorded waveforms, not from a figure that the testbench prints.
+reached in any transient.
 
 Clamp findings
 --------------
 
-The clamp changes the outcome both ways. It does its job at 0.95 FS DC at tt and ff_hot, where it
-holds the second integrator back:
+With the mended clamp, every listed case passes or fails in the same way with the clamp working and
+with it held in power-down, except at 0.95 FS DC at ff_hot. There the clamp holds the second
+integrator back and keeps 243 mV of headroom, against 59 mV without it. It costs headroom at 0.95 FS
+at tt (395 against 650 mV) and ss_cold (382 against 450 mV), and both stay above 150 mV. After an
+overload the outputs clear the rails 0.1 to 0.15 us sooner with the clamp than without it.
 
-- At ff_hot the headroom is 270 mV with the clamp and 59 mV without it (X2N down to 0.27 V and to
-  0.06 V), so the clamp turns a failed headroom row into a pass.
-- At tt the headroom is 417 mV with the clamp and 250 mV without it.
-- After 1.5 FS for 20 us at tt the outputs clear the rails 1.52 us after the return with the clamp
-  and 6.34 us without it.
-
-It makes things worse in three other places:
-
-- At tt with 0.97 FS DC the headroom is 144 mV with the clamp and 530 mV without it. X2N comes down
-  to 0.14 V with the clamp working.
-
-- At ss_cold with 0.95 FS and 0.97 FS DC the clamp takes the headroom from 450 mV to 23 mV and from
-  273 mV to 13 mV. With the clamp working X1P comes within 23 mV of VDD 5.8 us after the reset
-  release (at 0.95 FS), and the first integrator then settles at about 2.2 units of x1 (X1P near
-  1.44 V and X1N near 0.34 V) instead of near zero. The -0.9 FS part of the step run at ss_cold sits
-  in the mirror state (54 mV of headroom). The same state is reached at 0.9 FS DC of either sign
-  (44 mV and 50 mV of headroom), which is the specification's binding 0.9 FS headroom row, run here
-  with the ``dc_level`` testbench (the ``dc_0p9`` testbench with the input set by ``--at``).
-- After 1.1 FS for 20 us the loop locks with the first integrator on its rails at tt, ss_hot and
-  ff_hot. At tt the stream mean stays at 0.30 for the 76 us after the return to 0.5 FS (X1P at 1.79 V,
-  X1N at 0.05 V). At ss_hot (-0.39) and ff_hot (-0.31) the mean has the wrong sign already during the
-  overload. With the clamp held in power-down every corner recovers and the outputs clear the rails
-  5.1 to 6.0 us after the return. The full-scale step at tt locks in the same way, at a mean of 0.78.
-
-Both faults follow from the clamp's current far beyond the threshold, which the clamp testbench does
-not reach (its fit band ends near u = 2). ``benches/cases/clamp_wide.sp`` sweeps u up to 5 at
-r = 0.5.
+``benches/cases/clamp_wide.sp`` sweeps u up to 5 at r = 0.5, beyond the clamp testbench's fit band,
+which ends near u = 2.
 
 .. list-table::
    :header-rows: 1
@@ -637,49 +603,36 @@ r = 0.5.
      - current at u = 2 / 3 / 4 / 5 (uA)
      - effective d at u = 2 / 3 / 4 / 5
    * - tt
-     - 0.69 / 2.50 / 3.70 / 3.72
-     - 0.99 / 1.47 / 1.37 / 1.00
+     - 0.67 / 1.56 / 2.12 / 2.32
+     - 0.95 / 0.92 / 0.79 / 0.63
    * - ss_cold
-     - 0.65 / 2.16 / 2.25 / 2.25
-     - 0.93 / 1.27 / 0.83 / 0.61
+     - 0.59 / 1.30 / 1.49 / 1.49
+     - 0.85 / 0.76 / 0.55 / 0.40
    * - ss_hot
-     - 0.59 / 1.95 / 3.54 / 3.65
-     - 0.85 / 1.15 / 1.31 / 0.99
+     - 0.58 / 1.31 / 1.49 / 1.50
+     - 0.82 / 0.77 / 0.55 / 0.40
    * - ff_hot
-     - 0.77 / 2.47 / 5.34 / 5.62
-     - 1.10 / 1.45 / 1.98 / 1.52
+     - 0.76 / 1.79 / 2.54 / 2.76
+     - 1.09 / 1.05 / 0.94 / 0.75
 
-The first integrator holds its mean only where the second integrator's input averages to zero, that
-is where the clamp current equals u - r = x1 (in units of 1 uA). A clamp with d = 1 and U = 1.3
-never reaches that for an input within full scale, so the only solution is x1 near zero. This clamp
-does. At ss_cold it gives 2.16 uA at u = 3, above the 2.05 that x1 needs at 0.95 FS, which is the
-second operating point seen in the DC runs. With x1 on its rail (about 3.5 units at tt) the clamp
-gives 3.70 uA at u = 4, which holds the stream mean at 4.0 - 3.70 = 0.30, as measured, below the
-0.5 FS input, so x1 is never driven off the rail. The clamp must give less than u - 1 of current at
-every u up to the rail value of x1 at every corner. The tables above were made on that clamp.
+The first integrator holds its mean only where the clamp current equals u - r = x1 (in units of
+1 uA). A clamp that gives less than u - 1 at every u up to the rail value of x1 (about 3.5 units)
+never reaches that within full scale, so x1 stays near zero. The mended clamp holds u - c(u) at 1.1
+units or more (``clamp_lock_margin``), and the table above stays well below u - 1.
 
-The clamp was then mended: each side is sensed on the pair device with the high gate, and the clamp
-bench holds |u| - c(u) at 1.1 units or more (``clamp_lock_margin``). On the mended clamp, again on
-2026-12-23 with integ1 extracted and the rest schematic:
-
-- ``signoff sim sweeps/cases.toml overload --corner tt,ff_hot`` recovered at both corners (error at
-  the end 0.02 and 0.00% FS, recovery 0.25 us). A copy of the same clamp also recovered at ss_cold
-  and ss_hot, after the reversed overload and after the full-scale step at tt.
-- ``signoff sim signoff/siclide.toml dc_0p9 --corner tt,ss_cold,ss_hot,ff_hot`` met both rows,
-  headroom 519 to 713 mV (ss_cold 520 mV).
-- c(u) at u = 2, 3, 4, 5 is 0.67, 1.56, 2.12, 2.32 uA at tt and 0.76, 1.79, 2.54, 2.76 uA at ff_hot.
-
-The near-full-scale DC, step and overload tables were not re-run in full on the mended clamp.
+The first clamp did not. It sensed each side on the pair device with the low gate and gave 2.50,
+3.70 and 3.72 uA at u = 3, 4 and 5 at tt. After 1.1 FS for 20 us the loop locked with the first
+integrator on its rails at tt, ss_hot and ff_hot, and at 0.9 FS DC at ss_cold the first integrator
+settled near 2.2 units of x1, with 44 mV of headroom. The clamp was mended by sensing each side on the
+device with the high gate, and every table in this document was run again on the mended clamp.
 
 Runs
 ----
 
-Every run was made with ``--samples 0`` on 2026-12-23, at most three at once. The ``CASES`` list of
-the Makefile holds the benches and settings, and ``make cases`` runs it in order with ``-j 3``. We
-ran its entries ``dc_ss_cold``, ``dc_0p95``, ``overload_hot``, ``overload_1p5`` and ``ramp_bounded``
-as they stand, with ``-j 1`` or ``-j 2`` and ``--out build/cases/FOLDER``, and kept their runs with
-the clamp working. Every other case ran one run at a time with ``--out build/cases/rerun/NAME``. The
-crossings were run with the commands of ``make crossings`` at ``-j 1``.
+Every run was made with ``--samples 0`` on 2026-12-23. The listed cases were run by ``make cases``,
+which runs the ``CASES`` list of the Makefile in order with ``-j 3`` and ``--out
+build/cases/FOLDER``, on the mended clamp. The crossings were run with the commands of ``make
+crossings`` at ``-j 1``.
 
 .. list-table::
    :header-rows: 1
@@ -689,24 +642,19 @@ crossings were run with the commands of ``make crossings`` at ``-j 1``.
    * - ``signoff sim sweeps/crossings.toml BENCH --corner <the eight crossings>`` for startup, stab1,
        stab2, noise, clamp, comp and dac
      - every row met
-   * - ``signoff sim sweeps/cases.toml wake_rails --corner C --at rail=R`` for the four sign-off
-       corners and R = 0, 1
+   * - ``make cases``, entry ``wake_rails``
      - every start valid
-   * - ``signoff sim sweeps/cases.toml overload --corner C`` and ``overload_noclamp --corner C``
-       for tt, ss_cold, ss_hot and ff_hot
-     - no recovery at tt, ss_hot and ff_hot with the clamp working
-   * - ``signoff sim sweeps/cases.toml overload overload_noclamp --corner tt --at over=1.5``
-     - both recover
-   * - ``signoff sim sweeps/cases.toml step --corner C --at span=S`` for tt and ss_cold and
-       S = 1.0, 0.9, and ``step_noclamp --corner tt --at span=1.0``
-     - no recovery at tt for the full-scale step with the clamp working
-   * - ``signoff sim sweeps/cases.toml ramp --corner C`` for tt, ss_cold and ff_hot, and
-       ``ramp_bounded --corner tt,ff_hot``
+   * - entries ``overload``, ``overload_hot`` and ``overload_1p5``
+     - every overload recovers
+   * - entries ``step`` and ``step_noclamp``
+     - every step recovers
+   * - entries ``ramp`` and ``ramp_bounded``
      - clean starts, references drawing up to 35 mA early in the unbounded ramp
-   * - ``signoff sim sweeps/cases.toml dc_level --corner C --at vin=V`` and ``dc_level_noclamp``
-       for the levels and corners of the DC table
-     - headroom rows missed as listed there
-   * - ``signoff sim sweeps/cases.toml clamp_wide --corner tt,ss_cold,ss_hot,ff_hot``
+   * - entries ``dc_ss_cold``, ``dc_tt``, ``dc_0p95`` and ``dc_0p9``
+     - headroom rows missed at 1.0 FS, and at 0.95 FS at ff_hot with the clamp held in power-down
+   * - entry ``clamp_wide``
+     - figures only, no row
+   * - entry ``currents``
      - figures only, no row
 
 Currents of the references and the input

@@ -138,6 +138,25 @@ Model and its benches
   own summing nodes.
 - **Top-level cells missing in a command bench.** A command bench gets only the cells that it lists,
   and the top level also uses the kit's hd buffer for RST and DV. The agreement bench lists it.
+- **Loop timing bound to the step grid.** The model switched the DAC at the first step after the
+  falling edge (3.9 ns late) and stepped each lag as a fraction of the distance to go, which delays a
+  ramp by only 4.7 ns for the 7.8 ns time constant of integ1 at ff_hot. The comparator read e a step
+  late as well. Its x1 swing at 0.5 FS, 20 kHz was 11 % below the transistors' at ff_hot. A new deck
+  (``dac_edge``) flips the comparator's input every clock and showed the DAC crossing zero 0.7 to
+  2.5 ns after the falling edge, and x1 turning at the DAC edge plus 1 / (2 pi fu1), as a first-order
+  lag would. The model now places both edges exactly within the step, takes td from that deck, and
+  solves its lags exactly for a ramp. Its x1 swing at ff_hot moved by less than 1 %, so this was not
+  the cause of the disagreement (see the next note).
+- **Noise on one side of the agreement.** The agreement bench ran the model with its seeded input
+  noise, while ngspice's devices make no noise in a transient. The noise moves the bit pattern, and
+  at ff_hot the model's x1 swing read 151.9 to 160.3 mV over eight seeds. The model was then fed the
+  transistors' own bit stream (a one-off script on the recorded run, not kept) and gave their x1
+  swing within 0.1 %, and the transistors' e - c y at each rising edge predicted 398 of their 400
+  bits. The agreement bench now runs the model without its input noise.
+- **SNDR margin at ff_hot.** With the exact timing the model's SNDR at -6 dBFS at ff_hot spread from
+  72.8 to 76.5 dB over eight noise seeds (mean 74.8 dB), so two seeds missed the specification's
+  74 dB. A larger direct term suits the faster, higher-gain loop at ff_hot and costs a little at
+  ss_hot. The comparator's DAC resistors went from 500 k to 444 k, for c = 0.45.
 - **Sequencer not loaded in a command bench.** The composed deck included ``spice/siclide.spice`` as a
   file, so its ``$ROOT`` reached ngspice unfilled, Icarus found no sequencer, and the run went on with
   RST and DV undriven. The bench now writes the project's included files inline with ``$ROOT`` filled

@@ -76,7 +76,9 @@ With k Ts = 1 and a Ts = 0.4 it is
    c = 0.4  :  1 - 1.05 z^-1 + 0.50 z^-2 - 0.05 z^-3     poles 0.13 and 0.46 ± j 0.41 (|p| = 0.62)
 
 Without c the delayed loop is close to oscillation; with c = 0.4 its poles sit well inside the unit
-circle and the noise transfer function keeps its two zeros at DC. The term c is a ratio of two
+circle and the noise transfer function keeps its two zeros at DC. The circuit uses c = 0.45, which the
+model's runs over the corners chose (``doc/model.rst``), because the OTAs' lags add to the delay of
+this ideal loop. The term c is a ratio of two
 resistors at the comparator input, so it does not move with the RC spread of the corners, as a
 series-R zero in the second integrator would.
 
@@ -107,9 +109,9 @@ Component values
    * - x1 into the second integrator
      - 0.5 V per unit through R2 / 2 gives the same current as 1 V through R2
      - 250 k
-   * - c = 0.4
+   * - c = 0.45
      - c · 0.09 V / 1.0 V = Ra / Rb at the comparator's summing divider
-     - Ra / Rb = 0.036 (Ra from X2, Rb from the third DAC selector)
+     - Ra / Rb = 0.0405, 18 k from X2 and 444 k from the third DAC selector
    * - U = 1.3
      - the clamp's divider forms u/3 (R from X1, 2R from the input), so the pairs turn on at U/3 V
      - 0.43 V differential, from a ladder on the references
@@ -176,9 +178,9 @@ which gives the limit
 
 The comparator bench finds the offset by bisection. Edge 2 follows a +1 decision and edge 4 a -1
 decision, each is searched for the differential at which the latch flips (ten steps over 48 mV), and
-the offset is the mean of the two flips, so the DAC term of 36.2 mV cancels. The 1 mV resolve-time
+the offset is the mean of the two flips, so the DAC term of 40.7 mV cancels. The 1 mV resolve-time
 edges are then placed about the comparator's own threshold.
 
-Over the 8 fixed-seed mismatch samples at tt the offset is 0.94, 6.45, 2.11, -1.80, -2.46, 5.18,
--1.50 and -0.82 mV (sigma 3.3 mV), against the 58 mV limit (``signoff sim signoff/siclide.toml comp
---corner tt --samples 8``, 2026-12-23, schematic). The nominal comparator is symmetric and reads 0.
+Over the 8 fixed-seed mismatch samples at tt the offset is 0.96, 6.49, 2.04, -1.80, -2.48, 5.18,
+-1.52 and -0.84 mV (sigma 3.4 mV), against the 58 mV limit (``signoff sim signoff/siclide.toml comp
+--corner tt``, which runs the row's 8 samples, 2026-12-23, schematic, c = 0.45). The nominal comparator is symmetric and reads 0.

@@ -1,11 +1,11 @@
 .subckt comp INP INN DP DN CLK PD BS BSB VDD VSS
 
 * SUMMING DIVIDER
-* The 18 k / 500 k ratio sets c. DN is low for y = +1, so the DAC leg subtracts c y from e at GP.
+* The 18 k / 444 k ratio sets c. DN is low for y = +1, so the DAC leg subtracts c y from e at GP.
 XR1 INP GP VSS sky130_fd_pr__res_high_po_0p69 l=37.1    ; 18 k, e leg
-XR2 DN GP VSS sky130_fd_pr__res_high_po_0p69 l=1060.5   ; 500 k, weight 0.036 = 0.4 units
+XR2 DN GP VSS sky130_fd_pr__res_high_po_0p69 l=942.4    ; 444 k, weight 0.0405 = 0.45 units
 XR3 INN GN VSS sky130_fd_pr__res_high_po_0p69 l=37.1    ; 18 k, e leg
-XR4 DP GN VSS sky130_fd_pr__res_high_po_0p69 l=1060.5   ; 500 k, weight 0.036 = 0.4 units
+XR4 DP GN VSS sky130_fd_pr__res_high_po_0p69 l=942.4    ; 444 k, weight 0.0405 = 0.45 units
 
 * CLOCK GATING
 * PD holds the outputs of both clock gates, so a clock that keeps running in power-down moves only

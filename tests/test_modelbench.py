@@ -399,6 +399,39 @@ def test_clock_that_does_not_switch_fails():
         modelbench.edge_delays(time, np.zeros_like(clk), d1, x1)
 
 
+def write_run(folder, figures, record):
+    for name, values in figures.items():
+        if name == "dac_edge":
+            continue
+        lines = [f"{key} = {value}" for key, items in values.items() for value in items]
+        (folder / f"{name}.log").write_text("ngspice banner\n" + "\n".join(lines) + "\n")
+    (folder / "dac_edge.log").write_text("ngspice banner\n")
+    time, clk, d1, x1 = record
+    rows = ["time clk d1 x1"] + [f"{a:.9e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(time, clk, d1, x1)]
+    (folder / "dac_edge.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_recorded_run_gives_the_same_coefficients(tmp_path):
+    figures = block_figures()
+    write_run(tmp_path, figures, edge_record(2.6, 5.0))
+    recorded = modelbench.recorded_figures(str(tmp_path))
+    expected = modelbench.coefficients(figures)
+    measured = modelbench.coefficients(recorded)
+    for key, value in expected.items():
+        if key != "td_ns":
+            assert measured[key] == pytest.approx(value, rel=1e-6), key
+    assert measured["td_ns"] == pytest.approx(2.6, abs=0.1)
+    assert recorded["dac_edge"]["x1_kink_ns"][0] == pytest.approx(7.6, abs=0.2)
+
+
+@pytest.mark.parametrize("missing", ["noise.log", "dac_edge.txt"])
+def test_recorded_run_with_a_missing_file_fails(tmp_path, missing):
+    write_run(tmp_path, block_figures(), edge_record(1.3, 10.0))
+    (tmp_path / missing).unlink()
+    with pytest.raises((BenchError, modelbench.WaveError)):
+        modelbench.recorded_figures(str(tmp_path))
+
+
 # MODEL
 
 @pytest.fixture(scope="module")

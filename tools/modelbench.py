@@ -206,6 +206,22 @@ def coefficients(figures):
 
 def block_figures(env, workdir):
     figures = {name: run_deck(name, path, env, workdir) for name, path in BLOCK_DECKS.items()}
+    return with_edges(figures, workdir)
+
+
+def recorded_figures(workdir):
+    """The block figures of a finished model or agree run, read back from its deck logs."""
+    figures = {}
+    for name in BLOCK_DECKS:
+        try:
+            with open(os.path.join(workdir, f"{name}.log")) as handle:
+                figures[name] = parse_figures(handle.read())
+        except OSError as error:
+            raise BenchError(f"cannot read {name}.log in {workdir}: {error.strerror}")
+    return with_edges(figures, workdir)
+
+
+def with_edges(figures, workdir):
     wave = read_wave(os.path.join(workdir, EDGE_WAVE))
     need(wave, "clk", "d1", "x1")
     dac, kink = edge_delays(wave["time"], wave["clk"], wave["d1"], wave["x1"])
@@ -334,9 +350,11 @@ def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
     transistor = rms_swing(wave["time"], wave["x1p"], wave["x1n"], freq, settle)
 
     # MODEL
-    # The same sine from t = 0, recorded to the end of the transistors' run.
+    # The same sine from t = 0, recorded to the end of the transistors' run. The transistors make no
+    # noise in a transient, so the model runs without its input noise, which would move the bit
+    # pattern and with it the swing by several percent.
     clocks = int(math.ceil(wave["time"][-1] / TS)) + 1
-    binary = compile_model(coefficient, env["root"], workdir)
+    binary = compile_model(dict(coefficient, noise_v_rthz=0.0), env["root"], workdir)
     run_model(binary, workdir, "agree_model", amplitude, freq, clocks, wave=True)
     model_wave = read_wave(os.path.join(workdir, "agree_model.wave"))
     need(model_wave, "x1d")

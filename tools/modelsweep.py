@@ -8,7 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from modelbench import CLOCKS, FS, M6DBFS, SKIP, BenchError, compile_model, run_model  # noqa: E402
+from modelbench import (CLOCKS, FS, M6DBFS, SKIP, BenchError, coefficients, compile_model,  # noqa: E402
+                        recorded_figures, run_model)
+from bitstream import WaveError  # noqa: E402
 from sndr import SndrError, measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,8 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Typical coefficients from the model bench at tt (signoff sim, 2026-12-23, extracted integ1). The
 # sweeps move a Ts, k Ts, c and the input amplitude about them.
 TYPICAL = {
-    "a_ts": 0.377, "k_ts": 0.981, "gain1": 5460.0, "gain2": 4090.0, "fu1_hz": 15.6e6,
-    "fu2_hz": 13.5e6, "c": 0.40, "u_pos": 1.30, "u_neg": 1.30, "d_pos": 0.95, "d_neg": 0.95,
+    "a_ts": 0.377, "k_ts": 0.981, "gain1": 5460.0, "gain2": 4030.0, "fu1_hz": 15.6e6,
+    "fu2_hz": 13.5e6, "c": 0.45, "u_pos": 1.30, "u_neg": 1.30, "d_pos": 0.95, "d_neg": 0.95,
     "level": 0.9991, "noise_v_rthz": 109e-9, "td_ns": 1.27,
 }
 
@@ -87,6 +89,36 @@ def sweep_amplitude(workdir, jobs):
     return out
 
 
+def sweep_corners(workdir, jobs, runs):
+    """Each corner's own coefficients from a finished model run, with c moved and eight noise seeds."""
+    corners = ("tt", "ss_cold", "ss_hot", "ff_hot")
+    c_values = (0.40, 0.45, 0.50)
+    seeds = range(1, 9)
+    tasks = []
+    for corner in corners:
+        measured = coefficients(recorded_figures(os.path.join(runs, corner)))
+        for c in c_values:
+            for label, amplitude in (("m6dbfs", M6DBFS), ("0p8fs", 0.8)):
+                for seed in seeds:
+                    tasks.append((f"{corner}_c{c:.2f}_{label}_s{seed}", dict(measured, c=c), amplitude,
+                                  True, seed, (corner, c, label)))
+    rows = run_all(workdir, tasks, jobs)
+    table = {}
+    for key, result in rows:
+        table.setdefault(key, []).append(result.sndr_db)
+    out = []
+    for corner in corners:
+        for c in c_values:
+            row = {"corner": corner, "c": c}
+            for label in ("m6dbfs", "0p8fs"):
+                values = table[(corner, c, label)]
+                row[f"sndr_{label}_mean_db"] = round(float(np.mean(values)), 2)
+                row[f"sndr_{label}_least_db"] = round(min(values), 2)
+                row[f"sndr_{label}_most_db"] = round(max(values), 2)
+            out.append(row)
+    return out
+
+
 def run_all(workdir, tasks, jobs):
     def one(task):
         name, coefficient, amplitude, clamp, seed, key = task
@@ -105,16 +137,24 @@ def write(rows, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sweeps of the Siclide model")
-    parser.add_argument("sweep", choices=("ts_c", "amplitude"))
+    parser.add_argument("sweep", choices=("ts_c", "amplitude", "corners"))
     parser.add_argument("--out", required=True, help="CSV to write")
     parser.add_argument("--work", default="build/sweeps")
     parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--runs", help="the corners' folders of a model run, for the corners sweep")
     args = parser.parse_args(argv)
     workdir = os.path.abspath(os.path.join(args.work, args.sweep))
     os.makedirs(workdir, exist_ok=True)
     try:
-        rows = sweep_ts_c(workdir, args.jobs) if args.sweep == "ts_c" else sweep_amplitude(workdir, args.jobs)
-    except (BenchError, SndrError) as error:
+        if args.sweep == "ts_c":
+            rows = sweep_ts_c(workdir, args.jobs)
+        elif args.sweep == "amplitude":
+            rows = sweep_amplitude(workdir, args.jobs)
+        elif not args.runs:
+            raise BenchError("the corners sweep needs --runs")
+        else:
+            rows = sweep_corners(workdir, args.jobs, args.runs)
+    except (BenchError, SndrError, WaveError) as error:
         print(f"modelsweep: {error}", file=sys.stderr)
         return 1
     write(rows, args.out)
