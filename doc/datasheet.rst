@@ -247,15 +247,15 @@ The clamp
 ---------
 
 The clamp hardly acts in this second-order loop. Over the model's sweep of amplitude at tt
-(``make sweep-amplitude``, 2026-12-23) the SNDR with and without it agrees within 1 dB up to 0.95 FS.
+(``make plots``, 2026-12-23) the SNDR with and without it agrees within 1 dB up to 0.95 FS.
 What it adds is range: with the clamp the loop still follows the input at 1.15 FS, where the signal
-gain reads 1.02, while without it the loop loses its sliding mode at 1.05 FS (gain 0.62). In Yu and
+gain reads 1.02, while without it the loop loses its sliding mode at 1.1 FS (gain -0.97). In Yu and
 Tseng, "Extending the Stable Input Range of a Single-Bit Sigma-Delta Modulator with a Saturation
 Element", section IV, the third-order loop keeps 80 dB up to 0.66 of its normalized input without the
 saturation element and up to 0.85 with it. This second-order loop is stable to full scale without the
 clamp, so the clamp adds about 0.1 FS of range beyond full scale and no SNDR within it. On transistors
-it changes the outcome after an overload, where the loop returns to conversion (``doc/cases.rst``,
-"Overload").
+the loop recovers from an overload with and without it, and with it the outputs leave the rails 0.1
+to 0.15 us sooner (``doc/cases.rst``, "Overload").
 
 Plots
 -----
@@ -265,12 +265,12 @@ All plots are made by ``tools/plots.py`` (``make plots``) from the runs named in
 .. figure:: spectrum_m6dbfs.png
 
    Output spectrum at -6 dBFS, 1 kHz, 2^15 clocks, 7-term Blackman-Harris window (model at tt with the
-   coefficients of ``signoff sim signoff/siclide.toml model --corner tt``, 2026-12-23). SNDR 77.7 dB.
+   coefficients of ``signoff sim signoff/siclide.toml model --corner tt``, 2026-12-23). SNDR 77.6 dB.
 
 .. figure:: sndr_amplitude.png
 
    SNDR against input amplitude with the clamp working and with it removed (model with the typical
-   coefficients of tt, ``make sweep-amplitude``, 2026-12-23). Hollow points pass a signal whose gain
+   coefficients of tt and c = 0.45, ``make plots``, 2026-12-23). Hollow points pass a signal whose gain
    is more than 10 % off.
 
 .. figure:: wake_tt.png
