@@ -89,15 +89,15 @@ below the table, and model figures from the model with coefficients simulated at
      - limit
      - source
    * - SNDR at -6 dBFS, 1 kHz, 20 kHz band (dB)
-     - 74.8
-     - 77.7
-     - 77.7
+     - 75.5
+     - 77.6
+     - 77.6
      - >= 74
      - model
    * - SNDR at 0.8 FS, 1 kHz (dB)
-     - 76.1
-     - 80.2
-     - 80.6
+     - 77.5
+     - 80.0
+     - 82.2
      - >= 65
      - model
    * - input-referred noise, 20 Hz to 20 kHz (uVrms)
@@ -107,19 +107,19 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 30
      - extracted, .noise estimate
    * - error at 0.9 FS DC (% FS)
-     - 0.02
-     - 0.02
-     - 0.06
+     - 0.00
+     - 0.00
+     - 0.08
      - <= 2
      - extracted
    * - closest approach of X1 or X2 to a rail at 0.9 FS (mV)
-     - 519
-     - 713
-     - 713
+     - 497
+     - 708
+     - 708
      - >= 150
      - extracted
    * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
-     - 0
+     - 0.02
      -
      - 0.10
      - <= 1
@@ -127,13 +127,13 @@ below the table, and model figures from the model with coefficients simulated at
    * - offset at 0 FS, 8 mismatch samples at tt, untrimmed (% FS)
      - 0
      -
-     - 0.12
+     - 0.10
      - <= 1
      - extracted
    * - comparator offset, 8 mismatch samples at tt, untrimmed (mV)
      - -2.5
      -
-     - 6.4
+     - 6.5
      - -58 to 58
      - schematic
    * - active power at 0.3 FS (mW)
@@ -151,7 +151,7 @@ below the table, and model figures from the model with coefficients simulated at
    * - error over 200 cycles after DV (% FS)
      - 0.00
      - 0.02
-     - 0.06
+     - 0.04
      - <= 2
      - extracted
    * - power-down current from VDD and the references at ff_hot (uA)
@@ -179,20 +179,21 @@ below the table, and model figures from the model with coefficients simulated at
      - 0.30 to 0.53
      - extracted (``signoff/integ1.toml``, three corners)
    * - x1 swing, model against transistors (%)
-     - 0.2
-     - 0.2
-     - 11.0
+     - 0.02
+     - 0.02
+     - 3.0
      - <= 10
      - model and extracted
 
-The run is ``.ci/run`` on a clean clone of commit f9c2622 on 2026-12-23, whose ``signoff run
-signoff/siclide.toml`` ended SIGNOFF OPEN with 34 of 35 rows met (2179 s on eight cores). The a Ts row
+The run is ``.ci/run`` on a clean clone of commit 73d2ece on 2026-12-23, whose ``signoff run
+signoff/siclide.toml`` ended SIGNOFF PASS with 35 of 35 rows met (2240 s on eight cores). The a Ts row
 comes from ``signoff run signoff/integ1.toml`` in the same run.
 
-The SNDR rows are met at every corner, with 0.8 dB to spare at ff_hot, and the stretch figure of 80 dB
-is missed at every corner (``doc/model.rst``). The model's x1 swing differs from the
-transistors' by 11.0 % at ff_hot, above the specification's 10 %, and that row is open in
-``signoff/pending``.
+The SNDR rows are met at every corner with the bench's noise seed, with 1.5 dB to spare at ss_hot.
+Over eight seeds the mean at -6 dBFS is 75.2 dB at ss_hot and single seeds read down to 73.6 dB
+(``make sweep-corners``, model), so the margin at the worst corner is about a decibel. The stretch
+figure of 80 dB is missed at every corner (``doc/model.rst``). The model's x1 swing agrees with the
+transistors' within 3.0 %.
 
 Currents of the references and the input
 ----------------------------------------

@@ -97,9 +97,9 @@ Bias and clamp
 - **Lock-up after an overload.** After 1.1 FS the loop held x1 on its rail at tt, ss_hot and
   ff_hot, and at 0.9 FS at ss_cold it settled with x1 at 2.2 units (headroom 44 mV). Each side's
   current was taken from the pair device whose gate falls, and its tail left saturation near
-  |u| = 2.4, so c(u) rose two to three times faster than d = 1 up to the tail's ceiling and exceeded
+  \|u\| = 2.4, so c(u) rose two to three times faster than d = 1 up to the tail's ceiling and exceeded
   u - r. The current is now sensed on the device with the high gate, with PMOS hvt rectifiers, and a
-  row holds |u| - c(u) at 1.1 units or more.
+  row holds \|u\| - c(u) at 1.1 units or more.
 
 Comparator and DAC
 ------------------

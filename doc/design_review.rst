@@ -148,7 +148,7 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        u - r. The second integrator then held a mean below r, and x1 was never driven off the rail.
        The same balance held x1 at 2.2 to 2.4 units at 0.9 FS at ss_cold (headroom 44 mV).
      - Each side of the clamp is sensed on the pair device with the high gate, whose tail keeps its
-       headroom, so beyond the knee c(u) only flattens. A new row holds |u| - c(u) at 1.1 units or
+       headroom, so beyond the knee c(u) only flattens. A new row holds \|u\| - c(u) at 1.1 units or
        more from U to 5 units. It reads 1.21 to 1.30 over the corners, and the overload recovers at
        every corner.
      - ``clamp_lock_margin`` rows, ``overload`` and ``dc_level`` in ``make cases``
@@ -170,11 +170,21 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        0.98 at tt
    * - 21
      - serious
-     - Over the corners' RC spread (a Ts from 0.29 to 0.48) the model's SNDR at -6 dBFS falls to
-       74.8 dB at ff_hot, 0.8 dB above the specification's 74 dB, and the stretch row of 80 dB is
-       missed everywhere. The quantization noise sets it, because a Ts · k Ts is about 0.4.
-     - No fix taken. The joint sweep of a Ts and c shows that no single c lifts the worst corner by
-       more than the sweep's spread, and that a larger a Ts with c = 0.6 would reach about 78 dB,
-       which needs a smaller C1 in the drawn integrator (``doc/model.rst``).
-     - ``model`` bench, ``make sweep-tsc``
+     - Over the corners' RC spread (a Ts from 0.29 to 0.48) the model's SNDR at -6 dBFS, with c = 0.4,
+       averaged 74.4 dB at ff_hot over eight noise seeds, and single seeds read down to 72.4 dB,
+       below the specification's 74 dB. The quantization noise sets it, because a Ts · k Ts is
+       about 0.4, and the fast, high-gain loop at ff_hot wants a larger direct term.
+     - The comparator's DAC resistors went from 500 k to 444 k, for c = 0.45. The worst corner is
+       then ss_hot, with a mean of 75.2 dB and single seeds down to 73.6 dB, so about a decibel of
+       margin remains. The stretch row of 80 dB is missed everywhere.
+     - ``model`` bench, ``make sweep-corners``, ``make sweep-tsc``
+   * - 22
+     - serious
+     - The agreement bench compared the model, run with its seeded input noise, against transistors
+       that make no noise in a transient. The noise alone spread the model's x1 swing at ff_hot over
+       5 % of its value, and the row read 11.0 % there. The difference had first been put down to
+       loop delay in the transistors that the model lacked.
+     - The model runs without its input noise in the agreement bench, and its edges and lags are
+       exact. The model fed with the transistors' bit stream gives their swing within 0.1 %.
+     - ``agree`` bench, ``dac_edge`` deck in the ``model`` and ``agree`` benches
 

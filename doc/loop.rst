@@ -87,7 +87,7 @@ Scaling
 
 We choose x1 = 1 for 0.5 V differential at the first integrator and e = 1 for 0.09 V differential at
 the second. A behavioural run of these equations (32 steps a clock, 4000 clocks) gives, at a 0.9 FS DC
-input, a peak |u| of 1.28 and a peak |e| of 3.5 units, and at 0.95 FS a peak |e| of 5.3 units. The plan's
+input, a peak \|u\| of 1.28 and a peak \|e\| of 3.5 units, and at 0.95 FS a peak \|e\| of 5.3 units. The plan's
 wider sweep over the RC spread gave up to 6.5 units of e, which is the swing that the second integrator
 is sized for.
 
@@ -116,7 +116,7 @@ Component values
      - the clamp's divider forms u/3 (R from X1, 2R from the input), so the pairs turn on at U/3 V
      - 0.43 V differential, from a ladder on the references
    * - d = 1
-     - d (|u| - U) × 0.5 V / 500 k per side, the weight of the other inputs of the second integrator
+     - d (\|u\| - U) × 0.5 V / 500 k per side, the weight of the other inputs of the second integrator
      - 1 uA per unit per side
 
 The references and the input share one 1.0 V scale, so U and the DAC level track each other, and the

@@ -88,8 +88,9 @@ The SNDR is measured by ``tools/sndr.py`` over 2^15 clocks after 2048 settling c
 Coefficients and SNDR by corner
 -------------------------------
 
-From the ``model`` bench in ``.ci/run`` on a clean clone of commit f9c2622, 2026-12-23 (model, with
-coefficients from the extracted first integrator and the rest schematic):
+From ``signoff sim signoff/siclide.toml model --corner tt,ss_cold,ss_hot,ff_hot`` on 2026-12-23, the same
+figures as the ``model`` bench in ``.ci/run`` of commit 73d2ece (model, with coefficients from the
+extracted first integrator and the rest schematic, c = 0.45):
 
 .. list-table::
    :header-rows: 1
@@ -102,55 +103,134 @@ coefficients from the extracted first integrator and the rest schematic):
      - c
      - U / d
      - noise (nV/rtHz)
+     - td / x1 kink (ns)
      - SNDR -6 dBFS / 0.8 FS (dB)
    * - tt
      - 0.377
      - 0.981
-     - 5460 / 4090
+     - 5460 / 4030
      - 15.6 / 13.5
-     - 0.400
+     - 0.450
      - 1.30 / 0.95
      - 109
-     - 77.7 / 80.2
+     - 1.29 / 11.4
+     - 77.6 / 80.0
    * - ss_cold
      - 0.307
      - 0.805
-     - 6050 / 4500
+     - 6050 / 4430
      - 11.9 / 10.0
-     - 0.400
+     - 0.450
      - 1.32 / 0.88
      - 102
-     - 76.3 / 80.4
+     - 2.48 / 14.5
+     - 77.1 / 82.2
    * - ss_hot
      - 0.289
      - 0.757
-     - 4740 / 3610
+     - 4740 / 3560
      - 11.7 / 9.8
-     - 0.400
+     - 0.450
      - 1.30 / 0.83
      - 125
-     - 77.0 / 80.6
+     - 2.09 / 15.5
+     - 75.5 / 78.0
    * - ff_hot
      - 0.477
      - 1.237
-     - 4700 / 3510
+     - 4700 / 3470
      - 20.3 / 18.7
-     - 0.400
+     - 0.450
      - 1.27 / 1.05
      - 113
-     - 74.8 / 76.1
+     - 0.72 / 8.46
+     - 77.0 / 77.5
 
-The specification's 74 dB at -6 dBFS is met at every corner, with 0.8 dB to spare at ff_hot, and the
-stretch row of 80 dB is missed at every corner. The thermal noise alone would allow about 87 dB at
--6 dBFS, so the quantization noise of this loop sets the figure: with a Ts · k Ts near 0.4 its noise
-transfer in the band is about 8 dB above that of a loop with a unity product.
+The specification's 74 dB at -6 dBFS is met at every corner with the bench's seed, by 1.5 dB at
+ss_hot, and the stretch row of 80 dB is missed at every corner. The thermal noise alone would allow
+about 87 dB at -6 dBFS, so the quantization noise of this loop sets the figure: with a Ts · k Ts near
+0.4 its noise transfer in the band is about 8 dB above that of a loop with a unity product.
+
+The kink of x1 lies within 0.2 ns of td + 1 / (2 pi fu1) at tt, ss_hot and ff_hot. At ss_cold it lies
+1.3 ns earlier, so there the lag read at 2 MHz is slightly longer than the one that a step sees.
+
+Spread over noise seeds
+-----------------------
+
+One record of 2^15 clocks reads the SNDR to within a decibel or two, and the figure moves with the
+noise seed and with the fifth digit of a coefficient. ``make sweep-corners`` runs the model bench at
+the four corners, takes each corner's coefficients back from the run, sets c to 0.40, 0.45 and 0.50,
+and runs eight noise seeds at each point (model, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - c
+     - -6 dBFS, mean (range) (dB)
+     - 0.8 FS, mean (range) (dB)
+   * - tt
+     - 0.40
+     - 77.8 (76.0 to 79.0)
+     - 81.4 (79.9 to 82.2)
+   * - tt
+     - 0.45
+     - 78.7 (77.4 to 79.8)
+     - 81.3 (80.0 to 82.8)
+   * - tt
+     - 0.50
+     - 79.3 (78.3 to 80.6)
+     - 82.1 (81.1 to 83.8)
+   * - ss_cold
+     - 0.40
+     - 77.3 (76.2 to 78.8)
+     - 81.3 (80.0 to 83.1)
+   * - ss_cold
+     - 0.45
+     - 77.3 (75.6 to 78.7)
+     - 80.1 (78.5 to 82.7)
+   * - ss_cold
+     - 0.50
+     - 75.0 (73.8 to 76.0)
+     - 79.1 (78.3 to 80.0)
+   * - ss_hot
+     - 0.40
+     - 76.8 (75.1 to 77.7)
+     - 80.0 (78.7 to 81.0)
+   * - ss_hot
+     - 0.45
+     - 75.2 (73.6 to 76.1)
+     - 78.4 (76.8 to 79.9)
+   * - ss_hot
+     - 0.50
+     - 73.8 (72.8 to 75.1)
+     - 77.7 (76.8 to 78.5)
+   * - ff_hot
+     - 0.40
+     - 74.4 (72.4 to 76.7)
+     - 75.4 (72.9 to 77.5)
+   * - ff_hot
+     - 0.45
+     - 76.2 (74.3 to 77.8)
+     - 77.7 (75.9 to 79.8)
+   * - ff_hot
+     - 0.50
+     - 76.9 (76.0 to 77.7)
+     - 79.6 (77.4 to 80.5)
+
+With c = 0.40, as first built, the worst corner is ff_hot, with a mean of 74.4 dB at -6 dBFS and
+single seeds down to 72.4 dB. With c = 0.50 it is ss_hot at 73.8 dB. With c = 0.45 the worst mean is
+75.2 dB at ss_hot and the lowest single seed 73.6 dB, also at ss_hot. The circuit therefore uses
+c = 0.45 (the comparator's DAC resistors are 444 k). The margin at -6 dBFS stays about a decibel at
+the worst corner, and some seeds fall below the limit there.
 
 Joint sweep of a Ts and c
 -------------------------
 
 ``make sweep-tsc`` runs the model with the typical coefficients of tt, moving a Ts over the corners'
 spread with k Ts in proportion (both are RC products of the same kit) and c over 0.3 to 0.6, three
-noise seeds a point. Mean SNDR at -6 dBFS in dB (model, 2026-12-23):
+noise seeds a point. The lags and td stay at their tt values. Mean SNDR at -6 dBFS in dB (model,
+2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -162,57 +242,57 @@ noise seeds a point. Mean SNDR at -6 dBFS in dB (model, 2026-12-23):
      - 0.5
      - 0.6
    * - 0.29
-     - 77.0
-     - 76.2
-     - 74.7
-     - 74.8
-     - 72.5
-   * - 0.33
      - 77.3
-     - 78.0
-     - 78.6
-     - 76.9
-     - 75.3
-   * - 0.38
-     - 74.1
-     - 79.1
-     - 79.5
-     - 78.7
-     - 78.0
-   * - 0.43
-     - 73.2
-     - 76.2
-     - 78.6
-     - 79.1
-     - 79.2
-   * - 0.48
-     - 72.6
+     - 76.4
      - 74.8
-     - 75.8
-     - 78.1
-     - 79.3
-   * - 0.53
-     - 68.7
-     - 72.1
-     - 74.4
-     - 76.0
+     - 73.5
+     - 73.5
+   * - 0.33
+     - 75.7
+     - 78.3
+     - 78.8
+     - 76.8
+     - 75.2
+   * - 0.38
+     - 73.7
+     - 79.0
+     - 78.9
+     - 78.4
+     - 78.8
+   * - 0.43
+     - 73.8
+     - 76.4
      - 78.7
+     - 79.0
+     - 79.5
+   * - 0.48
+     - 70.7
+     - 75.0
+     - 74.8
+     - 77.0
+     - 79.5
+   * - 0.53
+     - 67.9
+     - 70.3
+     - 71.5
+     - 74.4
+     - 79.5
 
-At 0.8 FS every c from 0.4 up reads 75.8 dB or more from a Ts = 0.29 to 0.48. The corners span a Ts =
-0.29 to 0.48, and over that span the worst point is 74.8 dB for c = 0.4, 74.7 dB for 0.45 and 74.8 dB
-for 0.5. The best c follows a Ts, so no single resistor ratio gains more than the sweep's own spread of
-about half a decibel at the worst corner, and the nominal a Ts = 0.4 and c = 0.4 stand. Raising a Ts and
-c together (c = 0.6 reads 78 dB and more from a Ts = 0.38 to 0.53) would need a smaller C1
-in the drawn integrator, and was not done.
+Over the corners' span of a Ts (0.29 to 0.48) the worst point reads 75.0 dB for c = 0.4, 74.8 dB for
+c = 0.45 and 73.5 dB for c = 0.5. The best c follows a Ts, so no single resistor ratio serves the
+whole span much better than another, and the corners' own runs above (with each corner's lags) decide
+between 0.40 and 0.45. Raising a Ts and c together (c = 0.6 reads 78.8 dB and more from a Ts = 0.38
+to 0.53) would need a smaller C1 in the drawn integrator, and its a Ts at ff_hot would then leave
+the first integrator's row of 0.30 to 0.53. It was not done.
 
 Agreement with the transistors
 ------------------------------
 
 The ``agree`` bench runs ``benches/agree.sp`` (the whole circuit with its sequencer, 0.5 FS at 20 kHz,
 125 us) and the model with the same sine and that corner's coefficients, and compares the RMS of the
-differential x1 over the two whole periods after 25 us. From ``signoff sim signoff/siclide.toml agree
---corner tt,ss_cold,ss_hot,ff_hot`` on 2026-12-23, the same figures as the ``agree`` bench in
-``.ci/run`` of commit f9c2622 (model against the extracted first integrator with the rest schematic):
+differential x1 over the two whole periods after 25 us. ngspice's devices make no noise in a
+transient, so the model runs without its input noise here. From the ``agree`` bench in ``.ci/run`` on a clean clone of commit 73d2ece, 2026-12-23 (model against
+the extracted first integrator with the rest schematic, c = 0.45):
 
 .. list-table::
    :header-rows: 1
@@ -222,31 +302,38 @@ differential x1 over the two whole periods after 25 us. From ``signoff sim signo
      - model (mV)
      - difference (%)
    * - tt
-     - 96.9
-     - 97.1
-     - 0.2
+     - 96.1
+     - 96.1
+     - 0.02
    * - ss_cold
-     - 76.5
-     - 72.5
-     - 5.2
+     - 74.0
+     - 74.5
+     - 0.7
    * - ss_hot
-     - 67.6
-     - 68.3
-     - 1.0
+     - 69.7
+     - 69.7
+     - 0.09
    * - ff_hot
-     - 171.2
-     - 152.4
-     - 11.0
+     - 155.5
+     - 150.8
+     - 3.0
 
-The row's 10 % is missed at ff_hot, and the row stands in ``signoff/pending``. Nearly all of the swing
-is the clock-rate ripple of x1, and at ff_hot the transistors' ripple is 13 % larger, with peaks of
-+503 and -473 mV against +441 and -429 mV in the model. Below 200 kHz the two agree within 7 %.
+Nearly all of the swing is the clock-rate ripple of x1, so the figure checks the loop's bit pattern
+as well as the first integrator.
 
-One attempt was made to find the cause, with the model alone at the ff_hot coefficients:
+Three attempts were made on the first build, which missed the row at ff_hot (model 152.4 mV against
+171.2 mV, 11.0 %):
 
-- The clamp is not the cause. The model reads 153.8 mV with the clamp and without it.
-- The model reaches the transistors' 171.7 mV when both integrators' bandwidths are set to 10 MHz
-  in place of the 20.3 and 18.7 MHz measured, and 174.5 mV with c = 0.35 in place of 0.40. The loop
-  therefore holds more delay at ff_hot than the lag read at 2 MHz, for example in the comparator,
-  the retiming flip-flop and the break-before-make DAC selectors, or in large-signal settling of the
-  OTAs at the DAC edges. The model has no term for these yet.
+1. With the model alone at the ff_hot coefficients, the clamp made no difference (153.8 mV with it
+   and without it), while both integrators' bandwidths at 10 MHz in place of the 20.3 and 18.7 MHz
+   measured, or c = 0.35 in place of 0.40, reached the transistors' figure.
+2. The model's edges were tied to its step grid and its lags were stepped as a fraction of the
+   distance to go (the one-off scripts of this and the next attempt read the recorded runs and were
+   not kept). They were placed and solved exactly, with the DAC's delay td from the new
+   ``dac_edge`` deck. The swing moved by less than 1 % (151.9 mV, 11.3 %), so the timing was not the
+   cause. Fed with the transistors' own bit stream, the model's integrators gave their x1 swing
+   within 0.1 %, and the transistors' e - c y at each rising edge predicted 398 of their 400 bits.
+3. The model had run with its seeded input noise and the transistors without any. The noise moves the
+   bit pattern, and over eight seeds the model read 151.9 to 160.3 mV. Without noise it read 157.1 mV
+   (8.2 %). With c = 0.45 the transistors' swing at ff_hot fell to 155.5 mV, and the noiseless model
+   then agreed within 3.0 %.

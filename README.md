@@ -27,10 +27,10 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from `.ci/run` on a clean clone of commit f9c2622 on 2026-12-23, whose
-`signoff run signoff/siclide.toml` ended SIGNOFF OPEN with 34 of 35 rows met (spec 2179 s on eight
-cores) and `signoff run signoff/integ1.toml` ended SIGNOFF PASS. The one row missed, the model's
-agreement at ff_hot, is listed in `signoff/pending`. Every transistor bench simulated the first
+The table below comes from `.ci/run` on a clean clone of commit 73d2ece on 2026-12-23, whose
+`signoff run signoff/siclide.toml` ended SIGNOFF PASS with 35 of 35 rows met and all four planted
+faults caught (spec 2240 s and faults 320 s on eight cores), and `signoff run signoff/integ1.toml`
+ended SIGNOFF PASS. `signoff/pending` is empty. Every transistor bench simulated the first
 integrator extracted from its Magic layout (`doc/layout.rst`, capacitance only) and the other blocks
 on the schematic, with the kit's corner models, estimated wire loads and junction areas. The model rows
 run the real-number model with coefficients simulated at the same corner (`doc/model.rst`). Corners: tt
@@ -40,35 +40,37 @@ resistors and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-see
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
-| 0.9 FS DC error (% FS) | <= 2 | 0.02 | 0.06 | 0.04 | 0.02 | extracted integ1 |
-| 0.9 FS headroom to either rail (mV) | >= 150 | 713 | 519 | 621 | 519 | extracted integ1 |
-| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
-| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.12 | | | | extracted integ1 |
+| 0.9 FS DC error (% FS) | <= 2 | 0.00 | 0.08 | 0.04 | 0.06 | extracted integ1 |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 708 | 497 | 618 | 519 | extracted integ1 |
+| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0.02 to 0.10 | | | | extracted integ1 |
+| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
 | active power at 0.3 FS (mW) | <= 1.7 | 0.901 | | | | extracted integ1 |
 | power-down release to data-valid (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
-| error over 200 cycles after data-valid (% FS) | <= 2 | 0.02 | 0.06 | 0.02 | 0.00 | extracted integ1 |
+| error over 200 cycles after data-valid (% FS) | <= 2 | 0.02 | 0.04 | 0.04 | 0.00 | extracted integ1 |
 | power-down current (uA) | <= 1 | | | | 0.0062 to 0.0079 | extracted integ1 |
 | integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 78 / 91 | 87 / 96 | 86 / 96 | 71 / 86 | extracted integ1 |
 | integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 79 / 102 | 82 / 105 | 80 / 106 | 76 / 99 | extracted integ1 |
 | bias start-up (us) | <= 2 | 0.33 | 0.53 | 0.35 | 0.13 | schematic |
 | clamp threshold U, either polarity | 1.2 to 1.4 | 1.30 | 1.32 | 1.30 | 1.27 | schematic |
-| clamp threshold U, 8 mismatch samples | 1.2 to 1.4 | 1.24 to 1.33 | | | | schematic |
+| clamp threshold U, 8 mismatch samples | 1.2 to 1.4 | 1.24 to 1.32 | | | | schematic |
 | clamp gain d, either polarity | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
 | clamp gain d, 8 mismatch samples | 0.7 to 1.3 | 0.87 to 1.03 | | | | schematic |
 | clamp lock margin (DAC units) | >= 1.1 | 1.29 | 1.30 | 1.29 | 1.21 | schematic |
-| clamp lock margin, 8 mismatch samples | >= 1.1 | 1.22 to 1.30 | | | | schematic |
-| comparator resolution of 1 mV (ns) | <= 20 | 0.80 | 1.30 | 1.04 | 0.72 | schematic |
-| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.4 | | | | schematic |
+| clamp lock margin, 8 mismatch samples | >= 1.1 | 1.24 to 1.30 | | | | schematic |
+| comparator resolution of 1 mV (ns) | <= 20 | 0.78 | 1.27 | 0.99 | 0.71 | schematic |
+| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.5 | | | | schematic |
 | DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
 | first integrator a Ts, alone (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.38 | 0.31 | | 0.48 | extracted integ1 |
-| SNDR at -6 dBFS, 1 kHz (dB) | >= 74 | 77.7 | 76.3 | 77.0 | 74.8 | model |
-| SNDR at 0.8 FS, 1 kHz (dB) | >= 65 | 80.2 | 80.4 | 80.6 | 76.1 | model |
-| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 0.2 | 5.2 | 1.0 | 11.0 (missed) | model and extracted integ1 |
+| SNDR at -6 dBFS, 1 kHz (dB) | >= 74 | 77.6 | 77.1 | 75.5 | 77.0 | model |
+| SNDR at 0.8 FS, 1 kHz (dB) | >= 65 | 80.0 | 82.2 | 78.0 | 77.5 | model |
+| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 0.02 | 0.7 | 0.09 | 3.0 | model and extracted integ1 |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus, model |
 | sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 197.1 / 0.105 | | | | stock flow, sky130hd slow and fast |
 
 The stretch rows are missed: noise (15 uVrms) at every corner but ss_cold, and SNDR (80 dB) at every
-corner. The sequencer's flow times setup at ss, -40 C, 1.60 V and hold at ff, -40 C, 1.95 V, the
+corner. The SNDR rows use one noise seed. Over eight seeds the mean at -6 dBFS is 75.2 dB at ss_hot,
+and single seeds read down to 73.6 dB there (`make sweep-corners`, `doc/model.rst`), so the margin
+at the worst corner is about a decibel. The sequencer's flow times setup at ss, -40 C, 1.60 V and hold at ff, -40 C, 1.95 V, the
 kit's hd Liberty nearest to the supply range, which has none above 1.95 V. The power-down row applies
 at ff_hot only, and the accuracy at 0.3 FS and the active power at tt only, as the specification
 states. Offsets are untrimmed. The input draws 2.2 uA (+0.9 FS) and 2.6 uA (-0.9 FS) in power-down
@@ -76,9 +78,9 @@ at ff_hot, through the resistor networks between the two input pins, and none fr
 
 The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis. One
 `dc_0p3` transient at tt (68 us of about 370 transistors, with the sequencer in Icarus) took 4 min 28 s
-on one core (`make run`, 2026-12-23). CI on a clean clone (`.ci/run`, commit f9c2622) took 2466 s,
-above the 30 minutes aimed at. The comparator's offset search (about 4 minutes a run, 12 runs) and the
-agreement bench (about 12 minutes a corner) take most of it.
+on one core (`make run`, 2026-12-23). CI on a clean clone (`.ci/run`, commit 73d2ece) took 2599 s,
+above the 30 minutes aimed at. The whole-circuit transients (21 DC runs of 68 us, four wake-up runs
+and four agreement runs of 125 us) and the comparator's offset search (12 runs) take most of it.
 
 ## Blocks
 
@@ -128,11 +130,11 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `make layout`, `make png` | the first integrator's layout from `layout/integ1.tcl`, and its picture |
 | `make seq_tb`, `make seq_flow` | the sequencer's testbench and reset test, and its run through the stock flow |
-| `make sweep-tsc`, `make sweep-amplitude` | the model's joint sweep of a Ts and c, and its SNDR against amplitude with and without the clamp |
+| `make sweep-tsc`, `make sweep-corners`, `make sweep-amplitude` | the model's joint sweep of a Ts and c, c over each corner's own coefficients with eight noise seeds, and SNDR against amplitude with and without the clamp |
 | `make crossings`, `make cases` | the corner crossings and the listed whole-circuit cases |
 | `make plots` | the datasheet's plots from the runs above |
 
-The benches are plain ngspice decks under `benches/`, except three command benches: `model` and `agree`
+The benches are plain ngspice decks under `benches/`, except four command benches: `model` and `agree`
 (`tools/modelbench.py`) simulate the blocks at the corner through the sign-off's header and netlist and
 run the model with those coefficients, and `seq_tb` and `seq_flow` (`benches/logic/`) run the logic. The bit-stream mean, headroom, power and
 wake-up time are computed by `tools/bitstream.py`, tested under `tests/`. The specification's limits
@@ -142,7 +144,7 @@ are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
 
 - `doc/datasheet.rst`: the datasheet, with every figure's source and run
 - `doc/loop.rst`: the loop, its coefficients and the component values
-- `doc/model.rst`: the real-number model, its coefficients by corner and the joint sweep of a Ts and c
+- `doc/model.rst`: the real-number model, its coefficients by corner, its sweeps and its agreement with the transistors
 - `doc/design_review.rst`: the cases found against the plan and the run that covers each
 - `doc/design_notes.rst`: failures met while designing, with their causes and fixes
 - `doc/layout.rst`: the drawn first integrator, its matching and its extracted figures
