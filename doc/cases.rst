@@ -11,7 +11,7 @@ specification's limits over to the cases.
 
 Every figure below comes from the first integrator extracted from its Magic layout (capacitance
 only) with the other blocks as schematics, the kit's corner models, estimated wire loads and junction
-areas. Every run was made on 2026-12-23. Failures stay in the tables.
+areas. The comparator's direct term is c = 0.45 except where a section says otherwise. Every run was made on 2026-12-23. Failures stay in the tables.
 
 Corner crossings
 ----------------
@@ -70,7 +70,7 @@ low-supply crossing, so only the supply differs from that sign-off corner.
 
 Each block's shortest testbench ran once at each crossing. Every row passed. The clamp threshold is
 the range of the values that its testbench prints for both polarities, the clamp gain is the value
-farthest from 1, and the comparator and DAC figures are the worst of theirs.
+farthest from 1, and the lock margin, the comparator and DAC figures are the worst of theirs.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +81,7 @@ farthest from 1, and the comparator and DAC figures are the worst of theirs.
      - integ2 PM, DM / CM (deg)
      - noise (uVrms)
      - clamp U / d
+     - clamp lock margin
      - comparator (ns)
      - DAC switch (ohm)
    * - limit
@@ -89,76 +90,85 @@ farthest from 1, and the comparator and DAC figures are the worst of theirs.
      - >= 50 / 45
      - <= 30
      - 1.2 to 1.4 / 0.7 to 1.3
+     - >= 1.1
      - <= 20
      - <= 150
    * - ``ss_cold_typ``
      - 0.49
      - 78.9 / 92.6
-     - 79.3 / 102.8
-     - 14.2
-     - 1.311 to 1.312 / 1.073
-     - 1.32
+     - 79.4 / 102.8
+     - 13.8
+     - 1.316 to 1.317 / 0.999
+     - 1.30
+     - 1.34
      - 110
    * - ``ff_hot_low_vdd``
      - 0.32
      - 71.6 / 90.3
-     - 74.7 / 102.2
-     - 16.1
-     - 1.314 to 1.315 / 1.056
-     - 0.75
+     - 74.7 / 102.3
+     - 16.0
+     - 1.298 to 1.299 / 1.034
+     - 1.28
+     - 0.76
      - 83
    * - ``ss_rc_low_cold``
      - 0.44
      - 70.1 / 88.6
-     - 75.9 / 99.9
-     - 13.6
-     - 1.313 / 1.279
+     - 76.0 / 99.9
+     - 13.1
+     - 1.307 to 1.308 / 1.167
+     - 1.20
      - 1.34
      - 110
    * - ``ss_rc_low_hot``
      - 0.31
      - 68.9 / 87.1
      - 72.2 / 98.2
-     - 16.0
-     - 1.318 to 1.319 / 1.173
+     - 15.9
+     - 1.295 to 1.296 / 1.104
+     - 1.21
      - 1.08
      - 95
    * - ``ff_rc_high_hot``
      - 0.10
      - 84.9 / 93.4
-     - 83.0 / 103.8
-     - 17.8
-     - 1.293 / 0.796
-     - 0.69
+     - 83.1 / 103.9
+     - 17.7
+     - 1.271 to 1.272 / 0.785
+     - 1.27
+     - 0.70
      - 77
    * - ``ff_rc_high_cold``
      - 0.21
      - 80.5 / 91.0
      - 84.8 / 101.0
-     - 14.8
-     - 1.298 to 1.299 / 0.861
-     - 0.65
+     - 14.4
+     - 1.290 / 0.838
+     - 1.29
+     - 0.69
      - 87
    * - ``sf_typ``
      - 0.36
      - 78.9 / 93.2
      - 79.6 / 103.8
-     - 15.8
-     - 1.294 / 0.966
-     - 0.73
+     - 15.4
+     - 1.297 to 1.298 / 0.951
+     - 1.29
+     - 0.74
      - 105
    * - ``fs_typ``
      - 0.30
      - 77.8 / 88.2
-     - 78.6 / 99.4
-     - 15.8
-     - 1.305 to 1.306 / 1.011
-     - 0.92
+     - 78.7 / 99.4
+     - 15.4
+     - 1.298 / 0.949
+     - 1.29
+     - 0.93
      - 81
 
 The stretch noise row (15 uVrms) is met at ``ss_cold_typ``, ``ss_rc_low_cold`` and
-``ff_rc_high_cold`` only. The clamp gain at ``ss_rc_low_cold`` (1.279, against 1.3) is the closest
-approach to a limit. The noise figure is a ``.noise`` estimate, as in sign-off.
+``ff_rc_high_cold`` only. The clamp gain at ``ff_rc_high_hot`` (0.785, against 0.7) and the lock
+margin at ``ss_rc_low_cold`` (1.20, against 1.1) are the closest approaches to a limit. The noise figure is a ``.noise`` estimate, as in sign-off.
 
 Listed cases
 ------------
@@ -198,98 +208,98 @@ testbench (the ``dc_0p9`` testbench with the input set by ``--at``).
    * - ss_cold
      - 0.9
      - working
-     - 0.06
-     - 519.5
+     - 0.08
+     - 497.2
      - pass
    * - ss_cold
      - -0.9
      - working
-     - 0.06
-     - 516.1
+     - 0.02
+     - 493.3
      - pass
    * - ss_cold
      - 0.95
      - working
-     - 0.15
-     - 382.2
+     - 0.13
+     - 365.4
      - pass
    * - ss_cold
      - 0.95
      - held in power-down
-     - 0.11
-     - 450.4
+     - 0.13
+     - 347.1
      - pass
    * - ss_cold
      - 0.97
      - working
-     - 0.21
-     - 282.3
+     - 0.33
+     - 206.6
      - pass
    * - ss_cold
      - 0.97
      - held in power-down
-     - 0.27
-     - 273.2
+     - 0.41
+     - 171.4
      - pass
    * - ss_cold
      - 1.0
      - working
      - 0.00
-     - 1.5
+     - 1.6
      - fail (headroom)
    * - ss_cold
      - 1.0
      - held in power-down
      - 0.00
-     - 1.5
+     - 1.6
      - fail (headroom)
    * - tt
      - 0.95
      - working
-     - 0.21
-     - 395.0
+     - 0.01
+     - 651.3
      - pass
    * - tt
      - 0.95
      - held in power-down
      - 0.01
-     - 650.1
+     - 646.0
      - pass
    * - ss_hot
      - 0.95
      - working
-     - 0.09
-     - 541.5
+     - 0.15
+     - 541.2
      - pass
    * - ss_hot
      - 0.95
      - held in power-down
      - 0.15
-     - 541.6
+     - 541.3
      - pass
    * - ff_hot
      - 0.95
      - working
      - 0.13
-     - 243.1
+     - 243.0
      - pass
    * - ff_hot
      - 0.95
      - held in power-down
      - 0.27
-     - 59.4
+     - 59.5
      - fail (headroom)
    * - tt
      - 0.97
      - working
-     - 0.01
-     - 539.2
+     - 0.03
+     - 529.9
      - pass
    * - tt
      - 0.97
      - held in power-down
      - 0.03
-     - 529.7
+     - 536.5
      - pass
    * - tt
      - 1.0
@@ -326,7 +336,7 @@ The input steps 20 us after the reset release (at 24.0 us) and the run ends 76 u
    * - tt
      - -1.0 to +1.0
      - working
-     - -6.4
+     - -6.3
      - 0.25
      - 0.00
      - -
@@ -340,28 +350,28 @@ The input steps 20 us after the reset release (at 24.0 us) and the run ends 76 u
    * - ss_cold
      - -1.0 to +1.0
      - working
-     - 1.9
+     - 2.0
      - 0.25
      - 0.00
      - -
    * - tt
      - -0.9 to +0.9
      - working
-     - 651.0
+     - 651.4
      - 0.25
-     - 0.00
+     - 0.08
      - 0
    * - ss_cold
      - -0.9 to +0.9
      - working
-     - 472.7
+     - 472.6
      - 0.25
-     - 0.02
+     - 0.00
      - 0
 
 A step between the full-scale values has no meaningful recovery, because both end states rail the
 second integrator, so we ran -0.9 to +0.9 FS as well. Every step recovers within the first window, and
-the -0.9 to +0.9 FS step keeps at least 473 mV of headroom.
+the -0.9 to +0.9 FS step keeps at least 472 mV of headroom.
 
 Overload
 ~~~~~~~~
@@ -383,37 +393,37 @@ The input is held beyond full scale for the 20 us after the reset release and re
    * - tt
      - 1.1
      - working
-     - -4.4
+     - -4.3
      - 0.25
-     - 0.02
+     - 0.00
      - 5.41
    * - tt
      - 1.1
      - held in power-down
-     - -5.7
+     - -5.5
      - 0.25
      - 0.00
      - 5.52
    * - ss_cold
      - 1.1
      - working
-     - -3.4
+     - -3.0
      - 0.25
      - 0.04
-     - 5.26
+     - 5.55
    * - ss_cold
      - 1.1
      - held in power-down
-     - -3.6
+     - -3.5
      - 0.25
      - 0.04
-     - 5.40
+     - 6.15
    * - ss_hot
      - 1.1
      - working
-     - -2.0
+     - -1.9
      - 0.25
-     - 0.02
+     - 0.04
      - 5.88
    * - ss_hot
      - 1.1
@@ -421,32 +431,32 @@ The input is held beyond full scale for the 20 us after the reset release and re
      - -3.3
      - 0.25
      - 0.04
-     - 6.03
+     - 6.02
    * - ff_hot
      - 1.1
      - working
-     - -4.5
+     - -4.6
      - 0.25
      - 0.00
      - 5.02
    * - ff_hot
      - 1.1
      - held in power-down
-     - -7.3
+     - -7.5
      - 0.25
      - 0.02
      - 5.14
    * - tt
      - 1.5
      - working
-     - -5.0
+     - -4.9
      - 0.25
      - 0.02
      - 6.25
    * - tt
      - 1.5
      - held in power-down
-     - -5.5
+     - -5.3
      - 0.25
      - 0.00
      - 6.34
@@ -457,8 +467,8 @@ recovers within the first window, and the outputs clear the rails 5.0 to 6.3 us 
 Supply ramp
 ~~~~~~~~~~~
 
-VDD and the bench supply of the clock and PD buffers ramp from 0 to VDD in 10 us with PD high, so PD
-follows VDD up. PD is released at 14 us. The currents are those drawn from each reference source
+Run with c = 0.40. VDD and the bench supply of the clock and PD buffers ramp from 0 to VDD in 10 us
+with PD high, so PD follows VDD up. PD is released at 14 us. The currents are those drawn from each reference source
 (positive into the macro), as a signed mean and as the sample of largest magnitude.
 
 .. list-table::
@@ -519,8 +529,8 @@ within VDD + 0.3 V, as the datasheet requires, the reference currents stay below
 Wake-up from the rails
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The operating point is solved in power-down with X1P, X1N, X2P and X2N held at VSS or at VDD by
-``.ic``. The outputs then float until PD is released at 1 us, with a 0.3 FS input. Headroom is taken
+Run with c = 0.40. The operating point is solved in power-down with X1P, X1N, X2P and X2N held at VSS
+or at VDD by ``.ic``. The outputs then float until PD is released at 1 us, with a 0.3 FS input. Headroom is taken
 from 9 us (after data-valid) to the end of the run.
 
 .. list-table::
@@ -589,9 +599,9 @@ Clamp findings
 
 With the mended clamp, every listed case passes or fails in the same way with the clamp working and
 with it held in power-down, except at 0.95 FS DC at ff_hot. There the clamp holds the second
-integrator back and keeps 243 mV of headroom, against 59 mV without it. It costs headroom at 0.95 FS
-at tt (395 against 650 mV) and ss_cold (382 against 450 mV), and both stay above 150 mV. After an
-overload the outputs clear the rails 0.1 to 0.15 us sooner with the clamp than without it.
+integrator back and keeps 243 mV of headroom, against 59 mV without it. Elsewhere it moves the
+headroom by at most 36 mV (0.97 FS at ss_cold, 207 mV with it and 171 mV without it). After an
+overload the outputs clear the rails 0.1 to 0.6 us sooner with the clamp than without it.
 
 ``benches/cases/clamp_wide.sp`` sweeps u up to 5 at r = 0.5, beyond the clamp testbench's fit band,
 which ends near u = 2.
@@ -629,10 +639,15 @@ device with the high gate, and every table in this document was run again on the
 Runs
 ----
 
-Every run was made with ``--samples 0`` on 2026-12-23. The listed cases were run by ``make cases``,
-which runs the ``CASES`` list of the Makefile in order with ``-j 3`` and ``--out
-build/cases/FOLDER``, on the mended clamp. The crossings were run with the commands of ``make
-crossings`` at ``-j 1``.
+Every run was made with ``--samples 0`` on 2026-12-23. ``make cases`` runs the ``CASES`` list of the
+Makefile in order with ``-j 3`` and ``--out build/cases/FOLDER``, and ``make crossings`` runs the
+crossings. Both were first run on the mended clamp with c = 0.40. After c moved to 0.45 the crossings
+and the entries ``dc_ss_cold``, ``dc_tt``, ``dc_0p95``, ``dc_0p9``, ``step``, ``step_noclamp``,
+``overload`` (the entries ``overload`` and ``overload_hot`` in one run) and ``overload_1p5`` were run
+again with the same benches and settings, four at once with ``-j 2``, into ``build/cases2`` and
+``build/crossings2``. The tables above are from those runs. The entries ``wake_rails``, ``ramp``,
+``ramp_bounded`` and ``currents`` were not run again, and their tables come from the comparator with
+c = 0.40. ``clamp_wide`` runs the clamp alone, which c does not touch.
 
 .. list-table::
    :header-rows: 1
@@ -642,25 +657,25 @@ crossings`` at ``-j 1``.
    * - ``signoff sim sweeps/crossings.toml BENCH --corner <the eight crossings>`` for startup, stab1,
        stab2, noise, clamp, comp and dac
      - every row met
-   * - ``make cases``, entry ``wake_rails``
+   * - entry ``wake_rails`` (c = 0.40)
      - every start valid
    * - entries ``overload``, ``overload_hot`` and ``overload_1p5``
      - every overload recovers
    * - entries ``step`` and ``step_noclamp``
      - every step recovers
-   * - entries ``ramp`` and ``ramp_bounded``
+   * - entries ``ramp`` and ``ramp_bounded`` (c = 0.40)
      - clean starts, references drawing up to 35 mA early in the unbounded ramp
    * - entries ``dc_ss_cold``, ``dc_tt``, ``dc_0p95`` and ``dc_0p9``
      - headroom rows missed at 1.0 FS, and at 0.95 FS at ff_hot with the clamp held in power-down
    * - entry ``clamp_wide``
      - figures only, no row
-   * - entry ``currents``
+   * - entry ``currents`` (c = 0.40)
      - figures only, no row
 
 Currents of the references and the input
 ----------------------------------------
 
-The case ``currents`` (``benches/cases/currents.sp``) converts a 0.3 FS DC input, or holds PD high
+The case ``currents`` (``benches/cases/currents.sp``, run with c = 0.40) converts a 0.3 FS DC input, or holds PD high
 throughout, and prints the mean current drawn from each source over 20 to 30 us. Run with
 ``signoff sim sweeps/cases.toml currents --corner tt,ff_hot --at pd=0,1 --samples 0`` on 2026-12-23
 (extracted first integrator). The results are in the datasheet's table of currents

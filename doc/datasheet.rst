@@ -198,7 +198,7 @@ transistors' within 3.0 %.
 Currents of the references and the input
 ----------------------------------------
 
-Mean currents drawn at 0.3 FS DC over 20 to 30 us (``make cases``, case ``currents``, 2026-12-23,
+Mean currents drawn at 0.3 FS DC over 20 to 30 us (``make cases``, case ``currents``, with c = 0.40, 2026-12-23,
 extracted), signed as drawn from each source:
 
 .. list-table::
