@@ -52,7 +52,7 @@ module siclide_model #(
   localparam real NOISE_SIGMA = NOISE_V_RTHZ / FS_V * $sqrt(1.0 / (2.0 * DT));
 
   real x1, x1o, e, eo;  // integrator states and their lagged outputs
-  real x1_old, e_old, eo_old, x1o_mid;
+  real x1_old, e_old, eo_old, x1o_open;
   real r, u, v, y, y_next, y_step;
   real t_step, t_rise, t_fall, t_dac, e_edge;
   bit  dac_pending;
@@ -151,9 +151,9 @@ module siclide_model #(
       end else if (!pd) begin
         x1_old  = x1;
         x1      = x1 + DT * (A_RATE * (r - y_step) - LEAK1 * x1);
-        x1o_mid = x1o;
+        x1o_open = x1o;
         x1o     = lagged(x1o, x1_old, x1, TAU1, DECAY1);
-        u       = r + 0.5 * (x1o_mid + x1o);
+        u       = r + 0.5 * (x1o_open + x1o);
         v       = u - y_step - dead_zone(u);
         e_old   = e;
         e       = e + DT * (K_RATE * v - LEAK2 * e);
