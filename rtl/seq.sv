@@ -5,16 +5,26 @@ module seq #(
   parameter int N_BIAS   = 12,  // reset held while the bias settles
   parameter int N_SETTLE = 16   // conversions discarded before data-valid
 ) (
-  input  logic clk,
-  input  logic pd,
-  output logic rst,
-  output logic dv
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       cmp,      // 1 keeps the bit under trial
+  output logic       rst,
+  output logic       dv,
+  output logic       chg,
+  output logic       tune_pd,
+  output logic [3:0] trial,    // to the tune cell
+  output logic [3:0] tune      // to the integrators
 );
 
-  localparam int LAST = N_BIAS + N_SETTLE;
+  localparam int LAST        = N_BIAS + N_SETTLE;
+  localparam int FIRST_TRIAL = 3;                // two cycles after the tune cell wakes
+  localparam int LAST_SAMPLE = FIRST_TRIAL + 8;  // one cycle before RST falls
 
   logic [1:0] wake_sync;
   logic [$clog2(LAST + 1) - 1:0] count;
+  logic [$clog2(LAST + 1) - 1:0] next;
+
+  assign next = count + 1'b1;
 
   // PD RELEASE SYNCHRONISER
   always_ff @(posedge clk or posedge pd) begin
@@ -32,6 +42,32 @@ module seq #(
       count <= count + 1'b1;
       rst   <= count + 1 < N_BIAS;
       dv    <= count + 1 == LAST;
+    end
+  end
+
+  // TUNING SEARCH
+  // Each trial sets its bit at its first edge, raises CHG for one cycle, and reads CMP two edges
+  // later, at the first edge of the next trial. The result reaches TUNE only at the last reading.
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      trial   <= 4'b1000;
+      tune    <= 4'b1000;
+      chg     <= 1'b0;
+      tune_pd <= 1'b1;
+    end else if (wake_sync[1] && count < LAST_SAMPLE) begin
+      tune_pd <= next == LAST_SAMPLE;
+      chg     <= 1'b0;
+      case (next)
+        FIRST_TRIAL:     {trial, chg} <= {4'b1000, 1'b1};
+        FIRST_TRIAL + 2: {trial, chg} <= {cmp, 3'b100, 1'b1};
+        FIRST_TRIAL + 4: {trial, chg} <= {trial[3], cmp, 2'b10, 1'b1};
+        FIRST_TRIAL + 6: {trial, chg} <= {trial[3:2], cmp, 1'b1, 1'b1};
+        LAST_SAMPLE: begin
+          trial <= {trial[3:1], cmp};
+          tune  <= {trial[3:1], cmp};
+        end
+        default: ;
+      endcase
     end
   end
 

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 PARTS = ["rtl", "model", "tools", "benches/logic"]
 
@@ -32,9 +34,10 @@ def test_sequencer_as_it_stands_passes(tmp_path):
     assert bench(project_copy(tmp_path)) == (0, {"failures": 0, "unknown_outputs": 0})
 
 
-def test_planted_fault_is_caught(tmp_path):
+@pytest.mark.parametrize("fault", ["seq_short_settle", "seq_trial_order"])
+def test_planted_fault_is_caught(tmp_path, fault):
     copy = project_copy(tmp_path)
-    patch = ROOT / "tests" / "faults" / "seq_short_settle.patch"
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     code, figures = bench(copy)
     assert code == 0
@@ -54,6 +57,20 @@ def test_data_valid_left_out_of_the_reset_is_unknown(tmp_path):
     assert bench(copy)[1]["unknown_outputs"] > 0
 
 
+def test_tune_left_out_of_the_reset_is_unknown(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv", "      tune    <= 4'b1000;\n", "")
+    assert bench(copy)[1]["unknown_outputs"] > 0
+
+
+def test_reading_cmp_a_cycle_late_is_caught(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv", "  assign next = count + 1'b1;\n",
+         "  assign next = count + 1'b1;\n  logic cmp_late;\n  always_ff @(posedge clk) cmp_late <= cmp;\n")
+    edit(copy / "rtl" / "seq.sv", "{cmp, 3'b100", "{cmp_late, 3'b100")
+    assert bench(copy)[1]["failures"] > 0
+
+
 def test_missing_source_fails(tmp_path):
     copy = project_copy(tmp_path)
     (copy / "model" / "siclide.sv").unlink()
@@ -64,7 +81,7 @@ def test_missing_source_fails(tmp_path):
 
 def test_bench_stopped_by_its_cycle_guard_fails(tmp_path):
     copy = project_copy(tmp_path)
-    edit(copy / "rtl" / "seq_tb.sv", "MAX_CYCLES = 2000", "MAX_CYCLES = 100")
+    edit(copy / "rtl" / "seq_tb.sv", "MAX_CYCLES = 3000", "MAX_CYCLES = 100")
     code, figures = bench(copy)
     assert code != 0
     assert "failures" not in figures
