@@ -13,7 +13,7 @@ build/rtl/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 
 # Whole circuit at one corner on the 0.3 FS input
-run: rtl
+run: rtl layout
 	signoff sim signoff/siclide.toml dc_0p3 --corner $(CORNER) --samples 0
 
 # What CI runs
@@ -53,7 +53,7 @@ CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_
 CROSSING_BENCHES := startup stab1 stab2 noise clamp comp dac
 SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-crossings:
+crossings: rtl layout
 	@mkdir -p build/crossings; status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 \
 	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
@@ -85,7 +85,7 @@ CASES := \
 
 cases: SHELL := /bin/bash
 crossings: SHELL := /bin/bash
-cases: rtl build/cases/siclide_clamp_pd.spice
+cases: rtl layout build/cases/siclide_clamp_pd.spice
 	@status=0; for case in $(CASES); do set -- $$case; folder=$$1; shift; \
 	  signoff sim sweeps/cases.toml "$$@" --samples 0 -j 3 --out build/cases/$$folder 2>&1 \
 	    | tee build/cases/$$folder.log; \
@@ -112,7 +112,7 @@ sweep-amplitude:
 	python3 tools/modelsweep.py amplitude --out build/sweeps/amplitude.csv -j 4
 
 # Each corner's coefficients from a fresh model run, then c moved over them with eight noise seeds
-sweep-corners: rtl
+sweep-corners: rtl layout
 	rm -rf build/sweeps/model
 	signoff sim signoff/siclide.toml model --corner $(SIGNOFF_CORNERS) -j 4 --out build/sweeps/model
 	python3 tools/modelsweep.py corners --runs build/sweeps/model/spec/model --out build/sweeps/corners.csv -j 4
@@ -126,7 +126,7 @@ WAKE_WAVE := $(PLOTS_DIR)/wake/spec/wake/tt/wave.txt
 
 plots: $(PLOTS_DIR)/spectrum.png $(PLOTS_DIR)/amplitude.png $(PLOTS_DIR)/wake.png
 
-$(MODEL_BITS): rtl model/siclide.sv model/siclide_tb.sv tools/modelbench.py
+$(MODEL_BITS): rtl layout model/siclide.sv model/siclide_tb.sv tools/modelbench.py
 	rm -rf $(PLOTS_DIR)/model
 	signoff sim signoff/siclide.toml model --corner tt --out $(PLOTS_DIR)/model
 	test -s $@
@@ -138,7 +138,7 @@ $(PLOTS_DIR)/amplitude.csv: model/siclide.sv tools/modelsweep.py tools/modelbenc
 	mkdir -p $(dir $@)
 	python3 tools/modelsweep.py amplitude -j 2 --work $(PLOTS_DIR)/sweeps --out $@
 
-$(WAKE_WAVE): build/rtl/seq.vvp benches/wake.sp $(wildcard spice/*.spice)
+$(WAKE_WAVE): rtl layout benches/wake.sp $(wildcard spice/*.spice)
 	rm -rf $(PLOTS_DIR)/wake
 	signoff sim signoff/siclide.toml wake --corner tt --out $(PLOTS_DIR)/wake || { rm -f $@; exit 1; }
 

@@ -36,6 +36,16 @@ Xdut vinp vinn x1p x1n vrefp vrefn iclp icln pd ibc vdd 0 clamp
 
 .control
 set num_threads=1
+
+* CASCODE BIAS HEADROOM
+* XMT5 sinks the branch that sets the cascode gates, with its drain at vcg. Its
+* saturation margin is printed from the operating point at u = 0.
+save xdut.vcg @m.xdut.xmt5.msky130_fd_pr__nfet_01v8[vdsat]
+op
+let t5_margin = 1e3 * (v(xdut.vcg) - @m.xdut.xmt5.msky130_fd_pr__nfet_01v8[vdsat])
+set t5text = "$&t5_margin"
+destroy all
+
 save uu vclp#branch vcln#branch
 
 * SWEEPS
@@ -112,6 +122,7 @@ echo "d_pos = $d_dc1_1"
 echo "d_pos = $d_dc2_1"
 echo "d_neg = $d_dc1_2"
 echo "d_neg = $d_dc3_2"
+echo "t5_margin_mv = $t5text"
 echo "lock_margin = $lock_dc1_1"
 echo "lock_margin = $lock_dc2_1"
 echo "lock_margin = $lock_dc1_2"

@@ -80,6 +80,87 @@ def test_wake_with_a_wrong_stream_gives_no_time(tmp_path, capsys):
     assert found["err_pct"] == pytest.approx(60, abs=0.3)
 
 
+# VALIDITY ON THE FIRST CYCLES AFTER DATA-VALID
+
+def wake_valid(tmp_path, capsys, bits, mean, **settings):
+    wave = tmp_path / "wave.txt"
+    waves.wake_wave(wave, mean, bits=bits, **settings)
+    code, found = figures(capsys, "wake", "--input", str(mean), "--wave", str(wave))
+    assert code == 0
+    return found
+
+
+def stuck(bits, level, count):
+    return [level] * count + bits[count:]
+
+
+def test_lead_excess_known_answers():
+    alternating = [1, -1] * 58
+    assert bitstream.lead_excess(alternating, 16, 100) == 0
+    # One wrong bit moves the band by 2 against the start, whichever its sign; two move it by 4.
+    assert bitstream.lead_excess(stuck(alternating, -1, 1), 16, 100) == pytest.approx(1.0)
+    assert bitstream.lead_excess(stuck([-1, 1] * 58, 1, 1), 16, 100) == pytest.approx(1.0)
+    twice = alternating[:]
+    twice[0] = twice[2] = -1
+    assert bitstream.lead_excess(twice, 16, 100) == pytest.approx(3.0)
+
+
+def test_a_right_second_order_stream_is_valid(tmp_path, capsys):
+    for mean in (0.3, -0.3, 0.9):
+        found = wake_valid(tmp_path, capsys, waves.second_order(mean, 240), mean)
+        assert found["lead_excess"] == pytest.approx(0, abs=1e-9)
+        assert found["t_valid_us"] == pytest.approx(7.5, abs=0.01)
+
+
+# Every stream stuck for 1 to 16 cycles that differs from the right one must lose its valid time.
+@pytest.mark.parametrize("level", [1, -1])
+@pytest.mark.parametrize("count", range(1, 17))
+def test_a_stream_stuck_after_data_valid_is_invalid(tmp_path, capsys, level, count):
+    right = waves.second_order(0.3, 240, skip=503)
+    wrong = stuck(right, level, count)
+    found = wake_valid(tmp_path, capsys, wrong, 0.3)
+    if wrong == right:
+        assert "t_valid_us" in found
+    else:
+        assert found["lead_excess"] > bitstream.LEAD_TOLERANCE
+        assert "t_valid_us" not in found
+
+
+# Listed misses: one wrong bit moves the band by 2, and in these streams the band has more than
+# 2 of slack below the start, so the check passes them.
+@pytest.mark.xfail(strict=True, reason="a single wrong bit where the band has 2 of slack")
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_single_wrong_bit_within_the_slack(tmp_path, capsys, count):
+    right = waves.second_order(-0.3, 240, skip=505)
+    wrong = stuck(right, -1, count)
+    assert sum(a != b for a, b in zip(wrong, right)) == 1
+    assert "t_valid_us" not in wake_valid(tmp_path, capsys, wrong, -0.3)
+
+
+@pytest.mark.parametrize("held", [0.2, -0.2])
+def test_a_state_outside_its_later_range_is_invalid(tmp_path, capsys, held):
+    found = wake_valid(tmp_path, capsys, None, 0.3, x1_at_valid=held)
+    assert found["x1_excess_mv"] == pytest.approx(150, abs=1)
+    assert found["x2_excess_mv"] == 0
+    assert "t_valid_us" not in found
+
+
+def test_wake_needs_the_states(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.wake_wave(wave, 0.3)
+    lines = wave.read_text().splitlines()
+    wave.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert bitstream.main(["wake", "--input", "0.3", "--wave", str(wave)]) == 1
+    assert "missing vectors: x2n" in capsys.readouterr().err
+
+
+def test_wake_needs_the_following_cycles(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.wake_wave(wave, 0.3, cycles=150)
+    assert bitstream.main(["wake", "--input", "0.3", "--wave", str(wave)]) == 1
+    assert "after data-valid" in capsys.readouterr().err
+
+
 # WORST OF SEVERAL
 
 @pytest.mark.parametrize("order", [("x1p", "x2n"), ("x2n", "x1p")])

@@ -136,9 +136,9 @@ def test_garbled_row_fails(tmp_path, capsys, plot, row, reason):
     fails(capsys, tmp_path, plot, source, reason)
 
 
-@pytest.mark.parametrize("row, reason", [("7.5e-9 0.0 1,8 0.0 0.0 1.8", "not a number"),
+@pytest.mark.parametrize("row, reason", [("7.5e-9 0.0 1,8 0.0 0.0 1.8 0.9 0.9 0.9 0.9", "not a number"),
                                          ("7.5e-9 0.0 1.8 0.0 1.8", "5 values"),
-                                         ("7.5e-9 0.0 1.8 0.0 inf 1.8", "dv is inf")])
+                                         ("7.5e-9 0.0 1.8 0.0 inf 1.8 0.9 0.9 0.9 0.9", "dv is inf")])
 def test_garbled_wave_fails(tmp_path, capsys, row, reason):
     source = wake_txt(tmp_path / "wave.txt")
     lines = source.read_text().splitlines()

@@ -7,6 +7,11 @@ import sys
 SETTLE_CYCLES = 50
 MEAN_CYCLES = 200
 
+# Validity after data-valid: the first cycles are judged against the band that the following ones keep.
+WAKE_FIRST = 16
+WAKE_FOLLOW = 100
+LEAD_TOLERANCE = 0.05   # DAC units of charge, a fortieth of one wrong bit
+
 
 class WaveError(Exception):
     pass
@@ -166,19 +171,68 @@ def dc_figures(wave, expected):
     }
 
 
+def running_sum(bits, mean):
+    """Partial sums of bit - mean from zero: the first integrator's charge, in DAC units a cycle."""
+    sums = [0.0]
+    for bit in bits:
+        sums.append(sums[-1] + bit - mean)
+    return sums
+
+
+def lead_excess(bits, first, follow):
+    """How far the running sum over the first cycles leaves the band it keeps over the cycles after.
+
+    The sum is taken about the plain mean of the following cycles, so a small DC error does not
+    drift the band. Every wrong bit in the first cycles moves the whole band by 2 against the
+    start, so a stream wrong early starts outside the band it keeps later.
+    """
+    if len(bits) < first + follow:
+        raise WaveError(f"{len(bits)} cycles after data-valid, {first + follow} needed")
+    later = bits[first:first + follow]
+    sums = running_sum(bits[:first + follow], sum(later) / follow)
+    band = sums[first:]
+    low, high = min(band), max(band)
+    return max(max(low - value, value - high, 0.0) for value in sums[:first + 1])
+
+
+def state_excess(time, value, instant, start, stop):
+    """How far value at instant lies outside the range it keeps over [start, stop]."""
+    kept = [v for t, v in zip(time, value) if start <= t <= stop]
+    if not kept:
+        raise WaveError("no sample in the range window")
+    at = value_at(time, value, instant)
+    return max(min(kept) - at, at - max(kept), 0.0)
+
+
 def wake_figures(wave, expected, valid_within):
-    need(wave, "time", "clk", "bs", "pd", "dv", "vdd")
+    need(wave, "time", "clk", "bs", "pd", "dv", "vdd", "x1p", "x1n", "x2p", "x2n")
     release = last_fall(wave, "pd")
     half = sum(wave["vdd"]) / len(wave["vdd"]) / 2
     valid = [t for t in crossings(wave["time"], wave["dv"], half, "rise") if t > release]
     if not valid:
         raise WaveError("data-valid never rises after the power-down release")
     edges = clock_edges_after(wave, valid[0])
-    if len(edges) < MEAN_CYCLES:
-        raise WaveError(f"{len(edges)} cycles after data-valid, {MEAN_CYCLES} needed")
-    bits = bits_at(wave, edges[:MEAN_CYCLES])
-    figures = {"mean": sinc2_mean(bits), "err_pct": error_pct(bits, expected)}
-    if figures["err_pct"] <= valid_within:
+    cycles = WAKE_FIRST + WAKE_FOLLOW
+    if len(edges) < cycles + 1:
+        raise WaveError(f"{len(edges)} cycles after data-valid, {cycles + 1} needed")
+    bits = bits_at(wave, edges[:cycles])
+    figures = {
+        "mean": sinc2_mean(bits),
+        "err_pct": error_pct(bits, expected),
+        "lead_excess": lead_excess(bits, WAKE_FIRST, WAKE_FOLLOW),
+    }
+    time = wave["time"]
+    for name in ("x1", "x2"):
+        differential = [p - n for p, n in zip(wave[name + "p"], wave[name + "n"])]
+        excess = state_excess(time, differential, edges[0], edges[WAKE_FIRST], edges[cycles])
+        figures[name + "_excess_mv"] = 1000 * excess
+    valid_stream = (
+        figures["err_pct"] <= valid_within
+        and figures["lead_excess"] <= LEAD_TOLERANCE
+        and figures["x1_excess_mv"] == 0
+        and figures["x2_excess_mv"] == 0
+    )
+    if valid_stream:
         figures["t_valid_us"] = 1e6 * (valid[0] - release)
     return figures
 
@@ -325,8 +379,9 @@ def main(argv=None):
 
     # An invalid stream after data-valid leaves t_valid_us unprinted, so its row fails as missing.
     if args.mode == "wake" and "t_valid_us" not in figures:
-        print(f"bitstream: error {figures['err_pct']:.3g} % FS after data-valid, no valid time",
-              file=sys.stderr)
+        print(f"bitstream: error {figures['err_pct']:.3g} % FS, lead excess {figures['lead_excess']:.3g}, "
+              f"x1 and x2 {figures['x1_excess_mv']:.3g} and {figures['x2_excess_mv']:.3g} mV outside "
+              "their later range after data-valid, no valid time", file=sys.stderr)
 
     # A stream that never settles leaves t_recover_us unprinted in the same way.
     if args.mode == "step" and "t_recover_us" not in figures:

@@ -78,18 +78,58 @@ def dc_wave(path, mean, release_cycle=8, cycles=270, before=1, nodes=None, power
     write(path, columns)
 
 
-def wake_wave(path, mean, release=2e-6, valid=9.5e-6, cycles=280, power_down=(0.5e-6, 1e-6)):
-    """Wake run: two PD pulses, the second ending at release; DV rises at valid."""
+def second_order(mean, count, skip=500, a=0.38, k=1.0, c=0.45):
+    """Bits of the ideal second-order loop on a DC input, after skip cycles from rest.
+
+    Each cycle is integrated in two halves, the first with the previous bit and the second with the
+    new one, as the retiming flip-flop applies it half a period late.
+    """
+    x1 = e = 0.0
+    bit, bits = 1, []
+    for _ in range(skip + count):
+        new = 1 if e - c * bit >= 0 else -1
+        for applied in (bit, new):
+            x1 += a * (mean - applied) / 2
+            e += k * (mean + x1 - applied) / 2
+        bit = new
+        bits.append(new)
+    return bits[skip:]
+
+
+def wake_wave(path, mean, release=2e-6, valid=9.5e-6, cycles=280, power_down=(0.5e-6, 1e-6), bits=None,
+              x1_at_valid=None):
+    """Wake run: two PD pulses, the second ending at release; DV rises at valid.
+
+    bits, when given, are the bits from data-valid on (a first-order stream otherwise). x1_at_valid
+    holds X1 at that differential level for the first cycle after DV; it is a 0.1 V square wave
+    about zero from then on, and X2 a 0.05 V one.
+    """
     times = timeline(cycles)
-    bits = [-1] * int(valid / PERIOD) + first_order(mean, cycles)
+    after = bits if bits is not None else first_order(mean, cycles)
+    # The first CLK edge after DV is the one after the edge that DV rises with.
+    head = int(valid / PERIOD) + 1
+    stream_bits = [-1] * head + list(after)
+    first_edge = head * PERIOD
+
+    def level(instant, swing, held):
+        if held is not None and instant < first_edge + PERIOD / 2:
+            return held
+        return swing if int(instant / PERIOD) % 2 else -swing
+
     columns = {
         "time": times,
         "clk": [SUPPLY * clock(t) for t in times],
-        "bs": stream(bits, PERIOD / 2 + 2e-9 - PERIOD, times),
+        "bs": stream(stream_bits, PERIOD / 2 + 2e-9 - PERIOD, times),
         "pd": [SUPPLY * max(square(t, *power_down), square(t, 1.5e-6, release)) for t in times],
         "dv": [SUPPLY * square(t, valid, 1.0) for t in times],
         "vdd": [SUPPLY] * len(times),
     }
+    x1 = [level(t, 0.05, x1_at_valid) for t in times]
+    x2 = [level(t, 0.025, None) for t in times]
+    columns["x1p"] = [0.9 + v / 2 for v in x1]
+    columns["x1n"] = [0.9 - v / 2 for v in x1]
+    columns["x2p"] = [0.9 + v / 2 for v in x2]
+    columns["x2n"] = [0.9 - v / 2 for v in x2]
     write(path, columns)
 
 
