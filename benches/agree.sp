@@ -14,7 +14,8 @@ vpd PDS 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 * Every vector is written from t = 0, so that the model's clock can be lined up with CLK and DV.
 .control
 set num_threads=1
-save v(CLK) v(BS) v(DV) v(xdut.X1P) v(xdut.X1N)
+save v(CLK) v(BS) v(DV) v(VDD) v(xdut.X1P) v(xdut.X1N) v(xdut.TU0) v(xdut.TU1) v(xdut.TU2) v(xdut.TU3)
+option klu
 tran 2n $&tstop 0 20n
 set wr_singlescale
 set wr_vecnames
@@ -25,5 +26,12 @@ let dv = v(DV)
 let x1p = v(xdut.X1P)
 let x1n = v(xdut.X1N)
 wrdata agree.txt clk bs dv x1p x1n
+
+* TUNING CODE
+* The code that the circuit chose, read at the end of the run.
+let half = v(VDD)[0] / 2
+let last = length(v(DV)) - 1
+let code = (v(xdut.TU0)[last] > half) + 2 * (v(xdut.TU1)[last] > half) + 4 * (v(xdut.TU2)[last] > half) + 8 * (v(xdut.TU3)[last] > half)
+echo "code = $&code"
 .endc
 .end

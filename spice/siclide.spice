@@ -1,30 +1,27 @@
 .subckt siclide VINP VINN VREFP VREFN CLK PD RST BS DV VDD VSS
 
 * BIAS AND LOOP
-xbias PD IB1 IB2 IBC VDD VSS bias
-xinteg1 VINP VINN D1P D1N X1P X1N RST PD IB1 VDD VSS integ1
-xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD IB2 VDD VSS integ2
+xbias PD IB1 IB2 IBC IBT VDD VSS bias
+xinteg1 VINP VINN D1P D1N X1P X1N RST PD TU0 TU1 TU2 TU3 IB1 VDD VSS integ1
+xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TU0 TU1 TU2 TU3 IB2 VDD VSS integ2
 xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD VSS clamp
 xcomp X2P X2N D3P D3N CLK PD BS BSB VDD VSS comp
 xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD VSS dac
 
-* WAKE-UP SEQUENCER
-* The logic runs in Icarus; its outputs drive kit buffers, which drive the reset switches.
-aseqin [CLK PD] [clk_d pd_d] seq_in
-aseq [clk_d pd_d] [rst_d dv_d] seq_logic
-aseqout [rst_d dv_d] [RST_RAW DV_RAW] seq_out
-xrstbuf RST_RAW VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
-xdvbuf DV_RAW VSS VSS VDD VDD DV sky130_fd_sc_hd__buf_2
+* TUNING
+xtune VREFP VREFN CLK CHG CMP TR0 TR1 TR2 TR3 TPD IBT VDD VSS tune
+xseq CLK PD CMP RST DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS sequencer
 
 * ESTIMATED WIRE LOADS
-* integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 still carries the
-* MIM bottom plates of integ2 (about 0.035 fF/um2 of metal 3 to substrate).
+* integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 also carries the
+* metal 3 bottom plates of integ2's fixed units and of its groups when they are switched in, about
+* 0.0124 fF/um2 to substrate in the kit's extraction rules.
 cw_vinp VINP VSS 30f
 cw_vinn VINN VSS 30f
 cw_x1p X1P VSS 50f
 cw_x1n X1N VSS 50f
-cw_x2p X2P VSS 120f
-cw_x2n X2N VSS 120f
+cw_x2p X2P VSS 70f
+cw_x2n X2N VSS 70f
 cw_iclp ICLP VSS 15f
 cw_icln ICLN VSS 15f
 cw_d1p D1P VSS 30f
@@ -38,9 +35,34 @@ cw_bsb BSB VSS 20f
 cw_ib1 IB1 VSS 20f
 cw_ib2 IB2 VSS 20f
 cw_ibc IBC VSS 15f
-cw_clk CLK VSS 20f
+cw_ibt IBT VSS 15f
+cw_clk CLK VSS 25f
 cw_pd PD VSS 40f
 cw_rst RST VSS 30f
+cw_chg CHG VSS 15f
+cw_cmp CMP VSS 10f
+.ends
+
+* WAKE-UP SEQUENCER
+* The logic runs in Icarus. Its outputs drive kit buffers, which drive the analog blocks; the
+* code lines switch only during the search, so single-strength buffers serve them.
+.subckt sequencer CLK PD CMP RST DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS
+aseqin [CLK PD CMP] [clk_d pd_d cmp_d] seq_in
+aseq [clk_d pd_d cmp_d] [rst_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d] seq_logic
+aseqout [rst_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d]
++ [RST_RAW DV_RAW CHG_RAW TPD_RAW TR3_RAW TR2_RAW TR1_RAW TR0_RAW TU3_RAW TU2_RAW TU1_RAW TU0_RAW] seq_out
+xrstbuf RST_RAW VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
+xdvbuf DV_RAW VSS VSS VDD VDD DV sky130_fd_sc_hd__buf_2
+xchgbuf CHG_RAW VSS VSS VDD VDD CHG sky130_fd_sc_hd__buf_2
+xtpdbuf TPD_RAW VSS VSS VDD VDD TPD sky130_fd_sc_hd__buf_1
+xtr0buf TR0_RAW VSS VSS VDD VDD TR0 sky130_fd_sc_hd__buf_1
+xtr1buf TR1_RAW VSS VSS VDD VDD TR1 sky130_fd_sc_hd__buf_1
+xtr2buf TR2_RAW VSS VSS VDD VDD TR2 sky130_fd_sc_hd__buf_1
+xtr3buf TR3_RAW VSS VSS VDD VDD TR3 sky130_fd_sc_hd__buf_1
+xtu0buf TU0_RAW VSS VSS VDD VDD TU0 sky130_fd_sc_hd__buf_1
+xtu1buf TU1_RAW VSS VSS VDD VDD TU1 sky130_fd_sc_hd__buf_1
+xtu2buf TU2_RAW VSS VSS VDD VDD TU2 sky130_fd_sc_hd__buf_1
+xtu3buf TU3_RAW VSS VSS VDD VDD TU3 sky130_fd_sc_hd__buf_1
 .ends
 
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)

@@ -542,13 +542,78 @@ def test_unset_variable_fails_in_one_line(signoff_env, monkeypatch, capsys, benc
 
 
 # The run folder holds no benches, so the first deck cannot be read and no simulator is started.
-@pytest.mark.parametrize("bench", ["model", "agree"])
-def test_missing_deck_fails_in_one_line(signoff_env, capsys, bench):
-    assert modelbench.main([bench]) == 1
+# Every bench but agree begins with the tuning search; agree's whole circuit searches by itself.
+@pytest.mark.parametrize("argv, first", [
+    (["model"], "benches/tune_search.sp"),
+    (["tune"], "benches/tune_search.sp"),
+    (["deck", "benches/stab1.sp"], "benches/tune_search.sp"),
+    (["agree"], "benches/agree.sp"),
+])
+def test_missing_deck_fails_in_one_line(signoff_env, capsys, argv, first):
+    assert modelbench.main(argv) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.splitlines()) == 1
-    assert "cannot read benches/model/integ1_ac.sp" in captured.err
+    assert f"cannot read {first}" in captured.err
+
+
+@pytest.mark.parametrize("argv", [["deck"], ["model", "benches/stab1.sp"]])
+def test_a_deck_goes_with_the_deck_bench_only(argv):
+    with pytest.raises(SystemExit):
+        modelbench.main(argv)
+
+
+# TUNING
+
+def test_code_sets_every_code_parameter(tmp_path):
+    root = project(tmp_path)
+    text = "title\n.param code = 6\nR1 a 0 1k\n.PARAM code=12\n.param codes = 6\n"
+    lines = modelbench.compose(text, HEADER, NETLIST, root, 3).splitlines()
+    assert lines[4:] == [".param code = 3", "R1 a 0 1k", ".param code = 3", ".param codes = 6"]
+    assert modelbench.compose(text, HEADER, NETLIST, root).splitlines()[5] == "R1 a 0 1k"
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_a_code_outside_the_law_fails(tmp_path, code):
+    with pytest.raises(BenchError, match="outside"):
+        modelbench.compose("title\n.param code = 6\n", HEADER, NETLIST, project(tmp_path), code)
+
+
+@pytest.mark.parametrize("value, code", [(0.0, 0), (7.0, 7), (15.0, 15)])
+def test_code_of_a_whole_number(value, code):
+    assert modelbench.code_of(value) == code
+
+
+@pytest.mark.parametrize("value", [6.5, -1.0, 16.0, float("nan")])
+def test_code_of_anything_else_fails(value):
+    with pytest.raises((BenchError, ValueError)):
+        modelbench.code_of(value)
+
+
+def law(scale):
+    """a Ts of an integrator whose RC is scale times tt's, over the code law."""
+    return lambda code: modelbench.ATS_TARGET / scale / ((0.70 + 0.0467 * code) / 1.0)
+
+
+@pytest.mark.parametrize("scale, nearest", [(1.0, 6), (1.25, 2), (0.79, 12), (0.70, 15), (1.5, 0)])
+@pytest.mark.parametrize("start", [0, 6, 15])
+def test_nearest_code_walks_to_the_target_from_either_side(scale, nearest, start):
+    code, known = modelbench.nearest_code(law(scale), start)
+    assert code == nearest
+    assert start in known and code in known
+    errors = {c: abs(law(scale)(c) - modelbench.ATS_TARGET) for c in modelbench.CODES}
+    assert errors[code] == min(errors.values())
+
+
+def test_nearest_code_stops_beside_the_best():
+    calls = []
+
+    def ats(code):
+        calls.append(code)
+        return law(1.0)(code)
+
+    modelbench.nearest_code(ats, 5)
+    assert sorted(set(calls)) == [4, 5, 6, 7]
 
 
 # DATA VALID

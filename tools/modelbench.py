@@ -14,7 +14,7 @@ from sndr import SndrError, measure, verdict  # noqa: E402
 from swing import rms_swing  # noqa: E402
 from bitstream import WaveError, crossings, read_wave, need  # noqa: E402
 
-CELLS = ("integ1", "integ2", "clamp", "comp", "dac", "bias")
+CELLS = ("integ1", "integ2", "clamp", "comp", "dac", "bias", "tune")
 TS = 250e-9
 FS = 1 / TS
 X1_UNIT = 0.5        # V differential a unit of x1
@@ -25,6 +25,11 @@ STEPS = 32
 SKIP = 2048
 CLOCKS = 2 ** 15 + SKIP
 M6DBFS = 10 ** (-6 / 20)
+SEEDS = (1, 2, 3, 4)
+
+# The tuning target: the first integrator's a Ts at tt before tuning, and the codes of the law.
+ATS_TARGET = 0.377
+CODES = range(16)
 
 # Frequencies of the AC decks: the integration rate is read at RATE_HZ, the OTA's lag at LAG_HZ.
 RATE_HZ = 1e4
@@ -53,6 +58,7 @@ STRAIGHT = 0.02  # largest RMS departure of x1 from its fitted line, over the li
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+CODE_PARAM = re.compile(r"^\s*\.param\s+code\s*=\s*\d+\s*$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -61,16 +67,22 @@ class BenchError(Exception):
 
 # DECKS
 
-def compose(text, header, netlist, root):
+def compose(text, header, netlist, root, code=None):
     """A bench deck with the corner's header and cells in place of the project's own cell files.
 
     The project's own included files are written inline, so that $ROOT is filled in everywhere.
+    With a code, every '.param code = N' line is set to it.
     """
     lines = text.splitlines()
     if not lines:
         raise BenchError("empty deck")
     head = [lines[0], ".option num_threads=1", f".include {header}", f".include {netlist}"]
-    return "\n".join(head + inline(lines[1:], root, set())) + "\n"
+    body = inline(lines[1:], root, set())
+    if code is not None:
+        if code not in CODES:
+            raise BenchError(f"tuning code {code} is outside 0 to 15")
+        body = [f".param code = {code}" if CODE_PARAM.match(line) else line for line in body]
+    return "\n".join(head + body) + "\n"
 
 
 def inline(lines, root, seen):
@@ -124,7 +136,7 @@ def one(figures, name, deck):
     return sum(values) / len(values)
 
 
-def run_deck(name, path, env, workdir):
+def run_deck(name, path, env, workdir, code=None):
     root = env["root"]
     try:
         with open(os.path.join(root, path)) as handle:
@@ -133,7 +145,7 @@ def run_deck(name, path, env, workdir):
         raise BenchError(f"cannot read {path}: {error.strerror}")
     deck = os.path.join(workdir, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(compose(text, env["header"], env["netlist"], root))
+        handle.write(compose(text, env["header"], env["netlist"], root, code))
     result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
@@ -204,9 +216,53 @@ def coefficients(figures):
     return coefficient
 
 
-def block_figures(env, workdir):
-    figures = {name: run_deck(name, path, env, workdir) for name, path in BLOCK_DECKS.items()}
+def block_figures(env, workdir, code):
+    figures = {name: run_deck(name, path, env, workdir, code) for name, path in BLOCK_DECKS.items()}
     return with_edges(figures, workdir)
+
+
+# TUNING
+
+def search_code(env, workdir):
+    """The code that the tune cell and the sequencer choose at this corner after a release."""
+    figures = run_deck("tune_search", "benches/tune_search.sp", env, workdir)
+    if "code" not in figures:
+        raise BenchError("tune_search: RST did not fall, so the search did not end")
+    return code_of(one(figures, "code", "tune_search"))
+
+
+def code_of(value):
+    code = int(round(value))
+    if abs(value - code) > 1e-6 or code not in CODES:
+        raise BenchError(f"tuning code {value} is not a whole number from 0 to 15")
+    return code
+
+
+def ats_at(env, workdir, code):
+    figures = run_deck(f"integ1_ac_{code}", BLOCK_DECKS["integ1_ac"], env, workdir, code)
+    return integrator(figures, X1_UNIT, f"integ1_ac at code {code}")[0] * TS
+
+
+def nearest_code(ats, start):
+    """The code whose a Ts lies nearest the target, found by walking from start.
+
+    ats(code) gives a Ts at a code; a Ts falls as the code rises. The walk stops when both
+    neighbours of the best code lie farther from the target, or at either end of the law.
+    """
+    known = {}
+
+    def error(code):
+        if code not in known:
+            known[code] = ats(code)
+        return abs(known[code] - ATS_TARGET)
+
+    best = start
+    while True:
+        neighbours = [code for code in (best - 1, best + 1) if code in CODES]
+        better = [code for code in neighbours if error(code) < error(best)]
+        if not better:
+            return best, known
+        best = min(better, key=error)
 
 
 def recorded_figures(workdir):
@@ -325,29 +381,63 @@ def sndr_of(stream, amplitude, freq):
 
 # BENCHES
 
+def bench_tune(env, workdir):
+    code = search_code(env, workdir)
+    nearest, known = nearest_code(lambda c: ats_at(env, workdir, c), code)
+    ats = known[code]
+    return {
+        "code": code,
+        "code_nearest": nearest,
+        "code_offset": code - nearest,
+        "a_ts": ats,
+        "a_ts_err_pct": 100 * (ats / ATS_TARGET - 1),
+    }
+
+
+def bench_deck(env, workdir, deck):
+    """A plain block deck run at the code that this corner's search chooses, printing its figures."""
+    code = search_code(env, workdir)
+    name = os.path.splitext(os.path.basename(deck))[0]
+    figures = run_deck(name, deck, env, workdir, code)
+    if not figures:
+        raise BenchError(f"{deck}: no figures printed")
+    return {"code": [code], **figures}
+
+
 def bench_model(env, workdir):
-    blocks = block_figures(env, workdir)
+    code = search_code(env, workdir)
+    blocks = block_figures(env, workdir, code)
     coefficient = coefficients(blocks)
-    binary = compile_model(coefficient, env["root"], workdir)
-    figures = dict(coefficient, x1_kink_ns=one(blocks["dac_edge"], "x1_kink_ns", "dac_edge"))
-    for name, amplitude in (("sndr_m6dbfs_db", M6DBFS), ("sndr_0p8fs_db", 0.8)):
-        stream = run_model(binary, workdir, name, amplitude, 1e3, CLOCKS)
-        figures[name] = sndr_of(stream, amplitude, 1e3).sndr_db
+    figures = dict(coefficient, code=code, x1_kink_ns=one(blocks["dac_edge"], "x1_kink_ns", "dac_edge"))
+
+    # The SNDR rows take the lowest of the seeds, and the mean is printed beside it.
+    results = {"sndr_m6dbfs": [], "sndr_0p8fs": []}
+    for seed in SEEDS:
+        binary = compile_model(coefficient, env["root"], workdir, name=f"model_{seed}", seed=seed)
+        for name, amplitude in (("sndr_m6dbfs", M6DBFS), ("sndr_0p8fs", 0.8)):
+            stream = run_model(binary, workdir, f"{name}_db_{seed}", amplitude, 1e3, CLOCKS)
+            results[name].append(sndr_of(stream, amplitude, 1e3).sndr_db)
+    for name, values in results.items():
+        figures[f"{name}_db"] = min(values)
+        figures[f"{name}_mean_db"] = sum(values) / len(values)
     return figures
 
 
 def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
-    blocks = block_figures(env, workdir)
-    coefficient = coefficients(blocks)
-
     # TRANSISTORS
-    run_deck("agree", "benches/agree.sp", env, workdir)
+    # The whole circuit tunes itself; the model's blocks then run at the code that it chose.
+    figures = run_deck("agree", "benches/agree.sp", env, workdir)
+    if "code" not in figures:
+        raise BenchError("agree: no tuning code was recorded")
+    code = code_of(one(figures, "code", "agree"))
     wave = read_wave(os.path.join(workdir, "agree.txt"))
     need(wave, "x1p", "x1n", "dv")
     valid = data_valid(wave["time"], wave["dv"])
     if valid is None or valid > settle:
         raise BenchError(f"agree: DV did not rise before {settle * 1e6:g} us, so the sequencer did not run")
     transistor = rms_swing(wave["time"], wave["x1p"], wave["x1n"], freq, settle)
+    blocks = block_figures(env, workdir, code)
+    coefficient = coefficients(blocks)
 
     # MODEL
     # The same sine from t = 0, recorded to the end of the transistors' run. The transistors make no
@@ -361,7 +451,7 @@ def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
     zero = [0.0] * len(model_wave["time"])
     model = rms_swing(model_wave["time"], model_wave["x1d"], zero, freq, settle)
 
-    figures = dict(coefficient, x1_kink_ns=one(blocks["dac_edge"], "x1_kink_ns", "dac_edge"))
+    figures = dict(coefficient, code=code, x1_kink_ns=one(blocks["dac_edge"], "x1_kink_ns", "dac_edge"))
     figures["x1_rms_mv"] = 1e3 * transistor
     figures["x1_rms_model_mv"] = 1e3 * model
     figures["swing_err_pct"] = 100 * abs(model - transistor) / transistor
@@ -392,17 +482,25 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model and agreement benches of the Siclide modulator")
-    parser.add_argument("bench", choices=("model", "agree"))
+    parser.add_argument("bench", choices=("model", "agree", "tune", "deck"))
+    parser.add_argument("deck", nargs="?", help="deck: the block deck to run at the chosen code")
     args = parser.parse_args(argv)
+    if (args.bench == "deck") != (args.deck is not None):
+        parser.error("a deck is named with the deck bench, and only there")
     try:
         env = environment()
         workdir = os.environ["SIGNOFF_DIR"]
-        figures = bench_model(env, workdir) if args.bench == "model" else bench_agree(env, workdir)
+        if args.bench == "deck":
+            figures = bench_deck(env, workdir, args.deck)
+        else:
+            bench = {"model": bench_model, "agree": bench_agree, "tune": bench_tune}[args.bench]
+            figures = bench(env, workdir)
     except (BenchError, SndrError, WaveError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     return 0
 
 
