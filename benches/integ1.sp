@@ -3,6 +3,8 @@ integ1: integrator time constant a Ts in place, from the ramp after reset
 .include spice/bias.spice
 .include spice/integ2.spice
 .include spice/clamp.spice
+.param code = 6
+.include benches/fixtures/tune_code.inc
 
 * SUPPLY AND REFERENCES
 Vdd VDD 0 {vdd}
@@ -32,8 +34,8 @@ Rd2n cm D2N 150
 
 * MACRO
 Xbias PD IB1 IB2 IBC VDD 0 bias
-Xdut VINP VINN D1P D1N X1P X1N RST PD IB1 VDD 0 integ1
-Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD IB2 VDD 0 integ2
+Xdut VINP VINN D1P D1N X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB1 VDD 0 integ1
+Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB2 VDD 0 integ2
 Xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD 0 clamp
 Cx2p X2P 0 50f
 Cx2n X2N 0 50f
@@ -48,7 +50,7 @@ Cwiclp ICLP 0 15f
 Cwicln ICLN 0 15f
 
 .control
-save X1P X1N
+save X1P X1N TUNE0 TUNE1 TUNE2 TUNE3 VDD
 tran 2n 4.6u
 let x1d = v(X1P) - v(X1N)
 let x1a = 0
@@ -60,5 +62,9 @@ let a_ts = 2*250e-9*(x1b - x1a)/1e-6/0.2
 echo "a_ts = $&a_ts"
 let x1_mv = 1e3*x1b
 echo "x1_mv = $&x1_mv"
+let tune = (v(TUNE0) + 2*v(TUNE1) + 4*v(TUNE2) + 8*v(TUNE3))/v(VDD)
+let code = -1
+meas tran code find tune at=4.5u > /dev/null
+echo "code = $&code"
 .endc
 .end

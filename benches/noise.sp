@@ -1,10 +1,12 @@
 noise: input-referred noise of the first integrator with its loads
 .option num_threads=1
 .include benches/fixtures/loop.inc
+.param code = 6
+.include benches/fixtures/tune_code.inc
 
 * OTA UNDER TEST
-Xdut VINP VINN D1P D1N X1P X1N RST PD IB1 VDD 0 integ1
-Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD IB2 VDD 0 integ2
+Xdut VINP VINN D1P D1N X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB1 VDD 0 integ1
+Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB2 VDD 0 integ2
 Vdiff vd 0 dc 0 ac 1
 
 * RESISTOR REPLICAS AND TEMPERATURE

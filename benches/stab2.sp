@@ -1,10 +1,12 @@
 stab2: second integrator, differential and common-mode loop gain in place
 .option num_threads=1
 .include benches/fixtures/loop.inc
+.param code = 6
+.include benches/fixtures/tune_code.inc
 
 * OTA UNDER TEST
-Xinteg1 VINP VINN D1P D1N X1P X1N RST PD IB1 VDD 0 integ1
-Xdut VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD IB2 VDD 0 integ2
+Xinteg1 VINP VINN D1P D1N X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB1 VDD 0 integ1
+Xdut VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB2 VDD 0 integ2
 Vdiff vd 0 0
 Vsump ICLP SUMP 0
 Vsumn ICLN SUMN 0

@@ -1,4 +1,4 @@
-.subckt integ2 VINP VINN X1P X1N DACP DACN ICLP ICLN X2P X2N RST PD IB VDD VSS
+.subckt integ2 VINP VINN X1P X1N DACP DACN ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB VDD VSS
 
 * INPUT, X1 AND DAC RESISTORS
 * 0.69 um wide to keep their capacitance off the summing nodes, 100 k or 50 k segments
@@ -34,8 +34,70 @@ XRDP4 RDP3 RDP4 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.6
 XRDP5 RDP4 ICLN VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
 
 * INTEGRATING CAPACITORS
-XC2P ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=52.85 l=52.85 $ 5.6 pF, k Ts = 1
-XC2N ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=52.85 l=52.85 $ 5.6 pF, k Ts = 1
+* C2(code) = C2 (0.70 + 0.0467 code), C2 = 5.62 pF a side at tt, from one unit of 0.0467 C2. The
+* summing nodes see top plates only, and each group is switched on its bottom plate.
+XC2P1 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P2 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P3 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P4 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P5 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P6 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P7 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P8 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P9 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P10 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P11 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P12 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P13 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P14 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2P15 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N1 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N2 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N3 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N4 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N5 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N6 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N7 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N8 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N9 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N10 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N11 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N12 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N13 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N14 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+XC2N15 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+
+* Groups of 1, 2, 4 and 8 units, each with its bottom plate on its own node.
+XCB0P1 ICLP BP0 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 0, 1 unit of 0.262 pF
+XCB1P1 ICLP BP1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
+XCB1P2 ICLP BP1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
+XCB2P1 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB2P2 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB2P3 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB2P4 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB3P1 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P2 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P3 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P4 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P5 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P6 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P7 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3P8 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB0N1 ICLN BN0 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 0, 1 unit of 0.262 pF
+XCB1N1 ICLN BN1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
+XCB1N2 ICLN BN1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
+XCB2N1 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB2N2 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB2N3 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB2N4 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
+XCB3N1 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N2 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N3 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N4 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N5 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N6 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N7 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB3N8 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
 
 * BIAS
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode, 10 uA in, 5 uA a finger
@@ -69,12 +131,12 @@ XCCP ZP D1P sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at
 XCCN ZN D1N sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at ss
 
 * COMMON-MODE FEEDBACK
-XRSP X2P CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
-XRSN X2N CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the output
+XRSP X2P CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 250 k, light load on the output
+XRSN X2N CMS VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 250 k, light load on the output
 XCSP X2P CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg
 XCSN X2N CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF bypass across the sense leg
-XRRP DACP CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
-XRRN DACN CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 500 k, light load on the DAC line
+XRRP DACP CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 250 k, the pair bridges the DAC lines by 500 k
+XRRN DACN CMR VSS sky130_fd_pr__res_high_po_0p69 l=529.7 $ 250 k, the pair bridges the DAC lines by 500 k
 XCR CMR VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ filters DAC switching at CMR
 XMCS CMO CMS CMT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, Vgs leaves the tail headroom
 XMCR CMX CMR CMT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, Vgs leaves the tail headroom
@@ -103,6 +165,53 @@ XMSPN ICLP RSTE X2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 XMSPP ICLP RSTEB X2N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, a few k on
 XMSNN ICLN RSTE X2P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts at 0.9 V on 1.62 V
 XMSNP ICLN RSTEB X2P VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, a few k on
+
+* CAPACITOR GROUP GATING
+* A group's switch is closed while its TUNE bit or RSTE is high, so the reset switch
+* discharges every group. SWBk = TUNEk nor RSTE drives the PMOS gates, SWk the NMOS gates.
+XMG0A NG0 TUNE0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG0B SWB0 RSTE NG0 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG0C SWB0 TUNE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG0D SWB0 RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG0E SW0 SWB0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG0F SW0 SWB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG1A NG1 TUNE1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG1B SWB1 RSTE NG1 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG1C SWB1 TUNE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG1D SWB1 RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG1E SW1 SWB1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG1F SW1 SWB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG2A NG2 TUNE2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG2B SWB2 RSTE NG2 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG2C SWB2 TUNE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG2D SWB2 RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG2E SW2 SWB2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG2F SW2 SWB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG3A NG3 TUNE3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG3B SWB3 RSTE NG3 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG3C SWB3 TUNE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG3D SWB3 RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+XMG3E SW3 SWB3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, long, wide enough for the switch gates
+XMG3F SW3 SWB3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the hvt pull-up
+
+* CAPACITOR GROUP SWITCHES
+* Both devices are lvt: a standard PMOS is off near 0.9 V on 1.62 V at -40 C.
+XMB0PN BP0 SW0 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ scaled with the group, R C below 1 ns at ss_cold
+XMB0PP BP0 SWB0 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt minimum length, conducts near 0.9 V
+XMB1PN BP1 SW1 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold
+XMB1PP BP1 SWB1 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt minimum length, conducts near 0.9 V
+XMB2PN BP2 SW2 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold
+XMB2PP BP2 SWB2 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt minimum length, conducts near 0.9 V
+XMB3PN BP3 SW3 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold
+XMB3PP BP3 SWB3 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ lvt minimum length, conducts near 0.9 V
+XMB0NN BN0 SW0 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ scaled with the group, R C below 1 ns at ss_cold
+XMB0NP BN0 SWB0 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt minimum length, conducts near 0.9 V
+XMB1NN BN1 SW1 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold
+XMB1NP BN1 SWB1 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt minimum length, conducts near 0.9 V
+XMB2NN BN2 SW2 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold
+XMB2NP BN2 SWB2 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt minimum length, conducts near 0.9 V
+XMB3NN BN3 SW3 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold
+XMB3NP BN3 SWB3 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ lvt minimum length, conducts near 0.9 V
 
 * POWER-DOWN CLAMPS
 XMDB IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off

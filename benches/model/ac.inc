@@ -4,8 +4,10 @@
 * frequencies and reaches the first integrator through the shared reference lines, so the
 * integrator's transfer from vd is read only at 10 kHz (rate) and 2 MHz (lag of the OTA).
 .control
-save OUTP OUTN SUMP SUMN X1P X1N X2P X2N
+save OUTP OUTN SUMP SUMN X1P X1N X2P X2N TUNE0 TUNE1 TUNE2 TUNE3 VDD
 op
+let code = (v(TUNE0) + 2*v(TUNE1) + 4*v(TUNE2) + 8*v(TUNE3))/v(VDD)
+set codetext = $&code
 let x1mv = 1e3*(v(X1P) - v(X1N))
 let x2mv = 1e3*(v(X2P) - v(X2N))
 let okop = 1
@@ -36,6 +38,7 @@ set imhi = $&part
 if $okflag = 0
   echo "operating point off balance: x1 $&op1.x1mv mV, x2 $&op1.x2mv mV"
 else
+  echo "tune_code = $codetext"
   echo "ota_gain = $gaintext"
   echo "h_re_10k = $remid"
   echo "h_im_10k = $immid"

@@ -1,5 +1,7 @@
 dac_edge: delay from the CLK falling edge to the DAC edge and to the kink in x1
 .option num_threads=1
+.param code = 6
+.include benches/fixtures/tune_code.inc
 
 * SUPPLY, REFERENCES AND CONTROLS
 * The references, clock buffers and input source are those of the macro's bench.
@@ -36,8 +38,8 @@ Ren en0 EN 100
 * BLOCKS
 * X2 drives only its wire load here, and the comparator reads the source above.
 Xbias PD IB1 IB2 IBC VDD 0 bias
-Xdut VINP VINN D1P D1N X1P X1N RST PD IB1 VDD 0 integ1
-Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD IB2 VDD 0 integ2
+Xdut VINP VINN D1P D1N X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB1 VDD 0 integ1
+Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB2 VDD 0 integ2
 Xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD 0 clamp
 Xcomp EP EN D3P D3N CLK PD BS BSB VDD 0 comp
 Xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD 0 dac
