@@ -73,7 +73,8 @@ proc need {channel group net} {
 }
 
 # PLAN
-# Row 0: input and DAC resistors, CMFB resistors, nulling resistors, MIM capacitors.
+# Row 0: input and DAC resistors, CMFB resistors, nulling resistors, C1 array, group switches and the
+# other MIM capacitors.
 # Sixteen 25 k segments, P and N alternating and mirrored about the centre; each chain of four
 # turns at alternate ends. Top terminal first. The generator draws no dummies, so the end
 # segments are tied to VSS at both ends and LVS drops them.
@@ -86,12 +87,54 @@ set segments {
 set cmfb {XRSP X1P CMS  XRSN X1N CMS  XRRP DACP CMR  XRRN DACN CMR}
 set nulling {X1P ZP  X1N ZN}
 
-# Columns of MIM units: unit side, units, top plate, bottom plate. C1 is 8 units a side in columns
-# P N N P, the Miller capacitors two units each.
+# C1 as five-unit columns, P and N interleaved P N N P P N N P P N N P. Each column has one top plate
+# and at most two runs: the lower run is strapped down to channel 0, the upper one up to channel 1.
+# The array is point-symmetric about its middle, so each group of an even count has its centroid
+# there on both sides. The odd ones, group 0 and the 15 fixed units, differ by one unit, and group 0
+# sits beside the middle on both sides. A column of shorted dummies, tied to VSS, closes each end.
+# Column: unit side, top plate, then runs from the bottom: bottom plate, units, strap direction.
+set array {
+    16.95 VSS {VSS 5 down}
+    16.95 SP {BP3 4 down BP1 1 up}
+    16.95 SN {BN3 4 down BN1 1 up}
+    16.95 SN {BN2 2 down X1P 3 up}
+    16.95 SP {BP2 2 down X1N 3 up}
+    16.95 SP {X1N 5 down}
+    16.95 SN {X1P 5 down}
+    16.95 SN {X1P 4 down BN0 1 up}
+    16.95 SP {X1N 4 down BP0 1 up}
+    16.95 SP {X1N 3 down BP2 2 up}
+    16.95 SN {X1P 3 down BN2 2 up}
+    16.95 SN {BN1 1 down BN3 4 up}
+    16.95 SP {BP1 1 down BP3 4 up}
+    16.95 VSS {VSS 5 down}
+}
+
+# Group switches beside the array, in the same format as the rows below. Each group's transmission
+# gate joins its bottom plate to the output across from its summing node.
+set switches {
+    XMB3PN nfet_01v8_lvt 14 0.35 8 BP3 SW3 X1N VSS
+    XMB2PN nfet_01v8_lvt 14 0.35 4 BP2 SW2 X1N VSS
+    XMB1PN nfet_01v8_lvt 14 0.35 2 BP1 SW1 X1N VSS
+    XMB0PN nfet_01v8_lvt 14 0.35 1 BP0 SW0 X1N VSS
+    XMB0NN nfet_01v8_lvt 14 0.35 1 BN0 SW0 X1P VSS
+    XMB1NN nfet_01v8_lvt 14 0.35 2 BN1 SW1 X1P VSS
+    XMB2NN nfet_01v8_lvt 14 0.35 4 BN2 SW2 X1P VSS
+    XMB3NN nfet_01v8_lvt 14 0.35 8 BN3 SW3 X1P VSS
+    XMB3PP pfet_01v8_lvt 14 0.35 8 BP3 SWB3 X1N VDD
+    XMB2PP pfet_01v8_lvt 14 0.35 4 BP2 SWB2 X1N VDD
+    XMB1PP pfet_01v8_lvt 14 0.35 2 BP1 SWB1 X1N VDD
+    XMB0PP pfet_01v8_lvt 14 0.35 1 BP0 SWB0 X1N VDD
+    XMB0NP pfet_01v8_lvt 14 0.35 1 BN0 SWB0 X1P VDD
+    XMB1NP pfet_01v8_lvt 14 0.35 2 BN1 SWB1 X1P VDD
+    XMB2NP pfet_01v8_lvt 14 0.35 4 BN2 SWB2 X1P VDD
+    XMB3NP pfet_01v8_lvt 14 0.35 8 BN3 SWB3 X1P VDD
+}
+
+# The Miller capacitors two units a side, then the CMFB bypass and filter units.
 set columns {
-    27.83 4 SP X1N   27.83 4 SN X1P   27.83 4 SN X1P   27.83 4 SP X1N
-    22.29 2 D1P ZP   22.29 2 D1N ZN
-    7 1 X1P CMS      7 1 X1N CMS      15 1 CMR VSS
+    22.29 D1P {ZP 2 down}   22.29 D1N {ZN 2 down}
+    7 X1P {CMS 1 down}   7 X1N {CMS 1 down}   15 CMR {VSS 1 down}
 }
 
 # Rows 1 to 4: name, device, finger width, length, fingers, drain, gate, source, body.
@@ -134,6 +177,18 @@ set mosrows {
         XMDCN nfet_01v8 1 0.15 1 CMN PD VSS VSS
         XMDGP nfet_01v8 1 0.15 1 D1P PD VSS VSS
         XMDGN nfet_01v8 1 0.15 1 D1N PD VSS VSS
+        XMG0C nfet_01v8 1 0.5 1 SWB0 TUNE0 VSS VSS
+        XMG0D nfet_01v8 1 0.5 1 SWB0 RSTE VSS VSS
+        XMG0F nfet_01v8 1 0.5 1 SW0 SWB0 VSS VSS
+        XMG1C nfet_01v8 1 0.5 1 SWB1 TUNE1 VSS VSS
+        XMG1D nfet_01v8 1 0.5 1 SWB1 RSTE VSS VSS
+        XMG1F nfet_01v8 1 0.5 1 SW1 SWB1 VSS VSS
+        XMG2C nfet_01v8 1 0.5 1 SWB2 TUNE2 VSS VSS
+        XMG2D nfet_01v8 1 0.5 1 SWB2 RSTE VSS VSS
+        XMG2F nfet_01v8 1 0.5 1 SW2 SWB2 VSS VSS
+        XMG3C nfet_01v8 1 0.5 1 SWB3 TUNE3 VSS VSS
+        XMG3D nfet_01v8 1 0.5 1 SWB3 RSTE VSS VSS
+        XMG3F nfet_01v8 1 0.5 1 SW3 SWB3 VSS VSS
     } {
         XMLP pfet_01v8 12 6 3 D1P PL VDD VDD
         XMLN pfet_01v8 12 6 3 D1N PL VDD VDD
@@ -155,17 +210,37 @@ set mosrows {
         XMDCO pfet_01v8 1 0.15 1 CMO PDB VDD VDD
         XMDCX pfet_01v8 1 0.15 1 CMX PDB VDD VDD
         XMDPL pfet_01v8 1 0.15 1 PL PDB VDD VDD
+        XMG0A pfet_01v8_hvt 2 1 1 NG0 TUNE0 VDD VDD
+        XMG0B pfet_01v8_hvt 2 1 1 SWB0 RSTE NG0 VDD
+        XMG0E pfet_01v8_hvt 2 1 1 SW0 SWB0 VDD VDD
+        XMG1A pfet_01v8_hvt 2 1 1 NG1 TUNE1 VDD VDD
+        XMG1B pfet_01v8_hvt 2 1 1 SWB1 RSTE NG1 VDD
+        XMG1E pfet_01v8_hvt 2 1 1 SW1 SWB1 VDD VDD
+        XMG2A pfet_01v8_hvt 2 1 1 NG2 TUNE2 VDD VDD
+        XMG2B pfet_01v8_hvt 2 1 1 SWB2 RSTE NG2 VDD
+        XMG2E pfet_01v8_hvt 2 1 1 SW2 SWB2 VDD VDD
+        XMG3A pfet_01v8_hvt 2 1 1 NG3 TUNE3 VDD VDD
+        XMG3B pfet_01v8_hvt 2 1 1 SWB3 RSTE NG3 VDD
+        XMG3E pfet_01v8_hvt 2 1 1 SW3 SWB3 VDD VDD
     }
 }
 
 # TRACKS
 # Each row has a channel of metal3 tracks below it. Gates and top resistor ends are strapped up
 # on metal2 to the lower tracks of the channel above, everything else down to the upper tracks of
-# the channel below, so no two straps cross. The MIM units are strapped down on metal4. Tracks of
+# the channel below, so no two straps cross. The MIM units are strapped on metal4. Tracks of
 # one net in several channels meet on a metal2 spine left of the rows.
 foreach {top bottom} [concat $segments $nulling] {need 1 lower $top; need 0 upper $bottom}
 foreach {name top bottom} $cmfb {need 1 lower $top; need 0 upper $bottom}
-foreach {side count top bottom} $columns {need 0 upper $top; need 0 upper $bottom}
+foreach {side top runs} [concat $array $columns] {
+    foreach {bottom count way} $runs {
+        if {$way eq "down"} {need 0 upper $top; need 0 upper $bottom} else {need 1 lower $top; need 1 lower $bottom}
+    }
+}
+foreach {name device w l nf drain gate source body} $switches {
+    need 1 lower $gate
+    foreach net [list $drain $source $body] {need 0 upper $net}
+}
 need 0 upper VSS
 need 4 upper VSS
 set row 1
@@ -197,6 +272,44 @@ proc channel {c y} {
         incr i
     }
     expr {$y + 2 * $margin + max(0, $i - 1) * $pitch}
+}
+
+# Places a transistor and pins its gate to the channel above and its other terminals to the one
+# below. Returns the right edge.
+proc mos {name device w l nf x y nets row} {
+    lassign $nets drain gate source body
+    lassign [place $name $device $x $y [list w $w l $l nf $nf botc 0 viagl 100]] cell ox oy
+    set left [expr {$ox + [lindex $::fixed 0]}]
+    set gates {}
+    set stripes {}
+    set found {}
+    foreach r [shapes $cell viali] {
+        lassign [center $r] cx cy
+        if {abs($cx - [lindex $::fixed 0]) < 0.2} continue
+        lappend found [list $cx $cy $r]
+    }
+    set highest [tcl::mathfunc::max {*}[lmap f $found {lindex $f 1}]]
+    foreach f $found {
+        if {[lindex $f 1] > $highest - 0.01} {lappend gates [lindex $f 2]} else {lappend stripes $f}
+    }
+
+    # Gate contacts joined on metal1 when there are several fingers.
+    set gx1 [tcl::mathfunc::min {*}[lmap r $gates {lindex $r 0}]]
+    set gx2 [tcl::mathfunc::max {*}[lmap r $gates {lindex $r 2}]]
+    lassign [lindex $gates 0] - gy1 - gy2
+    if {$nf > 1} {
+        rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
+    }
+    pin [expr {$row + 1}] lower $gate [expr {$ox + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate
+
+    set i 0
+    foreach s [lsort -real -index 0 $stripes] {
+        set net [expr {$i % 2 ? $drain : $source}]
+        pin $row upper $net [expr {$ox + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via
+        incr i
+    }
+    pin $row upper $body $left [expr {$oy + [lindex $::fixed 1] + 0.6}] via
+    expr {$ox + [lindex $::fixed 2]}
 }
 
 # ROW 0
@@ -242,60 +355,39 @@ foreach {name top bottom} $cmfb {
 }
 set x [resistor RZ res_high_po_1p41 [expr {$x + $gap}] $y {l 16 nx 2} $nulling]
 
-# MIM units, each column strapped down on metal4 from every unit.
-set x [expr {$x + 3 * $gap}]
-set unit 0
-foreach {side count top bottom} $columns {
-    set cy $y
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [place C[incr unit] cap_mim_m3_1 $x $cy [list w $side l $side]] cell ox oy
-        lassign [center [lindex [shapes $cell mimcapcontact] 0]] tx ty
-        lassign [center [lindex [shapes $cell via3] 0]] bx by
-        pin 0 upper $top [expr {$ox + $tx}] [expr {$oy + $ty}] top
-        pin 0 upper $bottom [expr {$ox + $bx}] [expr {$oy + $by}] bottom
-        set cy [expr {$cy + [lindex $::fixed 3] - [lindex $::fixed 1] + $gap}]
+# MIM columns, each unit strapped on metal4 down or up as its run goes. Returns the right edge.
+proc mims {columns x y} {
+    global gap
+    foreach {side top runs} $columns {
+        set cy $y
+        foreach {bottom count way} $runs {
+            lassign [expr {$way eq "down" ? {0 upper} : {1 lower}}] channel group
+            for {set i 0} {$i < $count} {incr i} {
+                lassign [place C[incr ::units] cap_mim_m3_1 $x $cy [list w $side l $side]] cell ox oy
+                lassign [center [lindex [shapes $cell mimcapcontact] 0]] tx ty
+                lassign [center [lindex [shapes $cell via3] 0]] bx by
+                pin $channel $group $top [expr {$ox + $tx}] [expr {$oy + $ty}] top
+                pin $channel $group $bottom [expr {$ox + $bx}] [expr {$oy + $by}] bottom
+                set cy [expr {$cy + [lindex $::fixed 3] - [lindex $::fixed 1] + $gap}]
+            }
+        }
+        set ::rowtop [expr {max($::rowtop, $cy)}]
+        set x [expr {$x + [lindex $::fixed 2] - [lindex $::fixed 0] + $gap + 1.5}]
     }
-    set rowtop [expr {max($rowtop, $cy)}]
-    set x [expr {$x + [lindex $::fixed 2] - [lindex $::fixed 0] + $gap + 1.5}]
+    return $x
 }
+
+set units 0
+set x [mims $array [expr {$x + 3 * $gap}] $y]
+set x [expr {$x + $gap}]
+foreach {name device w l nf drain gate source body} $switches {
+    set x [mos $name $device $w $l $nf $x $y [list $drain $gate $source $body] 0]
+    set rowtop [expr {max($rowtop, $y + [lindex $::fixed 3] - [lindex $::fixed 1])}]
+    set x [expr {$x + $gap}]
+}
+set x [mims $columns [expr {$x + 2 * $gap}] $y]
 
 # ROWS 1 TO 4
-proc mos {name device w l nf x y nets row} {
-    lassign $nets drain gate source body
-    lassign [place $name $device $x $y [list w $w l $l nf $nf botc 0 viagl 100]] cell ox oy
-    set left [expr {$ox + [lindex $::fixed 0]}]
-    set gates {}
-    set stripes {}
-    set found {}
-    foreach r [shapes $cell viali] {
-        lassign [center $r] cx cy
-        if {abs($cx - [lindex $::fixed 0]) < 0.2} continue
-        lappend found [list $cx $cy $r]
-    }
-    set highest [tcl::mathfunc::max {*}[lmap f $found {lindex $f 1}]]
-    foreach f $found {
-        if {[lindex $f 1] > $highest - 0.01} {lappend gates [lindex $f 2]} else {lappend stripes $f}
-    }
-
-    # Gate contacts joined on metal1 when there are several fingers.
-    set gx1 [tcl::mathfunc::min {*}[lmap r $gates {lindex $r 0}]]
-    set gx2 [tcl::mathfunc::max {*}[lmap r $gates {lindex $r 2}]]
-    lassign [lindex $gates 0] - gy1 - gy2
-    if {$nf > 1} {
-        rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
-    }
-    pin [expr {$row + 1}] lower $gate [expr {$ox + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate
-
-    set i 0
-    foreach s [lsort -real -index 0 $stripes] {
-        set net [expr {$i % 2 ? $drain : $source}]
-        pin $row upper $net [expr {$ox + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via
-        incr i
-    }
-    pin $row upper $body $left [expr {$oy + [lindex $::fixed 1] + 0.6}] via
-    expr {$ox + [lindex $::fixed 2]}
-}
-
 set row 1
 set ybase [expr {$rowtop + $margin}]
 foreach devices $mosrows {
@@ -406,7 +498,7 @@ dict for {net keys} $used {
 }
 
 # LABELS
-set ports {VINP VINN DACP DACN X1P X1N RST PD IB VDD VSS}
+set ports {VINP VINN DACP DACN X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB VDD VSS}
 set probes {SP SN D1P D1N TAIL CMS CMO CMT}
 foreach net [concat $ports $probes] {
     lassign $labelY($net) lx ly

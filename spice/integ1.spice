@@ -193,22 +193,22 @@ XMG3F SW3 SWB3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * CAPACITOR GROUP SWITCHES
 * Both devices are lvt: a standard PMOS is off near 0.9 V on 1.62 V at -40 C.
-XMB0PN BP0 SW0 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold
-XMB0PP BP0 SWB0 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt minimum length, conducts near 0.9 V
-XMB1PN BP1 SW1 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold
-XMB1PP BP1 SWB1 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt minimum length, conducts near 0.9 V
-XMB2PN BP2 SW2 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold
-XMB2PP BP2 SWB2 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ lvt minimum length, conducts near 0.9 V
-XMB3PN BP3 SW3 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=233.3 ps=233.3 $ scaled with the group, R C below 1 ns at ss_cold
-XMB3PP BP3 SWB3 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=16 ad=32.48 as=32.48 pd=233.3 ps=233.3 $ lvt minimum length, conducts near 0.9 V
-XMB0NN BN0 SW0 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold
-XMB0NP BN0 SWB0 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt minimum length, conducts near 0.9 V
-XMB1NN BN1 SW1 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold
-XMB1NP BN1 SWB1 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt minimum length, conducts near 0.9 V
-XMB2NN BN2 SW2 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold
-XMB2NP BN2 SWB2 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ lvt minimum length, conducts near 0.9 V
-XMB3NN BN3 SW3 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=233.3 ps=233.3 $ scaled with the group, R C below 1 ns at ss_cold
-XMB3NP BN3 SWB3 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=16 ad=32.48 as=32.48 pd=233.3 ps=233.3 $ lvt minimum length, conducts near 0.9 V
+XMB0PN BP0 SW0 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB0PP BP0 SWB0 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ lvt minimum length, conducts near 0.9 V
+XMB1PN BP1 SW1 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB1PP BP1 SWB1 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ lvt minimum length, conducts near 0.9 V
+XMB2PN BP2 SW2 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=4 ad=16.24 as=16.24 pd=114.3 ps=114.3 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB2PP BP2 SWB2 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=4 ad=16.24 as=16.24 pd=114.3 ps=114.3 $ lvt minimum length, conducts near 0.9 V
+XMB3PN BP3 SW3 X1N VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.35 nf=8 ad=32.48 as=32.48 pd=228.6 ps=228.6 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB3PP BP3 SWB3 X1N VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=8 ad=32.48 as=32.48 pd=228.6 ps=228.6 $ lvt minimum length, conducts near 0.9 V
+XMB0NN BN0 SW0 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB0NP BN0 SWB0 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ lvt minimum length, conducts near 0.9 V
+XMB1NN BN1 SW1 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB1NP BN1 SWB1 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ lvt minimum length, conducts near 0.9 V
+XMB2NN BN2 SW2 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=4 ad=16.24 as=16.24 pd=114.3 ps=114.3 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB2NP BN2 SWB2 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=4 ad=16.24 as=16.24 pd=114.3 ps=114.3 $ lvt minimum length, conducts near 0.9 V
+XMB3NN BN3 SW3 X1P VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.35 nf=8 ad=32.48 as=32.48 pd=228.6 ps=228.6 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
+XMB3NP BN3 SWB3 X1P VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=8 ad=32.48 as=32.48 pd=228.6 ps=228.6 $ lvt minimum length, conducts near 0.9 V
 
 * POWER-DOWN CLAMPS
 XMDB IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pulls the mirror gate off

@@ -196,21 +196,21 @@ XMG3F SW3 SWB3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * CAPACITOR GROUP SWITCHES
 * Both devices are lvt: a standard PMOS is off near 0.9 V on 1.62 V at -40 C.
-XMB0PN BP0 SW0 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ scaled with the group, R C below 1 ns at ss_cold
+XMB0PN BP0 SW0 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB0PP BP0 SWB0 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt minimum length, conducts near 0.9 V
-XMB1PN BP1 SW1 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold
+XMB1PN BP1 SW1 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB1PP BP1 SWB1 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt minimum length, conducts near 0.9 V
-XMB2PN BP2 SW2 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold
+XMB2PN BP2 SW2 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB2PP BP2 SWB2 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt minimum length, conducts near 0.9 V
-XMB3PN BP3 SW3 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold
+XMB3PN BP3 SW3 X2N VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB3PP BP3 SWB3 X2N VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ lvt minimum length, conducts near 0.9 V
-XMB0NN BN0 SW0 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ scaled with the group, R C below 1 ns at ss_cold
+XMB0NN BN0 SW0 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB0NP BN0 SWB0 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt minimum length, conducts near 0.9 V
-XMB1NN BN1 SW1 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold
+XMB1NN BN1 SW1 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB1NP BN1 SWB1 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt minimum length, conducts near 0.9 V
-XMB2NN BN2 SW2 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold
+XMB2NN BN2 SW2 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB2NP BN2 SWB2 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt minimum length, conducts near 0.9 V
-XMB3NN BN3 SW3 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold
+XMB3NN BN3 SW3 X2P VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ scaled with the group, R C below 1 ns at ss_cold, where 0.35 um conducts better near 0.9 V
 XMB3NP BN3 SWB3 X2P VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ lvt minimum length, conducts near 0.9 V
 
 * POWER-DOWN CLAMPS
