@@ -33,7 +33,7 @@ Rd2p cm D2P 150
 Rd2n cm D2N 150
 
 * MACRO
-Xbias PD IB1 IB2 IBC VDD 0 bias
+Xbias PD IB1 IB2 IBC IBT VDD 0 bias
 Xdut VINP VINN D1P D1N X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB1 VDD 0 integ1
 Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB2 VDD 0 integ2
 Xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD 0 clamp

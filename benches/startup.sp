@@ -9,23 +9,25 @@ Vpdin pd_n 0 pwl(0 0 11u 0 11.001u {vdd})
 Xpd pd_n 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
 * BIAS AND ITS CONSUMERS
-Xdut pd ib1 ib2 ibc vdd_bias 0 bias
+Xdut pd ib1 ib2 ibc ibt vdd_bias 0 bias
 Vam1 ib1 d1 0
 Vam2 ib2 d2 0
 Vam3 ibc d3 0
+Vam4 ibt d4 0
 XMD1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
-save pd vmeas#branch vam1#branch vam2#branch vam3#branch
+save pd vmeas#branch vam1#branch vam2#branch vam3#branch vam4#branch
 tran 2n 16u 0 5n
 
 * Every figure is taken from vectors on an even time grid, because the
 * meas command prints its own lines.
-linearize pd vmeas#branch vam1#branch vam2#branch vam3#branch
-let iout = (vam1#branch + vam2#branch + vam3#branch) / 3
+linearize pd vmeas#branch vam1#branch vam2#branch vam3#branch vam4#branch
+let iout = (vam1#branch + vam2#branch + vam3#branch + vam4#branch) / 4
 
 * POWER-DOWN CURRENT
 let window = (time ge 10.5u) and (time le 11u)

@@ -27,7 +27,7 @@ Vcln icln 0 {vcm}
 Vpdn pd_n 0 {vdd}
 Vdd vdd 0 {vdd}
 Xpd pd_n 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-Xbias pd ib1 ib2 ibc vdd 0 bias
+Xbias pd ib1 ib2 ibc ibt vdd 0 bias
 XMD1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
