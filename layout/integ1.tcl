@@ -73,8 +73,8 @@ proc need {channel group net} {
 }
 
 # PLAN
-# Row 0: input and DAC resistors, CMFB resistors, nulling resistors, C1 array, group switches and the
-# other MIM capacitors.
+# Row 0: input and DAC resistors, CMFB resistors, nulling resistors, Miller and CMFB MIM capacitors,
+# C1 array and group switches.
 # Sixteen 25 k segments, P and N alternating and mirrored about the centre; each chain of four
 # turns at alternate ends. Top terminal first. The generator draws no dummies, so the end
 # segments are tied to VSS at both ends and LVS drops them.
@@ -131,7 +131,8 @@ set switches {
     XMB3NP pfet_01v8_lvt 14 0.35 8 BN3 SWB3 X1P VDD
 }
 
-# The Miller capacitors two units a side, then the CMFB bypass and filter units.
+# The Miller capacitors two units a side, then the CMFB bypass and filter units. They sit next to the
+# resistors, which keeps D1P and D1N short.
 set columns {
     22.29 D1P {ZP 2 down}   22.29 D1N {ZN 2 down}
     7 X1P {CMS 1 down}   7 X1N {CMS 1 down}   15 CMR {VSS 1 down}
@@ -378,14 +379,14 @@ proc mims {columns x y} {
 }
 
 set units 0
-set x [mims $array [expr {$x + 3 * $gap}] $y]
+set x [mims $columns [expr {$x + 3 * $gap}] $y]
+set x [mims $array [expr {$x + 2 * $gap}] $y]
 set x [expr {$x + $gap}]
 foreach {name device w l nf drain gate source body} $switches {
     set x [mos $name $device $w $l $nf $x $y [list $drain $gate $source $body] 0]
     set rowtop [expr {max($rowtop, $y + [lindex $::fixed 3] - [lindex $::fixed 1])}]
     set x [expr {$x + $gap}]
 }
-set x [mims $columns [expr {$x + 2 * $gap}] $y]
 
 # ROWS 1 TO 4
 set row 1
