@@ -3,7 +3,7 @@ First integrator layout
 
 The first integrator (``integ1``) is drawn by one Magic script, ``layout/integ1.tcl``, from the
 PDK's device generators. ``make layout`` runs it headless and writes ``build/layout/integ1.gds``.
-The block is 322 x 293 um (94,595 um2).
+The block is 603 x 346 um (208,815 um2). The tunable C1 array takes most of the width.
 
 .. image:: integ1_layout.png
 
@@ -20,12 +20,14 @@ rows. The plan is fixed in the script as lists of devices and nets.
 
 From the bottom:
 
-* Row 0 holds the input and DAC resistors, the CMFB resistors, the nulling resistors and every
-  MIM unit. The MIM units are strapped down on metal4.
+* Row 0 holds the input and DAC resistors, the CMFB resistors, the nulling resistors, the Miller and
+  CMFB MIM units, the C1 array and the capacitor group switches. The MIM units are strapped on metal4,
+  down to channel 0 or up to channel 1.
 * Rows 1 and 2 hold the input pair.
 * Row 3 holds the other NMOS devices: tail, CMFB, bias mirrors, second stage, reset switches,
-  reset logic and power-down clamps.
-* Row 4 holds the PMOS devices: loads, second-stage loads, CMFB mirrors, reset logic and clamps.
+  reset and group logic, and power-down clamps.
+* Row 4 holds the PMOS devices: loads, second-stage loads, CMFB mirrors, reset and group logic, and
+  clamps.
 
 Every device keeps the generator's own tap ring. A p+ tap ring also surrounds the input pair, row 3
 and row 4, each tied to VSS in the channel below. The resistor array shares one generator ring.
@@ -46,8 +48,13 @@ Matching
    * - XRIP, XRIN, XRDN, XRDP (16 segments of 25 k)
      - one array of 18 stripes: IP IN DN DP IP IN DN DP, then mirrored, so P and N alternate and
        every chain has its centroid at the middle; the end stripes are dummies tied to VSS
-   * - XC1P1 to XC1P8, XC1N1 to XC1N8
-     - four columns of four units, P N N P
+   * - C1, 30 units a side (fixed part and groups 0 to 3)
+     - twelve columns of five units, P N N P P N N P P N N P, point-symmetric about the middle of
+       the array, so that groups 1 to 3 have their centroid there on both sides. Group 0 and the
+       fixed part each miss that by one unit, and group 0 sits beside the middle on both sides. A
+       column of shorted dummies, tied to VSS, closes each end.
+   * - XMB0PN to XMB3NP (group switches)
+     - one row beside the array, NMOS then PMOS, the P side mirrored onto the N side
    * - XCCP1, XCCP2, XCCN1, XCCN2
      - one column a side, side by side
 
@@ -58,8 +65,10 @@ MIM units
 ---------
 
 The generator draws units of at most 30 x 30 um, so the schematic describes each capacitor as the
-units that are drawn. The unit sides keep area and edge capacitance equal to the single plates that
-they replace (2.0 fF/um2 and 0.19 fF/um at tt).
+units that are drawn. C1 is built from one 16.95 um unit (0.586 pF at tt, 0.0467 of the earlier
+12.54 pF), so C1(code) = C1 (0.70 + 0.0467 code): 15 fixed units and groups of 1, 2, 4 and 8 a side.
+The summing nodes see top plates only. Each group's bottom plate has its own node (BP0 to BP3, BN0 to
+BN3), and a transmission gate joins it to the output while its TUNE bit or RSTE is high.
 
 .. list-table::
    :header-rows: 1
@@ -69,16 +78,26 @@ they replace (2.0 fF/um2 and 0.19 fF/um at tt).
      - side (um)
      - top plate
      - bottom plate
-   * - C1, P side
-     - 8
-     - 27.83
+   * - C1 fixed part, P side
+     - 15
+     - 16.95
      - SP
      - X1N
-   * - C1, N side
-     - 8
-     - 27.83
+   * - C1 fixed part, N side
+     - 15
+     - 16.95
      - SN
      - X1P
+   * - C1 group k (k = 0 to 3), P side
+     - 2^k
+     - 16.95
+     - SP
+     - BPk
+   * - C1 group k (k = 0 to 3), N side
+     - 2^k
+     - 16.95
+     - SN
+     - BNk
    * - Miller, each side
      - 2
      - 22.29
@@ -95,13 +114,14 @@ they replace (2.0 fF/um2 and 0.19 fF/um at tt).
      - CMR
      - VSS
 
-The Miller capacitors now have their bottom plate on ZP and ZN, the side driven from the output,
-to keep the bottom-plate capacitance off D1P and D1N.
+Each column of C1 carries one top plate and at most two runs of units. The lower run is strapped down
+to channel 0 and the upper run up to channel 1, so two groups can share a column without crossing
+straps. The group switches take their gates from channel 1 and their other terminals from channel 0.
 
 Note that Magic's extraction with the PDK's rules adds metal4 to metal3 overlap capacitance under
-every MIM top plate, although the top plate shields the two metals. It comes to about 550 fF between
-SP and X1N (and between SN and X1P), 4.4% of C1, and 89 fF across each Miller capacitor. The
-extracted netlist, which every bench simulates, keeps it.
+every MIM top plate, although the top plate shields the two metals. It comes to 402 fF between SP and
+X1N for the 15 fixed units (and between SN and X1P), 212 fF across group 3, and 89 fF across each
+Miller capacitor. The extracted netlist, which every bench simulates, keeps it.
 
 Labels
 ------
@@ -115,51 +135,47 @@ cell. ``signoff extract`` keeps the inner names in ``build/extracted/integ1.spic
    * - kind
      - nets
    * - ports
-     - VINP VINN DACP DACN X1P X1N RST PD IB VDD VSS
+     - VINP VINN DACP DACN X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB VDD VSS
    * - probes
      - SP SN D1P D1N TAIL CMS CMO CMT
 
 Results
 -------
 
-``signoff run signoff/integ1.toml`` on 2026-12-23 gave SIGNOFF PASS: DRC clean in KLayout's and
+``signoff run signoff/integ1.toml`` on 2026-12-24 gave SIGNOFF PASS: DRC clean in KLayout's and
 Magic's decks, LVS matched, capacitance extracted, the integ1 row met at every corner, and the planted
 fault (the drain of XMIP4 on D1N) caught by LVS.
 
 The integ1 row measures a Ts from the slope of x1 over the first microsecond after reset, with a
-0.2 FS DC input and the second integrator and the clamp as the load (``benches/integ1.sp``). The
-bounds 0.30 to 0.53 are the planned spread over the corners.
+0.2 FS DC input and the second integrator and the clamp as the load (``benches/integ1.sp``). Both
+integrators run at code 6, the code that centres tt. The bounds 0.30 to 0.53 are the planned
+untuned spread over the corners.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - a Ts, extracted
-     - a Ts, schematic
+     - a Ts, extracted, code 6
    * - tt
-     - 0.378
-     - 0.394
+     - 0.380
    * - ss_cold
-     - 0.308
-     - 0.320
+     - 0.309
    * - ff_hot
-     - 0.479
-     - 0.503
+     - 0.483
 
-The extracted values come from that run and the schematic ones from
-``signoff sim signoff/integ1.toml integ1 --corner NAME --schematic`` on the same day. The extracted
-a Ts is 4 to 5% lower, mostly from the MIM overlap capacitance above. At ss_cold it is 2.6% above
-the lower bound.
+At tt, ``signoff sim signoff/integ1.toml integ1 --corner tt --at code=0,6,15`` gave 0.532, 0.380 and
+0.270. The extracted C1 at codes 0 and 15 is 0.715 and 1.406 of its value at code 6, against 0.714
+and 1.429 in the law.
 
-``signoff sim signoff/siclide.toml stab1 --corner tt`` with the extracted first integrator (and its
-estimated wire loads still in the deck) gave a differential phase margin of 77.2 deg at 33.9 MHz and a
-common-mode one of 90.5 deg, against 93.4 deg at 42.0 MHz and 103.0 deg on the schematic.
+``signoff sim signoff/siclide.toml stab1 --corner tt --at code=6`` with the extracted first integrator
+gave a differential phase margin of 71.6 deg at 24.5 MHz and a common-mode one of 90.0 deg. The
+lowest over the four corners and codes 0, 6 and 15 was 56.4 deg, at ff_hot and code 15.
 
 Extracted capacitance
 ---------------------
 
-Total capacitance of the main nets in ``build/extracted/integ1.spice`` (``signoff extract``,
-2026-12-23), to every other net and to VSS alone, MIM devices excluded.
+Total capacitance of the main nets in the extracted netlist (2026-12-24), to every other net and to
+VSS alone, MIM devices excluded.
 
 .. list-table::
    :header-rows: 1
@@ -168,38 +184,45 @@ Total capacitance of the main nets in ``build/extracted/integ1.spice`` (``signof
      - total (fF)
      - to VSS (fF)
    * - X1P
-     - 810
-     - 147
+     - 840
+     - 164
    * - X1N
-     - 822
-     - 183
+     - 863
+     - 204
    * - SP
-     - 755
-     - 80
+     - 1168
+     - 105
    * - SN
-     - 740
-     - 58
+     - 1124
+     - 119
    * - D1P
-     - 245
+     - 244
      - 36
    * - D1N
-     - 255
-     - 39
+     - 254
+     - 40
    * - ZP
-     - 133
-     - 22
+     - 116
+     - 20
    * - ZN
-     - 142
-     - 23
-   * - TAIL
-     - 126
-     - 55
-   * - CMS
+     - 120
+     - 22
+   * - BP3
+     - 478
      - 99
-     - 31
+   * - BN3
+     - 512
+     - 73
+   * - TAIL
+     - 130
+     - 56
+   * - CMS
+     - 88
+     - 29
    * - CMR
-     - 101
-     - 52
+     - 98
+     - 42
 
-The totals of X1P, X1N, SP and SN are mostly the MIM overlap term. Between the two sides, X1P to
-X1N is 50 fF and SP to SN 56 fF, from the neighbouring C1 columns.
+The totals of X1P, X1N, SP, SN and the group nodes are mostly the MIM overlap term. Between the two
+sides, X1P to X1N is 91 fF and SP to SN 98 fF. An open group still couples its bottom plate to the
+output across from it (43 fF from BP3 to X1N), which adds under a tenth of a unit to C1.
