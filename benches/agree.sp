@@ -31,7 +31,7 @@ wrdata agree.txt clk bs dv x1p x1n
 * The code that the circuit chose, read at the end of the run.
 let half = v(VDD)[0] / 2
 let last = length(v(DV)) - 1
-let code = (v(xdut.TU0)[last] > half) + 2 * (v(xdut.TU1)[last] > half) + 4 * (v(xdut.TU2)[last] > half) + 8 * (v(xdut.TU3)[last] > half)
+let code = (v(xdut.TU0)[last] gt half) + 2 * (v(xdut.TU1)[last] gt half) + 4 * (v(xdut.TU2)[last] gt half) + 8 * (v(xdut.TU3)[last] gt half)
 echo "code = $&code"
 .endc
 .end

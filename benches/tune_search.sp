@@ -29,8 +29,8 @@ tran 2n 4.5u 0 20n
 let half = v(VDD)[0] / 2
 let last = length(v(RST)) - 1
 let rst_end = v(RST)[last]
-if rst_end < half
-  let code = (v(TU0)[last] > half) + 2 * (v(TU1)[last] > half) + 4 * (v(TU2)[last] > half) + 8 * (v(TU3)[last] > half)
+if rst_end lt half
+  let code = (v(TU0)[last] gt half) + 2 * (v(TU1)[last] gt half) + 4 * (v(TU2)[last] gt half) + 8 * (v(TU3)[last] gt half)
   echo "code = $&code"
 end
 echo "rst_end_v = $&rst_end"
