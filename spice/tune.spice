@@ -28,7 +28,7 @@ XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ 25 k segment, as inte
 XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ 25 k segment, as integ1
 XRT4 RT3 RT4 VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ 25 k segment, as integ1
 XRT5 RT4 VB VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ 25 k segment, as integ1
-XRM VB VTH VSS sky130_fd_pr__res_high_po_1p41 l=107.35 $ sets the trip point
+XRM VB VTH VSS sky130_fd_pr__res_high_po_1p41 l=108.0 $ sets the trip point, 0.6 % over a segment as calibrated at tt
 XMLS VTH PDB VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the ladder in power-down
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=16.94 l=16.94 $ holds VB against the OTA's kicks
 XCVT VTH VSS sky130_fd_pr__cap_mim_m3_1 w=16.94 l=16.94 $ holds VTH
@@ -97,8 +97,8 @@ XMPD2 D2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMPU PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate switch only
 
 * OTA INPUT STAGE
-* S goes to the diode side, so the two stages invert from S to OUT. Low-threshold devices leave the
-* IB mirror 0.25 V at ss_cold, where a standard PMOS would need 1.24 V from S.
+* S goes to the diode side, so the two stages invert from S to OUT. Low-threshold devices, because a
+* standard PMOS needs 1.24 V of gate-source voltage at ss_cold and would leave the IB mirror no room.
 XM1 D1 S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ weak inversion for gm, 20 um2 for offset
 XM2 D2 VB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ weak inversion for gm, 20 um2 for offset
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 5 uA, weak inversion as XM5
@@ -107,18 +107,18 @@ XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16
 * OTA OUTPUT STAGE
 * The NMOS sinks the integrating current from VREFP, so it never comes from VDD. XM5 runs at the
 * current density of XM4 and XM6 at that of XM3, to avoid a systematic offset.
-XM5 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 10 uA idle, 18 uA ramping, gm for the second pole
+XM5 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 8.75 uA idle, 17 uA ramping, gm for the second pole
 XM6 PB D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the loads' diode
 XM7 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
-XM8 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 10 uA load, 8 units of XM7
+XM8 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 8.75 uA load, 7 units of XM7
 
 * MILLER COMPENSATION
 XRZ OUT ZC VSS sky130_fd_pr__res_high_po_1p41 l=19.5 $ 5 k, about 1/gm of XM5
-XCC ZC D2 sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.7 pF, unity gain near 20 MHz
+XCC ZC D2 sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF, unity gain near 18 MHz
 
 * FOLLOWERS
 * OUT and VTH reach the StrongARM through equal followers, so its kickback sees equal nodes. Taken
-* directly, the kick on OUT depends on the groups switched in and moved the trip by up to 1 LSB.
+* directly, the kick on OUT depends on the groups switched in, which sets a code-dependent offset.
 XMF1 FO OUT VSS FO sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 32 um2 for offset
 XMF2 FT VTH VSS FT sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 32 um2 for offset
 XMF3 FO PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.25 uA, as XM7
