@@ -14,6 +14,18 @@ Whole circuit
   co-simulation) is present. Raising the step ceiling to 20 ns cut the time by a fifth at the same
   accuracy (the first 63 bits were identical to the 2 ns run), and the rest is the cost of each
   Newton step on about 200 BSIM4 devices.
+- **Whole-circuit run time with the tuning.** A 68 us ``dc_0p3`` transient at tt took 720 s of CPU,
+  against 267 s before the tuning. The equations grew from 2540 to 4113. Over 10 us of conversion
+  the powered-down tune cell added about 38 % and the extracted first integrator with its switched
+  groups about 25 %. ``option klu`` cut the run by 16 % but moved its figures (mean 0.3004 against
+  0.3000, headroom 733.05 against 731.36 mV), so the DC records keep the default solver.
+- **Comparator offset search step.** A 200 ps step ceiling in the offset search's transients moved
+  the sampled offsets (0.96 against 0.84 mV in one sample) and lost a decision in another, so the
+  search keeps its 50 ps step.
+- **Validity after data-valid at 0.9 FS.** Started from zero states, the loop overshoots to about
+  twice its steady X2 swing at 0.9 FS and needs about 70 cycles to settle, so X2 at data-valid lies
+  outside its later range at ss_cold, ss_hot and ff_hot. Neither 24 settling cycles nor releasing the
+  first integrator two cycles after the second cures it at every corner, and the row is pending.
 
 Integrators
 -----------
@@ -44,6 +56,12 @@ Integrators
   input pair off. ngspice's operating point found that state at ss_cold in the noise bench. The bench
   servo is limited to 50 mV and the outputs get nodesets, and the operating-point check fails the bench
   if the state is ever found. Every whole-circuit transient so far has woken from power-down correctly.
+- **Standard PMOS in the group switches.** A transmission gate with the reset switch's standard PMOS
+  measured 262 kohm at w = 10 um, 0.9 V and ss_cold, because both devices are near cut-off at mid-rail
+  on 1.62 V at -40 C. Both devices of the group switches are lvt.
+- **Phase margin at the largest code.** With C1 at code 15 the first integrator's differential margin
+  at ff_hot read 52.1 degrees, because the Miller units at the far end of row 0 added about 50 fF to
+  D1P and D1N. They moved next to the resistors, for 56.4 degrees.
 
 First integrator layout
 -----------------------
@@ -62,6 +80,10 @@ First integrator layout
   about 550 fF (4.4%) across each C1 and 89 fF across each Miller capacitor, and lowers the extracted
   a Ts by 4 to 5%. We keep it in the netlist that every bench simulates, because it only errs towards a
   slower first integrator.
+- **Minimum-length switch NMOS.** The first LVS of the redrawn integrator shorted the group nodes to
+  X1P and X1N. Below l = 0.28 um the kit's generator alternates the gate contacts top and bottom, and
+  the script read the bottom ones as source and drain stripes. The switch NMOS is l = 0.35 um, which
+  also conducts better near 0.9 V at ss_cold (156 against 187 ohm).
 
 Bias and clamp
 --------------
@@ -162,3 +184,37 @@ Model and its benches
   RST and DV undriven. The bench now writes the project's included files inline with ``$ROOT`` filled
   in, fails on "unable to open", and fails when DV has not risen by the end of settling.
 
+Tune cell
+---------
+
+- **Standard PMOS input pair.** A pfet_01v8 input pair pushed the tail to 1.71 V and left the bias
+  mirror in triode (7.3 uA of 10 at tt), because it needs about 1.13 V of gate drive at tt and 1.24 V
+  at ss_cold. The input pair and the followers are lvt.
+- **Trip moving with the code.** A PMOS StrongARM driven straight from OUT and VTH saw unequal
+  kickback, since OUT's load depends on the groups switched in (about 9 mV of apparent offset at tt).
+  Equal followers now drive an NMOS StrongARM.
+- **Slow reset.** The bank was not discharged before the next trial, which moved the trip by about
+  0.4 LSB at ss_hot, because a 2 um reset switch and narrow group switches near 0.6 V conduct poorly
+  on 1.62 V. The reset switch is 16 um and the group switches 2, 2, 4 and 8 um.
+- **Metastable reset.** After a near tie at ff_hot the replica was never reset, because the reset
+  waited for the comparator's decision. The reset now starts a fixed RC delay after the comparator's
+  clock.
+- **Lost charge.** The virtual ground sat 29 mV off during the ramp and lost 3.6 % of the charge, with a
+  1.5 pF Miller capacitor and a weak input pair. A 40/0.5 pair and 0.8 pF bring the loss to about
+  1.2 %, and its change over the corners lies within the tracking.
+- **Clock in power-down.** The clock charged an internal node of a gate from VDD in power-down,
+  because CLK drove the input whose PMOS sits at VDD. PD drives that input in every gate that CLK
+  reaches.
+- **Threshold shift against the fixed part.** Moving the trip by one LSB with the threshold is right
+  at tt only and returned 2 for 3 at ss_cold on paper. The replica's fixed part is 14 units and a half
+  unit, so the trip falls at code x + 0.5 for every RC spread.
+
+Sequencer testbench
+-------------------
+
+- **String lifetime.** Icarus rejected ``automatic string label = ...`` inside a loop of the initial
+  block, since it does not support overriding the lifetime there. The string is declared without an
+  initialiser and assigned on the next line.
+- **Padded labels.** A conditional between two string literals of different lengths printed the
+  shorter one padded with spaces, as Verilog pads to the wider operand. Only the word is chosen now,
+  inside ``$sformatf``.

@@ -188,3 +188,87 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        exact. The model fed with the transistors' bit stream gives their swing within 0.1 %.
      - ``agree`` bench, ``dac_edge`` deck in the ``model`` and ``agree`` benches
 
+   * - 23
+     - serious
+     - The stability benches folded a negative phase margin into 180 to 360 degrees. With the first
+       integrator's Miller capacitors cut to about 32 fF a unit, ``stab1`` at tt printed 296.6 and
+       281.3 degrees and both rows passed, while the first integrator oscillated at 2.5 V peak to peak.
+     - The crossover phase is folded into (-360, 0], and a margin of 180 or more prints 360 lower,
+       so the cut capacitors read -63.4 and -78.7 degrees. The planted fault ``integ1_miller_small``
+       draws them as 4 um units in the layout script and the schematic.
+     - ``pm_dm1``, ``pm_cm1``, ``pm_dm2``, ``pm_cm2`` at every corner; fault ``integ1_miller_small``
+       (-40.8 degrees at tt on the extracted layout)
+   * - 24
+     - serious
+     - Validity after data-valid was the sinc2 mean of 200 cycles, whose triangular weights barely
+       count the first cycles. A 0.3 FS stream stuck at -1 for its first 17 cycles read 1.76 % and
+       passed, and the wake bench began from a short power-down.
+     - The first 16 cycles after data-valid are judged against the band that the running sum of
+       bit minus input keeps over the 100 cycles after them, so a stream wrong early starts outside
+       it. X1 and X2 at data-valid must lie in the range that they keep over those cycles. The wake
+       bench starts from the operating point with PD high, and a 0.9 FS case runs at every corner.
+       A single wrong bit escapes when the band has 2 units of slack on its side (three listed
+       misses in the unit tests); two or more are caught.
+     - ``wake_valid``, ``wake_error``, ``wake_valid_0p9``, ``wake_error_0p9``; unit tests in
+       ``tests/test_bitstream.py``. ``wake_valid_0p9`` is unmet at ss_cold, ss_hot and ff_hot and is
+       listed in ``signoff/pending``
+   * - 25
+     - minor
+     - The CMFB sense and reference resistors of both integrators are 250 k at l = 529.7, not the
+       500 k that their comments stated, and each DAC pair is bridged by 500 k.
+     - The comments now state 250 k and the 500 k bridge. The values were kept, since every signed-off
+       figure rests on them.
+     - ``stab1``, ``stab2``, ``noise``
+   * - 26
+     - minor
+     - The clamp's cascode bias device XMT5 had 8 mV of saturation margin at ss_cold and -18 mV at
+       ss_hot, because the PMOS diode of W/L 0.5 takes 1.4 V of gate drive at ss.
+     - The fold sources and their diode are W/L 1 (w = 16, l = 16), which lifts the cascode gate.
+       The margin is 72 mV at ss_cold and 64 mV at ss_hot, and U and d moved by less than 0.01.
+     - ``clamp`` prints ``t5_margin_mv`` at every corner
+   * - 27
+     - serious
+     - Over the corners a Ts ran from 0.289 to 0.477, so a Ts · k Ts fell to 0.59 of tt at ss_hot,
+       where the model's SNDR at -6 dBFS read 73.6 to 76.1 dB over eight seeds.
+     - Both integrating capacitors are tuned at every wake-up to the code that the tune cell's
+       search finds, and the SNDR rows take the lowest of four seeds.
+     - ``tune_ats``, ``tune_kts``, ``tune_code``; ``sndr_m6dbfs`` and ``sndr_0p8fs`` on four seeds
+   * - 28
+     - serious
+     - A one-threshold search over a linear law ends on a boundary, not on the nearest code.
+     - Half a unit is added to the replica's bank in every trial and its fixed part is 14 units, so
+       the trip falls at code x + 0.5 for the integrators' ideal code x, and the search returns the
+       nearest code at every RC spread.
+     - ``tune_code`` at every corner and ``tune`` at the crossings
+   * - 29
+     - serious
+     - A passive replica RC counts the parasitics of its node, which the integrators' virtual grounds
+       do not.
+     - The replica is an integrator with the first integrator's resistor and MIM unit. The chosen
+       code is compared with the one that the first integrator's AC deck finds nearest.
+     - ``tune_code``, ``tune_ats``, ``tune_ats_mismatch``
+   * - 30
+     - serious
+     - If PD in mid-search kept the last code, TUNE would be unknown after power-up.
+     - PD clears the search register and TUNE to 1000, and the code reaches TUNE only at the last
+       reading, one cycle before RST falls.
+     - ``seq_reset``, ``seq_bench``
+   * - 31
+     - serious
+     - Lengthening the wake-up would move data-valid and reset past the ends of every whole-circuit
+       record.
+     - The search runs within the 12-cycle reset window, so RST and DV keep their cycles and the
+       wake-up stays 7.5 us.
+     - every whole-circuit row
+   * - 32
+     - moderate
+     - The tune cell and the bank switches add devices to every whole-circuit transient.
+     - The tuned a Ts is taken from a block deck (tune cell and sequencer, then the AC deck), and
+       the half-C2 fault is aimed at the short ``tune`` bench. The CI time is recorded in the README.
+     - CI record
+   * - 33
+     - serious
+     - ``make run`` failed on a fresh clone because the configuration names the first integrator's
+       GDS, which only ``make layout`` built.
+     - Every make target that simulates builds the layout and the RTL first.
+     - ``make run`` from a fresh clone

@@ -27,8 +27,11 @@ CLOCKS = 2 ** 15 + SKIP
 M6DBFS = 10 ** (-6 / 20)
 SEEDS = (1, 2, 3, 4)
 
-# The tuning target: the first integrator's a Ts at tt before tuning, and the codes of the law.
+# The tuning targets: the first integrator's a Ts at tt before tuning, the second's k Ts by design,
+# and the codes of the law.
 ATS_TARGET = 0.377
+KTS_TARGET = 1.0
+CODE_TT = 6          # the code that centres tt, at which the untuned a Ts is printed
 CODES = range(16)
 
 # Frequencies of the AC decks: the integration rate is read at RATE_HZ, the OTA's lag at LAG_HZ.
@@ -385,12 +388,18 @@ def bench_tune(env, workdir):
     code = search_code(env, workdir)
     nearest, known = nearest_code(lambda c: ats_at(env, workdir, c), code)
     ats = known[code]
+    untuned = known[CODE_TT] if CODE_TT in known else ats_at(env, workdir, CODE_TT)
+    second = run_deck("integ2_ac", BLOCK_DECKS["integ2_ac"], env, workdir, code)
+    kts = integrator(second, E_UNIT, "integ2_ac")[0] * TS
     return {
         "code": code,
         "code_nearest": nearest,
         "code_offset": code - nearest,
         "a_ts": ats,
         "a_ts_err_pct": 100 * (ats / ATS_TARGET - 1),
+        "k_ts": kts,
+        "k_ts_err_pct": 100 * (kts / KTS_TARGET - 1),
+        "a_ts_untuned": untuned,
     }
 
 
