@@ -18,7 +18,8 @@ and is powered down between telemetry bursts. It is a hard macro with its first 
              |             |                                                |
              +-------------+--------------- dac <---------------------------+
                                              ^ VREFP/VREFN
-        bias: IB1, IB2, IBC      seq: PD, CLK -> RST, DV
+        bias: IB1, IB2, IBC, IBT      seq: PD, CLK, CMP -> RST, RST1, DV, CHG, TRIAL, TUNE
+        tune: replica integrator, CHG and TRIAL -> CMP            TUNE[3:0] -> integ1, integ2
 
 The first integrator sees the input and its DAC only, so it sets the DC mean. The second sums the input,
 x1, its DAC and the clamp current. The comparator decides on the rising edge of CLK on e - c y, and the
@@ -69,6 +70,7 @@ Conditions of use
 - The references are 1.4 V and 0.4 V, and the input common mode 0.9 V. The bit stream's scale is the
   reference difference, so the references set the gain. Offsets are given untrimmed.
 - After PD falls, DV rises 30 clock cycles later (about 7.5 us), and the bit stream is valid from then.
+  The capacitors are tuned during that time, so the clock must run from the release on.
 
 Characteristics
 ---------------

@@ -22,10 +22,16 @@ Whole circuit
 - **Comparator offset search step.** A 200 ps step ceiling in the offset search's transients moved
   the sampled offsets (0.96 against 0.84 mV in one sample) and lost a decision in another, so the
   search keeps its 50 ps step.
-- **Validity after data-valid at 0.9 FS.** Started from zero states, the loop overshoots to about
-  twice its steady X2 swing at 0.9 FS and needs about 70 cycles to settle, so X2 at data-valid lies
-  outside its later range at ss_cold, ss_hot and ff_hot. Neither 24 settling cycles nor releasing the
-  first integrator two cycles after the second cures it at every corner, and the row is pending.
+- **Validity after data-valid at 0.9 FS.** Started from zero states with both integrators released
+  together, the loop overshoots to about twice its steady X2 swing at 0.9 FS and needs about 70
+  cycles to settle, so X2 at data-valid lay 149 to 313 mV outside its later range at ss_cold, ss_hot
+  and ff_hot. 24 settling cycles (data-valid at 9.5 us) left 35 to 305 mV. The sequencer now releases
+  the second integrator first and the first three cycles later, so the loop starts as a first-order
+  one whose bits already follow the input.
+- **Zero tolerance in the validity check.** With no tolerance the first-cycles check failed steady
+  transistor streams: started anywhere from 40 cycles after reset, the first 16 cycles left the later
+  band by up to 0.88 units and X2 its range by up to 23 % of it, because the transistor loop is only
+  nearly periodic. The tolerances are 1 unit and a quarter of the range.
 
 Integrators
 -----------

@@ -203,15 +203,16 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - Validity after data-valid was the sinc2 mean of 200 cycles, whose triangular weights barely
        count the first cycles. A 0.3 FS stream stuck at -1 for its first 17 cycles read 1.76 % and
        passed, and the wake bench began from a short power-down.
-     - The first 16 cycles after data-valid are judged against the band that the running sum of
-       bit minus input keeps over the 100 cycles after them, so a stream wrong early starts outside
-       it. X1 and X2 at data-valid must lie in the range that they keep over those cycles. The wake
-       bench starts from the operating point with PD high, and a 0.9 FS case runs at every corner.
-       A single wrong bit escapes when the band has 2 units of slack on its side (three listed
-       misses in the unit tests); two or more are caught.
+     - The first 16 cycles after data-valid are judged against the band that the running sum of bit
+       minus mean keeps over the 100 cycles after them, so a stream wrong early starts outside it,
+       and X1 and X2 at data-valid must lie in the range that they keep over those cycles. The
+       tolerances (1 unit of charge, a quarter of the range) sit just above what steady transistor
+       streams show, so two or more wrong bits are caught and a single one is not (listed misses in
+       the unit tests). The wake bench starts from the operating point with PD high, and a 0.9 FS case
+       runs at every corner. At 0.9 FS the loop overshot and was still settling at data-valid, so the
+       sequencer now releases the first integrator three cycles after the second (RST1).
      - ``wake_valid``, ``wake_error``, ``wake_valid_0p9``, ``wake_error_0p9``; unit tests in
-       ``tests/test_bitstream.py``. ``wake_valid_0p9`` is unmet at ss_cold, ss_hot and ff_hot and is
-       listed in ``signoff/pending``
+       ``tests/test_bitstream.py``
    * - 25
      - minor
      - The CMFB sense and reference resistors of both integrators are 250 k at l = 529.7, not the

@@ -102,10 +102,10 @@ Component values
      - values
    * - a Ts = 0.4
      - a = 2 / (R1 C1), with the factor 2 from the 0.5 V unit of x1
-     - R1 = 100 k (input and DAC), C1 = 12.5 pF a side
+     - R1 = 100 k (input and DAC), C1 = 12.5 pF a side at code 6.4, tuned
    * - k Ts = 1
      - k = 1 V / (R2 C2 · 0.09 V)
-     - R2 = 500 k (input and DAC), C2 = 5.6 pF a side, k Ts = 0.99
+     - R2 = 500 k (input and DAC), C2 = 5.6 pF a side at code 6.4, tuned
    * - x1 into the second integrator
      - 0.5 V per unit through R2 / 2 gives the same current as 1 V through R2
      - 250 k
@@ -121,7 +121,10 @@ Component values
 
 The references and the input share one 1.0 V scale, so U and the DAC level track each other, and the
 coefficients depend only on resistor ratios except a and k, which move with the absolute RC product
-(a Ts from 0.30 to 0.53 over the corners).
+(a Ts from 0.29 to 0.48 over the corners at a fixed C1). Both capacitors therefore follow
+C(code) = C (0.70 + 0.0467 code), and the tune cell chooses the code at every wake-up so that a Ts
+stays near 0.377 and k Ts near 1 (README, "Tuning"). The law spans RC spreads of 0.71 to 1.43 of tt,
+which covers the lowest RC, about 0.74 of tt at -40 C.
 
 Comparator offset
 -----------------

@@ -224,6 +224,105 @@ single seeds down to 72.4 dB. With c = 0.50 it is ss_hot at 73.8 dB. With c = 0.
 c = 0.45 (the comparator's DAC resistors are 444 k). The margin at -6 dBFS stays about a decibel at
 the worst corner, and some seeds fall below the limit there.
 
+Tuned coefficients
+------------------
+
+Since the capacitors are tuned at every wake-up, the ``model`` bench first runs the search on
+transistors (``benches/tune_search.sp``: tune cell, bias and sequencer) and then simulates every block
+at the chosen code. The SNDR rows take the lowest of four noise seeds (1 to 4), a stricter reading of
+the specification's rows than one seed, and the mean of the four is printed beside it. From
+``signoff sim signoff/siclide.toml model --corner tt,ss_cold,ss_hot,ff_hot`` on commit 9f275d6
+(model, blocks at the chosen code, first integrator extracted, c = 0.45):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - a Ts
+     - k Ts
+     - fu1 / fu2 (MHz)
+     - td / x1 kink (ns)
+     - -6 dBFS, lowest / mean (dB)
+     - 0.8 FS, lowest / mean (dB)
+   * - tt
+     - 6
+     - 0.379
+     - 1.003
+     - 15.0 / 13.4
+     - 1.29 / 11.5
+     - 78.1 / 78.9
+     - 80.6 / 81.0
+   * - ss_cold
+     - 2
+     - 0.378
+     - 1.001
+     - 11.2 / 9.9
+     - 2.48 / 15.6
+     - 78.4 / 78.8
+     - 80.4 / 81.4
+   * - ss_hot
+     - 1
+     - 0.380
+     - 1.000
+     - 10.8 / 9.6
+     - 2.09 / 16.4
+     - 76.2 / 77.7
+     - 79.7 / 80.7
+   * - ff_hot
+     - 13
+     - 0.364
+     - 0.962
+     - 20.6 / 18.7
+     - 0.72 / 8.30
+     - 75.9 / 76.8
+     - 80.0 / 81.1
+
+The spread of a Ts is now 0.364 to 0.380, against 0.289 to 0.477 untuned, and the specification's
+74 dB is met at every corner on the lowest seed, by 1.9 dB at ff_hot. The goal of 77 dB at -6 dBFS on
+the lowest of four seeds is not reached at ss_hot (76.2 dB) and ff_hot (75.9 dB).
+
+Attempts at 77 dB
+-----------------
+
+1. Tuning alone, at the nominal a Ts of 0.377 and c = 0.45: the lowest seed reads 75.9 dB at ff_hot
+   (table above). ff_hot chooses code 13 where 12 lies nearest, so its a Ts sits 3.3 % low, and its
+   loop is the fastest.
+2. c moved over the tuned coefficients. ``python3 tools/modelsweep.py corners --runs
+   build/me/model4/spec/model`` (the model run above) with eight seeds a point (model):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - c
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - 0.40
+        - 77.5 (76.1)
+        - 76.9 (75.3)
+        - 76.7 (74.7)
+        - 77.5 (75.7)
+      * - 0.45
+        - 78.5 (77.4)
+        - 78.3 (76.6)
+        - 78.3 (76.1)
+        - 77.2 (75.9)
+      * - 0.50
+        - 79.1 (77.9)
+        - 78.7 (77.0)
+        - 78.9 (77.6)
+        - 77.9 (76.9)
+
+   Mean at -6 dBFS in dB, lowest of the eight seeds in parentheses. With the spread gone, c = 0.50 is
+   the best value at every corner, and its lowest seed misses 77 dB by 0.1 dB at ff_hot. It was not
+   built in this round, because the comparator's DAC resistors (444 k to 400 k), the comparator
+   bench's search window and every whole-circuit record would have to be run again.
+3. SCALED_ATTEMPT
+
+The best figure reached on the circuit as built is 75.9 dB at ff_hot on the lowest of four seeds.
+
 Joint sweep of a Ts and c
 -------------------------
 

@@ -3,12 +3,14 @@
 
 module seq #(
   parameter int N_BIAS   = 12,  // reset held while the bias settles
-  parameter int N_SETTLE = 16   // conversions discarded before data-valid
+  parameter int N_SETTLE = 16,  // conversions discarded before data-valid
+  parameter int N_STAGE  = 3    // cycles by which the first integrator's reset outlasts RST
 ) (
   input  logic       clk,
   input  logic       pd,
   input  logic       cmp,      // 1 keeps the bit under trial
   output logic       rst,
+  output logic       rst1,     // first integrator's reset
   output logic       dv,
   output logic       chg,
   output logic       tune_pd,
@@ -33,14 +35,19 @@ module seq #(
   end
 
   // RESET AND DATA-VALID COUNT
+  // The second integrator is released first, so the loop starts as a first-order one and the first
+  // integrator joins once the bits follow the input. Started together at 0.9 FS, the loop overshoots
+  // to twice its steady X2 swing and is still settling at data-valid.
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       count <= '0;
       rst   <= 1'b1;
+      rst1  <= 1'b1;
       dv    <= 1'b0;
     end else if (wake_sync[1] && count != LAST) begin
       count <= count + 1'b1;
       rst   <= count + 1 < N_BIAS;
+      rst1  <= count + 1 < N_BIAS + N_STAGE;
       dv    <= count + 1 == LAST;
     end
   end

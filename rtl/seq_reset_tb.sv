@@ -10,13 +10,13 @@ module seq_reset_tb;
   logic clk = 1'b0;
   logic pd  = 1'b1;
   logic cmp = 1'b0;  // a known CMP, so an unknown code can come only from a missing reset
-  logic rst, dv, chg, tune_pd;
+  logic rst, rst1, dv, chg, tune_pd;
   logic [3:0] trial, tune;
 
   int unknown = 0;
 
   seq sequencer (
-    .clk(clk), .pd(pd), .cmp(cmp), .rst(rst), .dv(dv),
+    .clk(clk), .pd(pd), .cmp(cmp), .rst(rst), .rst1(rst1), .dv(dv),
     .chg(chg), .tune_pd(tune_pd), .trial(trial), .tune(tune)
   );
 
@@ -27,7 +27,7 @@ module seq_reset_tb;
     repeat (edges) begin
       @(clk);
       #1;
-      unknown += $isunknown(rst) + $isunknown(dv) + $isunknown(chg) + $isunknown(tune_pd)
+      unknown += $isunknown(rst) + $isunknown(rst1) + $isunknown(dv) + $isunknown(chg) + $isunknown(tune_pd)
                + $isunknown(trial) + $isunknown(tune);
     end
   endtask

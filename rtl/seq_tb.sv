@@ -8,6 +8,7 @@ module seq_tb;
   localparam int  SYNC       = 2;       // synchroniser stages
   localparam int  N_BIAS     = 12;
   localparam int  N_SETTLE   = 16;
+  localparam int  N_STAGE    = 3;       // RST1 outlasts RST by this many edges
   localparam int  FIRST_TRIAL = 3;      // count at the first edge of the bit-3 trial
   localparam int  LAST_SAMPLE = 11;     // count at the last CMP reading
   localparam real CMP_SETUP  = 10.0;    // CMP valid this long before and after a reading edge
@@ -23,7 +24,7 @@ module seq_tb;
 
   logic clk = 1'b0;
   logic pd  = 1'b1;
-  logic rst, dv, bs;
+  logic rst, rst1, dv, bs;
   logic cmp = 1'bx;
   logic chg, tune_pd;
   logic [3:0] trial, tune;
@@ -32,7 +33,7 @@ module seq_tb;
 
   int failures = 0;
   int cycles   = 0;
-  int rst_fall, dv_rise;
+  int rst_fall, rst1_fall, dv_rise;
 
   real x_ideal = 6.42;         // replica's ideal continuous code
   logic [3:0] code = 4'd6;     // code that the search must return
@@ -40,7 +41,7 @@ module seq_tb;
   logic [3:0] tune_at_rst;     // TUNE at RST's fall
 
   seq sequencer (
-    .clk(clk), .pd(pd), .cmp(cmp), .rst(rst), .dv(dv),
+    .clk(clk), .pd(pd), .cmp(cmp), .rst(rst), .rst1(rst1), .dv(dv),
     .chg(chg), .tune_pd(tune_pd), .trial(trial), .tune(tune)
   );
 
@@ -107,7 +108,7 @@ module seq_tb;
   endfunction
 
   function automatic bit cleared();
-    return rst === 1'b1 && dv === 1'b0 && chg === 1'b0 && tune_pd === 1'b1
+    return rst === 1'b1 && rst1 === 1'b1 && dv === 1'b0 && chg === 1'b0 && tune_pd === 1'b1
         && trial === 4'b1000 && tune === 4'b1000;
   endfunction
 
@@ -141,6 +142,7 @@ module seq_tb;
     bit steady = 1'b1;
     string miss = "";
     rst_fall    = 0;
+    rst1_fall   = 0;
     dv_rise     = 0;
     tune_at_rst = 'x;
     for (int n = 1; n <= edges; n++) begin
@@ -153,12 +155,17 @@ module seq_tb;
       // Icarus 13 calls any concatenation unknown here, so each output is tested alone.
       if ($isunknown(rst) || $isunknown(dv)) steady = 1'b0;
       if (rst_fall == 0 && rst === 1'b0) rst_fall = n;
+      if (rst1_fall == 0 && rst1 === 1'b0) rst1_fall = n;
+      if ($isunknown(rst1)) steady = 1'b0;
+      if (rst1_fall != 0 && rst1 !== 1'b0) steady = 1'b0;
+      if (rst === 1'b1 && rst1 !== 1'b1) steady = 1'b0;
       if (dv_rise == 0 && dv === 1'b1) dv_rise = n;
       if (rst_fall != 0 && rst !== 1'b0) steady = 1'b0;
       if (dv_rise != 0 && dv !== 1'b1) steady = 1'b0;
       if (rst === 1'b1 && dv !== 1'b0) steady = 1'b0;
     end
-    check(steady, {label, ": RST rose again, DV fell, DV was high with RST, or an output was unknown"});
+    check(steady, {label, ": RST or RST1 rose again, DV fell, DV was high with RST, RST1 fell before RST, ",
+                   "or an output was unknown"});
     check(miss == "", {label, ": search ", miss});
   endtask
 
@@ -166,6 +173,8 @@ module seq_tb;
     follow(FOLLOW, label);
     check(rst_fall == RST_EDGE,
           $sformatf("%s: RST fell at edge %0d after the release, expected %0d", label, rst_fall, RST_EDGE));
+    check(rst1_fall - rst_fall == N_STAGE,
+          $sformatf("%s: RST1 fell %0d edges after RST, expected %0d", label, rst1_fall - rst_fall, N_STAGE));
     check(dv_rise - rst_fall == N_SETTLE,
           $sformatf("%s: DV rose %0d edges after RST fell, expected %0d",
                     label, dv_rise - rst_fall, N_SETTLE));

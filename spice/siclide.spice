@@ -2,7 +2,7 @@
 
 * BIAS AND LOOP
 xbias PD IB1 IB2 IBC IBT VDD VSS bias
-xinteg1 VINP VINN D1P D1N X1P X1N RST PD TU0 TU1 TU2 TU3 IB1 VDD VSS integ1
+xinteg1 VINP VINN D1P D1N X1P X1N RST1 PD TU0 TU1 TU2 TU3 IB1 VDD VSS integ1
 xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TU0 TU1 TU2 TU3 IB2 VDD VSS integ2
 xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD VSS clamp
 xcomp X2P X2N D3P D3N CLK PD BS BSB VDD VSS comp
@@ -10,7 +10,7 @@ xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD VSS dac
 
 * TUNING
 xtune VREFP VREFN CLK CHG CMP TR0 TR1 TR2 TR3 TPD IBT VDD VSS tune
-xseq CLK PD CMP RST DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS sequencer
+xseq CLK PD CMP RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS sequencer
 
 * ESTIMATED WIRE LOADS
 * integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 also carries the
@@ -38,7 +38,8 @@ cw_ibc IBC VSS 15f
 cw_ibt IBT VSS 15f
 cw_clk CLK VSS 25f
 cw_pd PD VSS 40f
-cw_rst RST VSS 30f
+cw_rst RST VSS 20f
+cw_rst1 RST1 VSS 15f
 cw_chg CHG VSS 15f
 cw_cmp CMP VSS 10f
 .ends
@@ -46,12 +47,13 @@ cw_cmp CMP VSS 10f
 * WAKE-UP SEQUENCER
 * The logic runs in Icarus. Its outputs drive kit buffers, which drive the analog blocks; the
 * code lines switch only during the search, so single-strength buffers serve them.
-.subckt sequencer CLK PD CMP RST DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS
+.subckt sequencer CLK PD CMP RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS
 aseqin [CLK PD CMP] [clk_d pd_d cmp_d] seq_in
-aseq [clk_d pd_d cmp_d] [rst_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d] seq_logic
-aseqout [rst_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d]
-+ [RST_RAW DV_RAW CHG_RAW TPD_RAW TR3_RAW TR2_RAW TR1_RAW TR0_RAW TU3_RAW TU2_RAW TU1_RAW TU0_RAW] seq_out
+aseq [clk_d pd_d cmp_d] [rst_d rst1_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d] seq_logic
+aseqout [rst_d rst1_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d]
++ [RST_RAW RST1_RAW DV_RAW CHG_RAW TPD_RAW TR3_RAW TR2_RAW TR1_RAW TR0_RAW TU3_RAW TU2_RAW TU1_RAW TU0_RAW] seq_out
 xrstbuf RST_RAW VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
+xrst1buf RST1_RAW VSS VSS VDD VDD RST1 sky130_fd_sc_hd__buf_2
 xdvbuf DV_RAW VSS VSS VDD VDD DV sky130_fd_sc_hd__buf_2
 xchgbuf CHG_RAW VSS VSS VDD VDD CHG sky130_fd_sc_hd__buf_2
 xtpdbuf TPD_RAW VSS VSS VDD VDD TPD sky130_fd_sc_hd__buf_1

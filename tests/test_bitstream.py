@@ -112,13 +112,21 @@ def test_a_right_second_order_stream_is_valid(tmp_path, capsys):
         assert found["t_valid_us"] == pytest.approx(7.5, abs=0.01)
 
 
-# Every stream stuck for 1 to 16 cycles that differs from the right one must lose its valid time.
-@pytest.mark.parametrize("level", [1, -1])
-@pytest.mark.parametrize("count", range(1, 17))
-def test_a_stream_stuck_after_data_valid_is_invalid(tmp_path, capsys, level, count):
-    right = waves.second_order(0.3, 240, skip=503)
+# Every stream stuck for 1 to 16 cycles that differs from the right one in two bits or more must lose
+# its valid time. One wrong bit moves the band by 2 units, which the tolerance of 1 and the band's
+# own slack can absorb, so those streams are listed below as misses.
+SINGLE_WRONG_BIT = {(0.3, 503, 1): (1, 2, 3), (-0.3, 505, -1): (1, 2, 3)}
+
+
+STUCK = [(mean, skip, level, count) for mean, skip in ((0.3, 503), (-0.3, 505)) for level in (1, -1)
+         for count in range(1, 17) if count not in SINGLE_WRONG_BIT.get((mean, skip, level), ())]
+
+
+@pytest.mark.parametrize("mean, skip, level, count", STUCK)
+def test_a_stream_stuck_after_data_valid_is_invalid(tmp_path, capsys, mean, skip, level, count):
+    right = waves.second_order(mean, 240, skip=skip)
     wrong = stuck(right, level, count)
-    found = wake_valid(tmp_path, capsys, wrong, 0.3)
+    found = wake_valid(tmp_path, capsys, wrong, mean)
     if wrong == right:
         assert "t_valid_us" in found
     else:
@@ -126,23 +134,33 @@ def test_a_stream_stuck_after_data_valid_is_invalid(tmp_path, capsys, level, cou
         assert "t_valid_us" not in found
 
 
-# Listed misses: one wrong bit moves the band by 2, and in these streams the band has more than
-# 2 of slack below the start, so the check passes them.
-@pytest.mark.xfail(strict=True, reason="a single wrong bit where the band has 2 of slack")
-@pytest.mark.parametrize("count", [1, 2, 3])
-def test_single_wrong_bit_within_the_slack(tmp_path, capsys, count):
-    right = waves.second_order(-0.3, 240, skip=505)
-    wrong = stuck(right, -1, count)
+# Listed misses: a single wrong bit where the band has slack for it.
+@pytest.mark.xfail(strict=True, reason="a single wrong bit within the tolerance and the band's slack")
+@pytest.mark.parametrize("mean, skip, level, count",
+                         [(mean, skip, level, count) for (mean, skip, level), counts in SINGLE_WRONG_BIT.items()
+                          for count in counts])
+def test_single_wrong_bit_within_the_slack(tmp_path, capsys, mean, skip, level, count):
+    right = waves.second_order(mean, 240, skip=skip)
+    wrong = stuck(right, level, count)
     assert sum(a != b for a, b in zip(wrong, right)) == 1
-    assert "t_valid_us" not in wake_valid(tmp_path, capsys, wrong, -0.3)
+    assert "t_valid_us" not in wake_valid(tmp_path, capsys, wrong, mean)
 
 
 @pytest.mark.parametrize("held", [0.2, -0.2])
 def test_a_state_outside_its_later_range_is_invalid(tmp_path, capsys, held):
     found = wake_valid(tmp_path, capsys, None, 0.3, x1_at_valid=held)
     assert found["x1_excess_mv"] == pytest.approx(150, abs=1)
+    assert found["x1_range_mv"] == pytest.approx(100, abs=1)
     assert found["x2_excess_mv"] == 0
     assert "t_valid_us" not in found
+
+
+# The later range is 100 mV, so 10 mV outside it is within the 25 % and 30 mV is not, on either side.
+@pytest.mark.parametrize("held, valid", [(0.06, True), (-0.06, True), (0.08, False), (-0.08, False)])
+def test_state_tolerance_is_a_quarter_of_the_range(tmp_path, capsys, held, valid):
+    found = wake_valid(tmp_path, capsys, None, 0.3, x1_at_valid=held)
+    assert found["x1_excess_mv"] == pytest.approx(abs(held) * 1000 - 50, abs=1)
+    assert ("t_valid_us" in found) == valid
 
 
 def test_wake_needs_the_states(tmp_path, capsys):

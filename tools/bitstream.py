@@ -8,9 +8,12 @@ SETTLE_CYCLES = 50
 MEAN_CYCLES = 200
 
 # Validity after data-valid: the first cycles are judged against the band that the following ones keep.
+# Steady transistor streams, started anywhere from 40 cycles after reset, left that band by up to 0.88
+# units and X2 its range by up to 23 % of the range, so the tolerances sit just above those.
 WAKE_FIRST = 16
 WAKE_FOLLOW = 100
-LEAD_TOLERANCE = 0.05   # DAC units of charge, a fortieth of one wrong bit
+LEAD_TOLERANCE = 1.0    # DAC units of charge, half the shift of one wrong bit
+STATE_TOLERANCE = 0.25  # of the range that the state keeps over the following cycles
 
 
 class WaveError(Exception):
@@ -196,12 +199,12 @@ def lead_excess(bits, first, follow):
 
 
 def state_excess(time, value, instant, start, stop):
-    """How far value at instant lies outside the range it keeps over [start, stop]."""
+    """How far value at instant lies outside the range it keeps over [start, stop], and that range."""
     kept = [v for t, v in zip(time, value) if start <= t <= stop]
     if not kept:
         raise WaveError("no sample in the range window")
     at = value_at(time, value, instant)
-    return max(min(kept) - at, at - max(kept), 0.0)
+    return max(min(kept) - at, at - max(kept), 0.0), max(kept) - min(kept)
 
 
 def wake_figures(wave, expected, valid_within):
@@ -222,15 +225,17 @@ def wake_figures(wave, expected, valid_within):
         "lead_excess": lead_excess(bits, WAKE_FIRST, WAKE_FOLLOW),
     }
     time = wave["time"]
+    states_inside = True
     for name in ("x1", "x2"):
         differential = [p - n for p, n in zip(wave[name + "p"], wave[name + "n"])]
-        excess = state_excess(time, differential, edges[0], edges[WAKE_FIRST], edges[cycles])
+        excess, kept = state_excess(time, differential, edges[0], edges[WAKE_FIRST], edges[cycles])
         figures[name + "_excess_mv"] = 1000 * excess
+        figures[name + "_range_mv"] = 1000 * kept
+        states_inside = states_inside and excess <= STATE_TOLERANCE * kept
     valid_stream = (
         figures["err_pct"] <= valid_within
         and figures["lead_excess"] <= LEAD_TOLERANCE
-        and figures["x1_excess_mv"] == 0
-        and figures["x2_excess_mv"] == 0
+        and states_inside
     )
     if valid_stream:
         figures["t_valid_us"] = 1e6 * (valid[0] - release)

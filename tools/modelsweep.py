@@ -89,14 +89,17 @@ def sweep_amplitude(workdir, jobs):
     return out
 
 
-def sweep_corners(workdir, jobs, runs):
-    """Each corner's own coefficients from a finished model run, with c moved and eight noise seeds."""
+def sweep_corners(workdir, jobs, runs, scale=1.0, c_values=(0.40, 0.45, 0.50)):
+    """Each corner's own coefficients from a finished model run, with c moved and eight noise seeds.
+
+    scale multiplies a Ts and k Ts together, as a tuning aimed at another a Ts would.
+    """
     corners = ("tt", "ss_cold", "ss_hot", "ff_hot")
-    c_values = (0.40, 0.45, 0.50)
     seeds = range(1, 9)
     tasks = []
     for corner in corners:
         measured = coefficients(recorded_figures(os.path.join(runs, corner)))
+        measured = dict(measured, a_ts=scale * measured["a_ts"], k_ts=scale * measured["k_ts"])
         for c in c_values:
             for label, amplitude in (("m6dbfs", M6DBFS), ("0p8fs", 0.8)):
                 for seed in seeds:
@@ -109,7 +112,7 @@ def sweep_corners(workdir, jobs, runs):
     out = []
     for corner in corners:
         for c in c_values:
-            row = {"corner": corner, "c": c}
+            row = {"corner": corner, "scale": scale, "c": c}
             for label in ("m6dbfs", "0p8fs"):
                 values = table[(corner, c, label)]
                 row[f"sndr_{label}_mean_db"] = round(float(np.mean(values)), 2)
@@ -142,6 +145,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/sweeps")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--runs", help="the corners' folders of a model run, for the corners sweep")
+    parser.add_argument("--scale", type=float, default=1.0, help="corners: factor on a Ts and k Ts")
+    parser.add_argument("--c", type=float, nargs="+", default=[0.40, 0.45, 0.50], help="corners: values of c")
     args = parser.parse_args(argv)
     workdir = os.path.abspath(os.path.join(args.work, args.sweep))
     os.makedirs(workdir, exist_ok=True)
@@ -153,7 +158,7 @@ def main(argv=None):
         elif not args.runs:
             raise BenchError("the corners sweep needs --runs")
         else:
-            rows = sweep_corners(workdir, args.jobs, args.runs)
+            rows = sweep_corners(workdir, args.jobs, args.runs, args.scale, tuple(args.c))
     except (BenchError, SndrError, WaveError) as error:
         print(f"modelsweep: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,9 @@ Siclide is a hard macro on SKY130 for the power-monitor channel of an optical-li
 a second-order, single-bit, continuous-time sigma-delta modulator run in sliding mode, with a
 dead-zone clamp that keeps the loop stable at large inputs. It converts a 1.0 V peak differential input
 at a 0.9 V common mode over a 20 kHz band from a 4 MHz clock (OSR 100), runs from 1.62 to 1.98 V over
--40 to 85 C, and powers down between telemetry bursts.
+-40 to 85 C, and powers down between telemetry bursts. Both integrating capacitors are tuned at every
+wake-up against a replica integrator, so the loop's RC products hold their typical value at every
+corner.
 
 ```
                  D1P/D1N                 D2P/D2N                D3P/D3N
@@ -17,7 +19,8 @@ VINP/VINN ---+--> integ1 --+-- X1 ---+--> integ2 ---+-- X2 --->  comp  ---+--+--
              |             |                                                |
              +-------------+--------------- dac <---------------------------+
                                              ^ VREFP/VREFN
-     bias: IB1, IB2, IBC      seq (SystemVerilog): PD, CLK -> RST, DV
+     bias: IB1, IB2, IBC, IBT      seq (SystemVerilog): PD, CLK, CMP -> RST, RST1, DV, CHG, TRIAL, TUNE
+     tune: replica integrator, CHG and TRIAL -> CMP          TUNE[3:0] -> integ1, integ2
 ```
 
 The first integrator sees only the input and its DAC, so it sets the DC mean. The second sums the
@@ -86,14 +89,15 @@ and four agreement runs of 125 us) and the comparator's offset search (12 runs) 
 
 | cell | file | function |
 |---|---|---|
-| `integ1` | `spice/integ1.spice`, `layout/integ1.tcl` | first integrator (drawn): two-stage Miller OTA with CT CMFB, 100 k input and DAC resistors, C1 = 12.5 pF |
-| `integ2` | `spice/integ2.spice` | second integrator: smaller OTA, 500 k / 250 k / 500 k inputs, C2 = 5.6 pF, summing nodes brought out for the clamp |
+| `integ1` | `spice/integ1.spice`, `layout/integ1.tcl` | first integrator (drawn): two-stage Miller OTA with CT CMFB, 100 k input and DAC resistors, C1 = 12.5 pF (0.70 + 0.0467 code) from 0.586 pF units, groups switched on their bottom plates |
+| `integ2` | `spice/integ2.spice` | second integrator: smaller OTA, 500 k / 250 k / 500 k inputs, C2 = 5.6 pF (0.70 + 0.0467 code) from 0.262 pF units, summing nodes brought out for the clamp |
+| `tune` | `spice/tune.spice` | replica integrator (integ1's resistor and unit, 14.5 + code units), threshold ladder on the references, StrongARM and latch; off in power-down |
 | `clamp` | `spice/clamp.spice` | dead-zone transconductor: u/3 divider, degenerated pairs against a reference ladder, U = 1.3, d = 1 |
 | `comp` | `spice/comp.spice` | summing divider for e - c y, StrongARM, SR latch, retiming flip-flop on the falling edge |
 | `dac` | `spice/dac.spice` | three break-before-make reference selectors |
-| `bias` | `spice/bias.spice` | beta multiplier with start-up and power-down, three 10 uA outputs |
+| `bias` | `spice/bias.spice` | beta multiplier with start-up and power-down, four 10 uA outputs |
 | `siclide` | `spice/siclide.spice` | top wiring, estimated wire loads and the sequencer in co-simulation |
-| `seq` | `rtl/seq.sv`, `flow/seq/` | wake-up sequencer, taken through the stock OpenROAD flow on sky130hd |
+| `seq` | `rtl/seq.sv`, `flow/seq/` | wake-up sequencer with the four-trial tuning search, taken through the stock OpenROAD flow on sky130hd |
 | `siclide_model` | `model/siclide.sv` | real-number model of the loop, with coefficients from the blocks at each corner |
 
 ## Ports
@@ -116,7 +120,33 @@ The references and the input must stay below VDD + 0.3 V, also while the supply 
 PD stops every current source, opens the reset switches, the DAC selectors and the clamp's ladder, and
 gates the comparator's clock inside, while BS holds its last value. On release the sequencer passes PD
 through two flip-flops, holds RST for 12 cycles while the bias settles and raises DV 16 cycles after
-RST falls, about 7.5 us in all.
+RST falls, about 7.5 us in all. The first integrator's reset (RST1) falls three cycles after RST, so the loop
+starts as a first-order one and does not overshoot at large inputs. The tuning search runs inside the
+reset window and PD clears the code to 1000.
+
+## Tuning
+
+The loop's coefficients a Ts and k Ts are RC products of res_high_po and cap_mim_m3_1, which spread
+over the corners. Each integrating capacitor is a fixed part of 15 units and binary groups of 1, 2, 4
+and 8 units, so C(code) = C (0.70 + 0.0467 code) with code = TUNE[3:0], the same code in both
+integrators. Every group, on or off, is discharged while RST is high.
+
+The tune cell is a small integrator with the first integrator's resistor and MIM unit. In each trial it
+integrates a reference difference for one clock period while CHG is high, then a StrongARM compares
+its output with a tap of a ladder on the references, so the trial weighs R C(code) against a number
+of clock periods. Its bank holds 14.5 units plus the trial code, half a unit less than the
+integrators' 15, so the four trials end on the code nearest the ideal one rather than on a boundary.
+
+| cycle after release (n) | sequencer |
+|---|---|
+| 1 | tune cell powered (tune_pd low) |
+| 3, 5, 7, 9 | trial of bit 3, 2, 1, 0: the bit set in the search register, CHG high for one cycle |
+| 5, 7, 9, 11 | CMP read: 1 keeps the bit |
+| 11 | result copied to TUNE, tune cell off |
+| 12 | RST falls (second integrator) |
+| 15 | RST1 falls (first integrator) |
+| 28 | DV rises |
+
 
 ## Use
 
@@ -126,7 +156,7 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 
 | command | what it does |
 |---|---|
-| `make run` | the whole circuit at tt (`CORNER=...` for another) on the 0.3 FS input, printing its figures |
+| `make run` | the whole circuit at tt (`CORNER=...` for another) on the 0.3 FS input, printing its figures; builds the layout and the RTL first |
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `make layout`, `make png` | the first integrator's layout from `layout/integ1.tcl`, and its picture |
 | `make seq_tb`, `make seq_flow` | the sequencer's testbench and reset test, and its run through the stock flow |
@@ -134,9 +164,14 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 | `make crossings`, `make cases` | the corner crossings and the listed whole-circuit cases |
 | `make plots` | the datasheet's plots from the runs above |
 
-The benches are plain ngspice decks under `benches/`, except four command benches: `model` and `agree`
-(`tools/modelbench.py`) simulate the blocks at the corner through the sign-off's header and netlist and
-run the model with those coefficients, and `seq_tb` and `seq_flow` (`benches/logic/`) run the logic. The bit-stream mean, headroom, power and
+The benches are plain ngspice decks under `benches/`, except the command benches. `tune`, `model`,
+`agree`, `noise`, `stab1` and `stab2` (`tools/modelbench.py`) simulate through the sign-off's header
+and netlist: `tune` runs the search (`benches/tune_search.sp`, the tune cell, bias and sequencer) and
+then the first integrator's AC deck at the chosen code and its neighbours, the noise and stability
+decks run at the code that the search chooses at the corner, `model` runs the search and then the
+blocks at that code and the model with their coefficients, and `agree` takes the code that its own
+whole-circuit transient chose. `seq_tb` and `seq_flow` (`benches/logic/`) run the logic.
+`benches/tune.sp` walks the tune cell through all 16 codes and prints each decision. The bit-stream mean, headroom, power and
 wake-up time are computed by `tools/bitstream.py`, tested under `tests/`. The specification's limits
 are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
 
