@@ -167,9 +167,12 @@ At tt, ``signoff sim signoff/integ1.toml integ1 --corner tt --at code=0,6,15`` g
 0.270. The extracted C1 at codes 0 and 15 is 0.715 and 1.406 of its value at code 6, against 0.714
 and 1.429 in the law.
 
-``signoff sim signoff/siclide.toml stab1 --corner tt --at code=6`` with the extracted first integrator
-gave a differential phase margin of 71.6 deg at 24.5 MHz and a common-mode one of 90.0 deg. The
-lowest over the four corners and codes 0, 6 and 15 was 56.4 deg, at ff_hot and code 15.
+The ``stab1`` bench runs at the code that each corner's search chooses. With the extracted first
+integrator it gave a differential phase margin of 71.6 deg at 24.5 MHz and a common-mode one of
+90.0 deg at tt (code 6), and 57.6 deg at ff_hot (code 13), the lowest of the four corners
+(``signoff sim signoff/siclide.toml stab1 --corner tt,ss_cold,ss_hot,ff_hot`` on commit 756df1e).
+Run by hand at fixed codes, the lowest over the four corners and codes 0, 6 and 15 was 56.4 deg, at
+ff_hot and code 15.
 
 Extracted capacitance
 ---------------------

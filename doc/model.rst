@@ -288,8 +288,8 @@ Attempts at 77 dB
 1. Tuning alone, at the nominal a Ts of 0.377 and c = 0.45: the lowest seed reads 75.9 dB at ff_hot
    (table above). ff_hot chooses code 13 where 12 lies nearest, so its a Ts sits 3.3 % low, and its
    loop is the fastest.
-2. c moved over the tuned coefficients. ``python3 tools/modelsweep.py corners --runs
-   build/me/model4/spec/model`` (the model run above) with eight seeds a point (model):
+2. c moved over the tuned coefficients: the second step of ``make sweep-corners``
+   (``tools/modelsweep.py corners``) on the model run above, eight seeds a point (model):
 
    .. list-table::
       :header-rows: 1
@@ -319,7 +319,31 @@ Attempts at 77 dB
    the best value at every corner, and its lowest seed misses 77 dB by 0.1 dB at ff_hot. It was not
    built in this round, because the comparator's DAC resistors (444 k to 400 k), the comparator
    bench's search window and every whole-circuit record would have to be run again.
-3. SCALED_ATTEMPT
+3. a Ts and k Ts raised together by 13 % (a tune cell aimed at a Ts = 0.43), with c = 0.45, 0.50
+   and 0.60: ``tools/modelsweep.py corners --scale 1.13 --c 0.45 0.5 0.6`` on the same model run,
+   eight seeds a point (model). The sweep was stopped after tt and ss_cold for lack of machine time,
+   so ss_hot and ff_hot were not run. Mean at -6 dBFS, lowest seed in parentheses:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - c
+        - tt
+        - ss_cold
+      * - 0.45
+        - 77.3 (75.4)
+        - 76.8 (74.6)
+      * - 0.50
+        - 78.3 (76.7)
+        - 78.0 (76.7)
+      * - 0.60
+        - 80.0 (78.7)
+        - 79.9 (79.0)
+
+   With the spread gone, a larger a Ts and c = 0.6 read about 1.5 dB above attempt 2 at the two
+   corners run, as the untuned sweep below suggested. Building it needs the tune cell's trip
+   retargeted, the comparator's DAC resistors at 333 k and the stability benches rerun at the
+   smaller C1, and the slow corners run first.
 
 The best figure reached on the circuit as built is 75.9 dB at ff_hot on the lowest of four seeds.
 
