@@ -13,6 +13,62 @@ Every figure below comes from the first integrator extracted from its Magic layo
 only) with the other blocks as schematics, the kit's corner models, estimated wire loads and junction
 areas. The comparator's direct term is c = 0.45 except where a section says otherwise. Every run was made on 2026-12-23. Failures stay in the tables.
 
+Runs at the tuned codes
+-----------------------
+
+With the capacitors tuned at every wake-up, a Ts and k Ts rise by about 22 % at ss_cold against the
+untuned circuit below, so the near-full-scale cases were run again. The tables further down still
+come from the untuned circuit and are marked with their date. Of the cases that the tuning calls for,
+these were run on 2026-12-24:
+
+- The tuning search at six crossings (``signoff sim sweeps/crossings.toml tune``, commit 2aab9e7). Every
+  chosen code lies within one of the nearest, and a Ts within 1.9 % of 0.377. ``sf_typ`` and
+  ``fs_typ`` timed out on a loaded machine and have no figure.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - crossing
+       - code / nearest
+       - a Ts tuned (untuned)
+       - k Ts tuned
+     * - ``ss_cold_typ``
+       - 7 / 7
+       - 0.378 (0.393)
+       - 1.000
+     * - ``ff_hot_low_vdd``
+       - 12 / 12
+       - 0.379 (0.480)
+       - 0.997
+     * - ``ss_rc_low_cold``
+       - 15 / 14
+       - 0.370 (0.518)
+       - 0.985
+     * - ``ss_rc_low_hot``
+       - 13 / 13
+       - 0.370 (0.488)
+       - 0.993
+     * - ``ff_rc_high_hot``
+       - 1 / 1
+       - 0.374 (0.286)
+       - 0.969
+     * - ``ff_rc_high_cold``
+       - 2 / 2
+       - 0.373 (0.304)
+       - 0.970
+
+- 0.95 and 0.97 FS DC at ss_cold, with and without the clamp (``make cases``, ``dc_level`` and
+  ``dc_level_noclamp``, before the staged reset release, both integrators released together). The error stays within
+  0.33 % FS, but the second integrator now reaches VDD: the closest approach is 1.2 mV (0.95 FS) and
+  1.5 mV (0.97 FS) with the clamp, 1.1 and 1.5 mV without it. X2 swings to 1.46 V differential in the
+  start-up overshoot at 15.6 us and to about 0.8 V in the cycles after, because k Ts is now 1.0 at
+  ss_cold against 0.8 untuned, so the last integrator's 9 to 10 units at this input take more volts
+  on a 1.62 V supply. This case fails its 150 mV headroom (a listed case, outside the specification's
+  rows) and was not run again after the staged reset release.
+- Not run again at the tuned codes in this round, for lack of machine time: the step, the overload
+  with and without the clamp, wake-up from both rails, the supply ramps and the currents. Their tables
+  below date from the untuned circuit.
+
 Corner crossings
 ----------------
 

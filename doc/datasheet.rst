@@ -90,16 +90,16 @@ below the table, and model figures from the model with coefficients simulated at
      - max
      - limit
      - source
-   * - SNDR at -6 dBFS, 1 kHz, 20 kHz band (dB)
-     - 75.5
-     - 77.6
-     - 77.6
+   * - SNDR at -6 dBFS, 1 kHz, 20 kHz band, lowest of four seeds (dB)
+     - 75.9
+     - 78.1
+     - 78.4
      - >= 74
      - model
-   * - SNDR at 0.8 FS, 1 kHz (dB)
-     - 77.5
-     - 80.0
-     - 82.2
+   * - SNDR at 0.8 FS, 1 kHz, lowest of four seeds (dB)
+     - 79.7
+     - 80.6
+     - 80.6
      - >= 65
      - model
    * - input-referred noise, 20 Hz to 20 kHz (uVrms)
@@ -110,18 +110,18 @@ below the table, and model figures from the model with coefficients simulated at
      - extracted, .noise estimate
    * - error at 0.9 FS DC (% FS)
      - 0.00
-     - 0.00
-     - 0.08
+     - 0.06
+     - 0.06
      - <= 2
      - extracted
    * - closest approach of X1 or X2 to a rail at 0.9 FS (mV)
-     - 497
-     - 708
-     - 708
+     - 566
+     - 641
+     - 695
      - >= 150
      - extracted
    * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
-     - 0.02
+     - 0
      -
      - 0.10
      - <= 1
@@ -129,13 +129,13 @@ below the table, and model figures from the model with coefficients simulated at
    * - offset at 0 FS, 8 mismatch samples at tt, untrimmed (% FS)
      - 0
      -
-     - 0.10
+     - 0.08
      - <= 1
      - extracted
    * - comparator offset, 8 mismatch samples at tt, untrimmed (mV)
-     - -2.5
+     - COMP_MIN
      -
-     - 6.5
+     - COMP_MAX
      - -58 to 58
      - schematic
    * - active power at 0.3 FS (mW)
@@ -144,28 +144,28 @@ below the table, and model figures from the model with coefficients simulated at
      -
      - <= 1.7
      - extracted
-   * - power-down release to DV (us)
+   * - power-down release to DV, 0.3 and 0.9 FS (us)
      - 7.50
      - 7.50
      - 7.50
      - <= 10
      - extracted
-   * - error over 200 cycles after DV (% FS)
-     - 0.00
+   * - error over the 116 cycles after DV, 0.3 FS (% FS)
      - 0.02
-     - 0.04
+     - 0.02
+     - 0.10
      - <= 2
      - extracted
    * - power-down current from VDD and the references at ff_hot (uA)
-     - 0.0062
+     - 0.0035
      -
-     - 0.0079
+     - 0.0082
      - <= 1
      - extracted
    * - clamp threshold U (DAC units)
-     - 1.27
+     - 1.28
      - 1.30
-     - 1.32
+     - 1.33
      - 1.2 to 1.4
      - schematic
    * - clamp gain d
@@ -174,34 +174,89 @@ below the table, and model figures from the model with coefficients simulated at
      - 1.05
      - 0.7 to 1.3
      - schematic
-   * - first integrator a Ts, alone
-     - 0.31
-     - 0.38
-     - 0.48
+   * - a Ts at the chosen code, against 0.377 (%)
+     - -3.3
+     - +0.56
+     - +0.75
+     - -6 to 6
+     - extracted
+   * - first integrator a Ts at code 6, alone
+     - 0.309
+     - 0.380
+     - 0.483
      - 0.30 to 0.53
      - extracted (``signoff/integ1.toml``, three corners)
    * - x1 swing, model against transistors (%)
-     - 0.02
-     - 0.02
-     - 3.0
+     - 1.2
+     - 10.7
+     - 10.7
      - <= 10
-     - model and extracted
+     - model and extracted, missed at tt
 
-The run is ``.ci/run`` on a clean clone of commit 73d2ece on 2026-12-23, whose ``signoff run
-signoff/siclide.toml`` ended SIGNOFF PASS with 35 of 35 rows met (2240 s on eight cores). The a Ts row
-comes from ``signoff run signoff/integ1.toml`` in the same run.
+The run is ``.ci/run`` on a clean clone of commit 2aab9e7 on 2026-12-24, read from its run folders;
+every block bench and the model ran at the code that the search chose at the corner. The swing
+agreement misses at tt, and the tuned a Ts misses in one of eight mismatch samples (-7.4 %); both
+are listed in ``signoff/pending``. The a Ts row at code 6 comes from ``signoff run
+signoff/integ1.toml`` in the same run, which ended SIGNOFF PASS.
 
-The SNDR rows are met at every corner with the bench's noise seed, with 1.5 dB to spare at ss_hot.
-Over eight seeds the mean at -6 dBFS is 75.2 dB at ss_hot and single seeds read down to 73.6 dB
-(``make sweep-corners``, model), so the margin at the worst corner is about a decibel. The stretch
-figure of 80 dB is missed at every corner (``doc/model.rst``). The model's x1 swing agrees with the
-transistors' within 3.0 %.
+With the tuning the SNDR rows are met at every corner on the lowest of four seeds, with 1.9 dB to
+spare at ff_hot. The goal of 77 dB and the stretch figure of 80 dB are missed (``doc/model.rst``).
+
+Tuning
+------
+
+Both integrating capacitors are tuned at every wake-up (README, "Tuning"). The ``tune`` bench runs the
+search on transistors (tune cell, bias and sequencer from a power-down release), then the extracted
+first integrator's AC deck at the chosen code and its neighbours, and the second integrator's at the
+chosen code. "Untuned" is code 6, the code that centres tt. From ``.ci/run`` on a clean clone of
+commit 2aab9e7 (extracted first integrator, the rest schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - nearest code
+     - a Ts untuned
+     - a Ts tuned
+     - k Ts tuned
+   * - tt
+     - 6
+     - 6
+     - 0.379
+     - 0.379
+     - 1.003
+   * - ss_cold
+     - 2
+     - 2
+     - 0.308
+     - 0.378
+     - 1.001
+   * - ss_hot
+     - 1
+     - 1
+     - 0.290
+     - 0.380
+     - 1.000
+   * - ff_hot
+     - 13
+     - 12
+     - 0.481
+     - 0.364
+     - 0.962
+
+At the crossing with the lowest RC (``ss_rc_low_cold``, resistors and capacitors low at -40 C) the
+search chooses code 15, the top of the law, where 14 lies nearest, and a Ts reads 0.370 against 0.518
+untuned (``signoff sim sweeps/crossings.toml tune``, 2026-12-24). Six of the eight crossings were
+run (``sf_typ`` and ``fs_typ`` timed out on a loaded machine), and every code run lies within one
+of the nearest, with a Ts within 1.9 % of 0.377.
 
 Currents of the references and the input
 ----------------------------------------
 
 Mean currents drawn at 0.3 FS DC over 20 to 30 us (``make cases``, case ``currents``, with c = 0.40, 2026-12-23,
-extracted), signed as drawn from each source:
+extracted), signed as drawn from each source. This case was not run again after the tuning, the
+clamp's bias change and the staged reset release.
 
 .. list-table::
    :header-rows: 1

@@ -230,9 +230,10 @@ Tuned coefficients
 Since the capacitors are tuned at every wake-up, the ``model`` bench first runs the search on
 transistors (``benches/tune_search.sp``: tune cell, bias and sequencer) and then simulates every block
 at the chosen code. The SNDR rows take the lowest of four noise seeds (1 to 4), a stricter reading of
-the specification's rows than one seed, and the mean of the four is printed beside it. From
-``signoff sim signoff/siclide.toml model --corner tt,ss_cold,ss_hot,ff_hot`` on commit 9f275d6
-(model, blocks at the chosen code, first integrator extracted, c = 0.45):
+the specification's rows than one seed, and the mean of the four is printed beside it. From the
+``model`` bench in ``.ci/run`` on a clean clone of commit 2aab9e7, which gave the same figures as a
+``signoff sim signoff/siclide.toml model`` run before it (model, blocks at the chosen code, first
+integrator extracted, c = 0.45):
 
 .. list-table::
    :header-rows: 1

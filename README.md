@@ -30,60 +30,58 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from `.ci/run` on a clean clone of commit 73d2ece on 2026-12-23, whose
-`signoff run signoff/siclide.toml` ended SIGNOFF PASS with 35 of 35 rows met and all four planted
-faults caught (spec 2240 s and faults 320 s on eight cores), and `signoff run signoff/integ1.toml`
-ended SIGNOFF PASS. `signoff/pending` is empty. Every transistor bench simulated the first
-integrator extracted from its Magic layout (`doc/layout.rst`, capacitance only) and the other blocks
-on the schematic, with the kit's corner models, estimated wire loads and junction areas. The model rows
-run the real-number model with coefficients simulated at the same corner (`doc/model.rst`). Corners: tt
-is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with
-resistors and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-seed samples at tt.
+The table below comes from `.ci/run` on a clean clone of commit 2aab9e7 on 2026-12-24, read from its
+run folders (`build/signoff/siclide/spec`) as each bench finished. That commit's `signoff/pending` was
+empty, so its `signoff run signoff/siclide.toml` cannot end better than SIGNOFF FAIL on the two rows
+below that miss; `signoff/pending` now lists them. `signoff run signoff/integ1.toml` ended SIGNOFF
+PASS. Every transistor bench simulated the first integrator extracted from its Magic layout
+(`doc/layout.rst`, capacitance only) and the other blocks on the schematic, with the kit's corner
+models, estimated wire loads and junction areas. Every block bench and the model ran at the code that
+the tuning search chose at its corner. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C,
+ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with resistors and capacitors high at ss and low at ff.
+Mismatch rows run 8 fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
+| tuning code chosen / nearest | offset within 1 | 6 / 6 | 2 / 2 | 1 / 1 | 13 / 12 | transistors, extracted integ1 |
+| a Ts at the chosen code, against 0.377 (%) | -6 to 6 | +0.56 | +0.34 | +0.75 | -3.33 | extracted integ1 |
+| a Ts, 8 mismatch samples (%) | -6 to 6 | **-7.39** to +5.18 | | | | extracted integ1, missed in one sample |
+| k Ts at the chosen code, against 1 (%) | -6 to 6 | +0.26 | +0.08 | 0.00 | -3.82 | schematic |
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
-| 0.9 FS DC error (% FS) | <= 2 | 0.00 | 0.08 | 0.04 | 0.06 | extracted integ1 |
-| 0.9 FS headroom to either rail (mV) | >= 150 | 708 | 497 | 618 | 519 | extracted integ1 |
-| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0.02 to 0.10 | | | | extracted integ1 |
-| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
+| 0.9 FS DC error (% FS) | <= 2 | 0.06 | 0.00 | 0.02 | 0.00 | extracted integ1 |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 641 | 578 | 566 | 695 | extracted integ1 |
+| 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
+| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.08 | | | | extracted integ1 |
 | active power at 0.3 FS (mW) | <= 1.7 | 0.901 | | | | extracted integ1 |
-| power-down release to data-valid (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
-| error over 200 cycles after data-valid (% FS) | <= 2 | 0.02 | 0.04 | 0.04 | 0.00 | extracted integ1 |
-| power-down current (uA) | <= 1 | | | | 0.0062 to 0.0079 | extracted integ1 |
-| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 78 / 91 | 87 / 96 | 86 / 96 | 71 / 86 | extracted integ1 |
-| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 79 / 102 | 82 / 105 | 80 / 106 | 76 / 99 | extracted integ1 |
-| bias start-up (us) | <= 2 | 0.33 | 0.53 | 0.35 | 0.13 | schematic |
-| clamp threshold U, either polarity | 1.2 to 1.4 | 1.30 | 1.32 | 1.30 | 1.27 | schematic |
-| clamp threshold U, 8 mismatch samples | 1.2 to 1.4 | 1.24 to 1.32 | | | | schematic |
-| clamp gain d, either polarity | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
-| clamp gain d, 8 mismatch samples | 0.7 to 1.3 | 0.87 to 1.03 | | | | schematic |
+| power-down release to data-valid, 0.3 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
+| error after data-valid, 0.3 FS (% FS) | <= 2 | 0.02 | 0.10 | 0.04 | 0.04 | extracted integ1 |
+| power-down release to data-valid, 0.9 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
+| error after data-valid, 0.9 FS (% FS) | <= 2 | 0.17 | 0.11 | 0.05 | 0.11 | extracted integ1 |
+| power-down current (uA) | <= 1 | | | | 0.0035 to 0.0082 | extracted integ1 |
+| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 71.6 / 90.0 | 83.7 / 95.8 | 83.0 / 95.8 | 57.6 / 83.5 | extracted integ1 |
+| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 70.4 / 99.5 | 77.6 / 103.7 | 75.6 / 104.0 | 59.8 / 93.9 | extracted integ1 |
+| bias start-up (us) | <= 2 | 0.45 | 0.74 | 0.48 | 0.20 | schematic |
+| clamp threshold U | 1.2 to 1.4 | 1.30 | 1.33 | 1.31 | 1.28 | schematic |
+| clamp gain d | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
 | clamp lock margin (DAC units) | >= 1.1 | 1.29 | 1.30 | 1.29 | 1.21 | schematic |
-| clamp lock margin, 8 mismatch samples | >= 1.1 | 1.24 to 1.30 | | | | schematic |
-| comparator resolution of 1 mV (ns) | <= 20 | 0.78 | 1.27 | 0.99 | 0.71 | schematic |
-| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.5 | | | | schematic |
+| clamp cascode bias margin (mV) | printed | 210 | 72 | 64 | 322 | schematic |
+| comparator resolution of 1 mV (ns) | <= 20 | 0.81 | 1.33 | 1.07 | 0.74 | schematic |
 | DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
-| first integrator a Ts, alone (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.38 | 0.31 | | 0.48 | extracted integ1 |
-| SNDR at -6 dBFS, 1 kHz (dB) | >= 74 | 77.6 | 77.1 | 75.5 | 77.0 | model |
-| SNDR at 0.8 FS, 1 kHz (dB) | >= 65 | 80.0 | 82.2 | 78.0 | 77.5 | model |
-| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 0.02 | 0.7 | 0.09 | 3.0 | model and extracted integ1 |
+| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | COMP_RANGE | | | | schematic |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus, model |
-| sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 197.1 / 0.105 | | | | stock flow, sky130hd slow and fast |
+| sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 7.83 / 0.101 | | | | stock flow, sky130hd slow and fast |
+| first integrator a Ts at code 6 (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.380 | 0.309 | | 0.483 | extracted integ1 |
+| SNDR at -6 dBFS, lowest of four seeds (dB) | >= 74 | 78.1 | 78.4 | 76.2 | 75.9 | model |
+| SNDR at 0.8 FS, lowest of four seeds (dB) | >= 65 | 80.6 | 80.4 | 79.7 | 80.0 | model |
+| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | **10.7** | 1.2 | 3.7 | 6.4 | model and extracted integ1 |
 
-The stretch rows are missed: noise (15 uVrms) at every corner but ss_cold, and SNDR (80 dB) at every
-corner. The SNDR rows use one noise seed. Over eight seeds the mean at -6 dBFS is 75.2 dB at ss_hot,
-and single seeds read down to 73.6 dB there (`make sweep-corners`, `doc/model.rst`), so the margin
-at the worst corner is about a decibel. The sequencer's flow times setup at ss, -40 C, 1.60 V and hold at ff, -40 C, 1.95 V, the
-kit's hd Liberty nearest to the supply range, which has none above 1.95 V. The power-down row applies
-at ff_hot only, and the accuracy at 0.3 FS and the active power at tt only, as the specification
-states. Offsets are untrimmed. The input draws 2.2 uA (+0.9 FS) and 2.6 uA (-0.9 FS) in power-down
-at ff_hot, through the resistor networks between the two input pins, and none from the supply.
+Two rows are missed and listed in `signoff/pending`: the swing agreement at tt, and the tuned a Ts
+in one mismatch sample, where the tune cell's comparator offsets move the chosen code by two. The
+goal of 77 dB at -6 dBFS on the lowest of four seeds is missed at ss_hot and ff_hot
+(`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is met with 1.9 dB to spare. The
+stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are untrimmed.
 
-The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis. One
-`dc_0p3` transient at tt (68 us of about 370 transistors, with the sequencer in Icarus) took 4 min 28 s
-on one core (`make run`, 2026-12-23). CI on a clean clone (`.ci/run`, commit 73d2ece) took 2599 s,
-above the 30 minutes aimed at. The whole-circuit transients (21 DC runs of 68 us, four wake-up runs
-and four agreement runs of 125 us) and the comparator's offset search (12 runs) take most of it.
+CI_TIME
 
 ## Blocks
 
