@@ -133,9 +133,9 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 1
      - extracted
    * - comparator offset, 8 mismatch samples at tt, untrimmed (mV)
-     - COMP_MIN
+     - -2.5
      -
-     - COMP_MAX
+     - 6.5
      - -58 to 58
      - schematic
    * - active power at 0.3 FS (mW)

@@ -442,6 +442,47 @@ the extracted first integrator with the rest schematic, c = 0.45):
      - 150.8
      - 3.0
 
+With the tuning the whole circuit searches its own code, and the model runs at that code (the same
+code as the block search at every corner but ff_hot, where the transient chose 12 and the block search
+13). From the ``agree`` bench in ``.ci/run`` on a clean clone of commit 2aab9e7, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - transistors (mV)
+     - model (mV)
+     - difference (%)
+   * - tt
+     - 6
+     - 107.4
+     - 95.9
+     - 10.7
+   * - ss_cold
+     - 2
+     - 93.6
+     - 94.7
+     - 1.2
+   * - ss_hot
+     - 1
+     - 93.9
+     - 97.5
+     - 3.7
+   * - ff_hot
+     - 12
+     - 101.2
+     - 94.7
+     - 6.4
+
+The row misses at tt and is listed in ``signoff/pending``. The model's swing at tt is the same as
+before the tuning, while the transistors' rose by 12 %. One attempt was made: the same bench at tt
+with both integrators released together (the sequencer built with N_STAGE = 0, by hand) read
+96.0 mV against 95.9 mV, 0.15 %. The difference therefore comes from the staged release, which the
+model does not mirror: it converts from t = 0 without a reset, and the transistors' loop settles into
+another bit pattern when its first integrator joins three cycles late. The model's reset should
+follow the transistors' RST and RST1; that was not built.
+
 Nearly all of the swing is the clock-rate ripple of x1, so the figure checks the loop's bit pattern
 as well as the first integrator.
 

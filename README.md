@@ -67,7 +67,7 @@ Mismatch rows run 8 fixed-seed samples at tt.
 | clamp cascode bias margin (mV) | printed | 210 | 72 | 64 | 322 | schematic |
 | comparator resolution of 1 mV (ns) | <= 20 | 0.81 | 1.33 | 1.07 | 0.74 | schematic |
 | DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
-| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | COMP_RANGE | | | | schematic |
+| comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.5 | | | | schematic |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus, model |
 | sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 7.83 / 0.101 | | | | stock flow, sky130hd slow and fast |
 | first integrator a Ts at code 6 (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.380 | 0.309 | | 0.483 | extracted integ1 |
@@ -81,7 +81,15 @@ goal of 77 dB at -6 dBFS on the lowest of four seeds is missed at ss_hot and ff_
 (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is met with 1.9 dB to spare. The
 stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are untrimmed.
 
-CI_TIME
+That `.ci/run` (empty HOME, eight cores) took 5525 s of wall time and 667 CPU-minutes of user
+time (40008 s), against 285 CPU-minutes before the tuning and a budget of 200, so on a 2-core machine
+it would not end within 120 minutes. A 68 us whole-circuit transient now costs 720 s of CPU at tt
+against 267 s: the circuit's equations grew from 2540 to 4113, the powered-down tune cell adds about
+38 % to each step and the extracted first integrator with its switched groups about 25 %. Three
+levers were tried and measured: `option klu` (16 % faster, but it moved the `dc_0p3` figures, so the
+DC records keep the default solver), a 200 ps step ceiling in the comparator's offset search (it
+moved the sampled offsets, so it was not taken), and a wake record of 38 us in place of 74 us with
+the half-C2 fault aimed at the short `tune` bench (taken). The budget is listed in `signoff/pending`.
 
 ## Blocks
 
