@@ -265,8 +265,9 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - moderate
      - The tune cell and the bank switches add devices to every whole-circuit transient.
      - The tuned a Ts is taken from a block deck (tune cell and sequencer, then the AC deck), and
-       the half-C2 fault is aimed at the short ``tune`` bench. The CI time is recorded in the README.
-     - CI record
+       the half-C2 fault is aimed at the short ``tune`` bench. Each whole-circuit transient still
+       costs 2.7 times what it did, and ``.ci/run`` took 667 CPU-minutes against the budget of 200.
+     - CI record in the README; the budget is listed in ``signoff/pending``
    * - 33
      - serious
      - ``make run`` failed on a fresh clone because the configuration names the first integrator's
