@@ -30,6 +30,9 @@ K_OVER_A = TYPICAL["k_ts"] / TYPICAL["a_ts"]
 # the SNDR to about a decibel.
 SEEDS = (1, 2, 3)
 
+# Values of c that the corners sweep sets over each corner's coefficients.
+CORNER_C = (0.40, 0.45, 0.50)
+
 
 def point(workdir, name, coefficient, amplitude, clamp=True, seed=1):
     folder = os.path.join(workdir, name)
@@ -89,7 +92,7 @@ def sweep_amplitude(workdir, jobs):
     return out
 
 
-def sweep_corners(workdir, jobs, runs, scale=1.0, c_values=(0.40, 0.45, 0.50)):
+def sweep_corners(workdir, jobs, runs, scale=1.0, c_values=CORNER_C):
     """Each corner's own coefficients from a finished model run, with c moved and eight noise seeds.
 
     scale multiplies a Ts and k Ts together, as a tuning aimed at another a Ts would.
@@ -146,7 +149,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--runs", help="the corners' folders of a model run, for the corners sweep")
     parser.add_argument("--scale", type=float, default=1.0, help="corners: factor on a Ts and k Ts")
-    parser.add_argument("--c", type=float, nargs="+", default=[0.40, 0.45, 0.50], help="corners: values of c")
+    parser.add_argument("--c", type=float, nargs="+", default=list(CORNER_C), help="corners: values of c")
     args = parser.parse_args(argv)
     workdir = os.path.abspath(os.path.join(args.work, args.sweep))
     os.makedirs(workdir, exist_ok=True)
