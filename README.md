@@ -84,7 +84,7 @@ stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are untrimmed.
 That `.ci/run` (empty HOME, eight cores) took 5525 s of wall time and 667 CPU-minutes of user
 time (40008 s), against 285 CPU-minutes before the tuning and a budget of 200, so on a 2-core machine
 it would not end within 120 minutes. A 68 us whole-circuit transient now costs 720 s of CPU at tt
-against 267 s: the circuit's equations grew from 2540 to 4113, the powered-down tune cell adds about
+against 267 s (`signoff sim signoff/siclide.toml dc_0p3 --corner tt`, extracted integ1, before and after the tuning): the circuit's equations grew from 2540 to 4113, the powered-down tune cell adds about
 38 % to each step and the extracted first integrator with its switched groups about 25 %. Three
 levers were tried and measured: `option klu` (16 % faster, but it moved the `dc_0p3` figures, so the
 DC records keep the default solver), a 200 ps step ceiling in the comparator's offset search (it
