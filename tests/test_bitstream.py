@@ -80,6 +80,57 @@ def test_wake_with_a_wrong_stream_gives_no_time(tmp_path, capsys):
     assert found["err_pct"] == pytest.approx(60, abs=0.3)
 
 
+# DC RECORD WITH THE WAKE-UP FIGURES
+
+def dc_wake_wave(path, mean, **settings):
+    """A wake run that also carries RST, falling 3 cycles before DV, and the power of a dc record."""
+    waves.wake_wave(path, mean, cycles=320, **settings)
+    wave = bitstream.read_wave(path)
+    valid = settings.get("valid", 9.5e-6)
+    wave["rst"] = [waves.SUPPLY * waves.square(t, -1.0, valid - 3 * waves.PERIOD) for t in wave["time"]]
+    wave["power"] = [1e-3] * len(wave["time"])
+    waves.write(path, wave)
+
+
+def test_dc_record_gives_both_sets_of_figures(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    dc_wake_wave(wave, 0.3, release=2e-6, valid=9.5e-6)
+    code, found = figures(capsys, "dc", "--input", "0.3", "--wake", "--wave", str(wave))
+    assert code == 0
+    assert found["err_pct"] < 0.2
+    assert found["power_mw"] == pytest.approx(1.0)
+    assert found["wake_t_valid_us"] == pytest.approx(7.5, abs=0.01)
+    assert found["wake_err_pct"] < 0.2
+    assert "t_valid_us" not in found
+
+
+def test_dc_record_with_a_wrong_stream_gives_no_wake_time(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    dc_wake_wave(wave, -0.3)
+    assert bitstream.main(["dc", "--input", "0.3", "--wake", "--wave", str(wave)]) == 0
+    printed = capsys.readouterr()
+    found = {name: float(value) for name, value in (line.split(" = ") for line in printed.out.splitlines())}
+    assert "wake_t_valid_us" not in found
+    assert found["wake_err_pct"] == pytest.approx(60, abs=0.3)
+    assert found["err_pct"] == pytest.approx(60, abs=0.3)
+    assert "no valid time" in printed.err
+
+
+def test_dc_record_without_data_valid_fails_with_wake(tmp_path, capsys):
+    wave = tmp_path / "wave.txt"
+    waves.dc_wave(wave, 0.3)
+    assert figures(capsys, "dc", "--input", "0.3", "--wave", str(wave))[0] == 0
+    assert bitstream.main(["dc", "--input", "0.3", "--wake", "--wave", str(wave)]) == 1
+    assert "missing vectors" in capsys.readouterr().err
+
+
+def test_wake_figures_go_with_dc_only(tmp_path):
+    wave = tmp_path / "wave.txt"
+    waves.wake_wave(wave, 0.3)
+    with pytest.raises(SystemExit):
+        bitstream.main(["wake", "--input", "0.3", "--wake", "--wave", str(wave)])
+
+
 # VALIDITY ON THE FIRST CYCLES AFTER DATA-VALID
 
 def wake_valid(tmp_path, capsys, bits, mean, **settings):

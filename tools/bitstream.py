@@ -347,6 +347,8 @@ def main(argv=None):
     parser.add_argument("mode", choices=["dc", "wake", "step", "current", "headroom"])
     parser.add_argument("--input", type=float, help="dc, wake: DC input in full-scale units")
     parser.add_argument("--wave", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt"))
+    parser.add_argument("--wake", action="store_true",
+                        help="dc: also the wake-up figures, prefixed wake_, for a record that starts powered down")
     parser.add_argument("--valid-within", type=float, default=2.0,
                         help="wake, step: largest error in %% FS of a valid stream")
     parser.add_argument("--margin-mv", type=float, default=150.0,
@@ -360,12 +362,17 @@ def main(argv=None):
         parser.error(f"{args.mode} needs --input")
     if args.mode in ("current", "headroom") and args.from_us is None:
         parser.error(f"{args.mode} needs --from-us")
+    if args.wake and args.mode != "dc":
+        parser.error("--wake goes with dc only")
     if args.mode == "current" and not args.vector:
         parser.error("current needs --vector")
     try:
         wave = read_wave(args.wave)
         if args.mode == "dc":
             figures = dc_figures(wave, args.input)
+            if args.wake:
+                wake = wake_figures(wave, args.input, args.valid_within)
+                figures.update(("wake_" + name, value) for name, value in wake.items())
         elif args.mode == "wake":
             figures = wake_figures(wave, args.input, args.valid_within)
         elif args.mode == "step":
@@ -383,9 +390,11 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
 
     # An invalid stream after data-valid leaves t_valid_us unprinted, so its row fails as missing.
-    if args.mode == "wake" and "t_valid_us" not in figures:
-        print(f"bitstream: error {figures['err_pct']:.3g} % FS, lead excess {figures['lead_excess']:.3g}, "
-              f"x1 and x2 {figures['x1_excess_mv']:.3g} and {figures['x2_excess_mv']:.3g} mV outside "
+    prefix = "wake_" if args.wake else ""
+    if (args.mode == "wake" or args.wake) and prefix + "t_valid_us" not in figures:
+        print(f"bitstream: error {figures[prefix + 'err_pct']:.3g} % FS, "
+              f"lead excess {figures[prefix + 'lead_excess']:.3g}, x1 and x2 "
+              f"{figures[prefix + 'x1_excess_mv']:.3g} and {figures[prefix + 'x2_excess_mv']:.3g} mV outside "
               "their later range after data-valid, no valid time", file=sys.stderr)
 
     # A stream that never settles leaves t_recover_us unprinted in the same way.
