@@ -99,8 +99,10 @@ XMPU PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * OTA INPUT STAGE
 * S goes to the diode side, so the two stages invert from S to OUT. Low-threshold devices, because a
 * standard PMOS needs 1.24 V of gate-source voltage at ss_cold and would leave the IB mirror no room.
-XM1 D1 S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ weak inversion for gm, 20 um2 for offset
-XM2 D2 VB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ weak inversion for gm, 20 um2 for offset
+* The pair's offset reaches the trip at 1.2 times its value and is the largest in the replica,
+* hence its 80 um2.
+XM1 D1 S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ weak inversion for gm, 80 um2 for offset
+XM2 D2 VB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ weak inversion for gm, 80 um2 for offset
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 5 uA, weak inversion as XM5
 XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 5 uA, weak inversion as XM5
 
@@ -127,11 +129,13 @@ XCFO FO VSS sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93 $ 0.3 pF, takes the kick
 XCFT FT VSS sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93 $ 0.3 pF, takes the kick
 
 * STRONGARM
+* At the minimum size the cross-coupled NMOS set most of the comparator's offset, more than the
+* input pair, hence four times the minimum area.
 XMC0 TAILC CKSA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail
 XMC1 DA FT TAILC VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 8 um2 for offset
 XMC2 DB FO TAILC VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 8 um2 for offset
-XMC3 OA OB DA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm
-XMC4 OB OA DB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm
+XMC3 OA OB DA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm, 0.6 um2 for offset
+XMC4 OB OA DB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm, 0.6 um2 for offset
 XMC5 OA OB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm
 XMC6 OB OA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm
 XMC7 OA CKSA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ precharge, small load
