@@ -19,6 +19,16 @@ Whole circuit
   the powered-down tune cell added about 38 % and the extracted first integrator with its switched
   groups about 25 %. ``option klu`` cut the run by 16 % but moved its figures (mean 0.3004 against
   0.3000, headroom 733.05 against 731.36 mV), so the DC records keep the default solver.
+- **Runs that repeated each other.** The 0.9 FS wake-up bench ran 38 us of exactly the start that
+  the ``dc_0p9`` record already simulates (powered-down operating point, PD released at 0.5 us), and
+  the comparator bench ran its 12-step offset search at every corner, where the nominal comparator
+  is symmetric (-1.7e-15 mV at tt). ``dc_0p9`` now also prints the wake-up figures, and the search
+  is a bench of its own on the mismatch samples. At tt every figure of ``dc_0p9`` and ``comp``, and
+  the offsets of two samples, are equal to every printed digit before and after; the wake-up figures
+  at 0.9 FS are equal except the states' ranges, which move in the fifth digit because the old bench
+  used KLU (``signoff sim signoff/siclide.toml dc_0p9 wake_0p9 --corner tt`` on commit e24958a
+  against ``dc_0p9`` on commit 63d4861, and ``comp`` with ``--samples 2`` on e24958a against ``comp
+  comp_offset`` on a382123, schematic and extracted integ1).
 - **Comparator offset search step.** A 200 ps step ceiling in the offset search's transients moved
   the sampled offsets (0.96 against 0.84 mV in one sample) and lost a decision in another, so the
   search keeps its 50 ps step.
@@ -222,6 +232,17 @@ Tune cell
 - **Threshold shift against the fixed part.** Moving the trip by one LSB with the threshold is right
   at tt only and returned 2 for 3 at ss_cold on paper. The replica's fixed part is 14 units and a half
   unit, so the trip falls at code x + 0.5 for every RC spread.
+- **Code spread over mismatch.** One of eight mismatch samples at tt chose code 8 where 6 lay
+  nearest, so its a Ts read 7.4 % low, because the replica's trip moves only about 7.5 mV a code and
+  the offsets at OUT added up the same way in that sample. Switching off one device group's mismatch
+  at a time in that sample's search deck gave sigmas of about 4.6 mV for the OTA (4.3 mV from its
+  input pair), 4 mV for the StrongARM (nearly all from the minimum-size cross-coupled NMOS, not its
+  input pair) and 2.7 mV for the followers, with the resistors and capacitors below 0.3 mV. The OTA
+  pair is now 80 um2 at the same W/L and the cross-coupled NMOS four times the minimum area, and
+  every sample's tuned a Ts lies within -3.3 to +0.7 % of 0.377 (``signoff sim
+  signoff/siclide.toml tune --corner tt --samples 8`` on commit b1b6334, extracted integ1). Sample 2
+  still lies about 0.35 of a code from choosing 8. Longer load mirrors (XM3 to XM6 at l = 2) and
+  larger followers with a larger StrongARM pair were tried in the same decks and left less margin.
 
 Sequencer testbench
 -------------------
