@@ -23,7 +23,8 @@ module siclide_model #(
 ) (
   input  logic clk,
   input  logic pd,
-  input  logic rst,
+  input  logic rst,     // second integrator's reset
+  input  logic rst1,    // first integrator's reset
   input  real  vin,     // differential input, V
   output logic bs,      // 1 for y = +1
   output real  x1_v,    // first integrator output, V differential
@@ -146,13 +147,18 @@ module siclide_model #(
       end
 
       eo_old = eo;
-      if (rst) begin
-        x1 = 0.0; x1o = 0.0; e = 0.0; eo = 0.0; eo_old = 0.0;
+      if (rst1) begin
+        x1 = 0.0; x1o = 0.0; x1o_open = 0.0;
       end else if (!pd) begin
         x1_old  = x1;
         x1      = x1 + DT * (A_RATE * (r - y_step) - LEAK1 * x1);
         x1o_open = x1o;
         x1o     = lagged(x1o, x1_old, x1, TAU1, DECAY1);
+      end
+
+      if (rst) begin
+        e = 0.0; eo = 0.0; eo_old = 0.0;
+      end else if (!pd) begin
         u       = r + 0.5 * (x1o_open + x1o);
         v       = u - y_step - dead_zone(u);
         e_old   = e;

@@ -26,12 +26,14 @@ module siclide_tb;
 
   logic clk = 1'b0;
   logic pd  = 1'b0;
-  logic rst = 1'b0;
-  real  vin = 0.0;
+  logic rst  = 1'b0;
+  logic rst1 = 1'b0;
+  real  vin  = 0.0;
   logic bs;
   real  x1_v, x2_v;
 
   real  amplitude, freq, wave_step_ns;
+  real  clk_rise_ns, rst_ns, rst1_ns;
   int   clocks, bits_file, wave_file;
   string bits_name, wave_name;
 
@@ -40,7 +42,7 @@ module siclide_tb;
     .FU1_HZ(FU1_HZ), .FU2_HZ(FU2_HZ), .C(C), .U_POS(U_POS), .U_NEG(U_NEG), .D_POS(D_POS),
     .D_NEG(D_NEG), .CLAMP(CLAMP), .LEVEL(LEVEL), .TD_NS(TD_NS), .NOISE_V_RTHZ(NOISE_V_RTHZ), .SEED(SEED)
   ) dut (
-    .clk(clk), .pd(pd), .rst(rst), .vin(vin), .bs(bs), .x1_v(x1_v), .x2_v(x2_v)
+    .clk(clk), .pd(pd), .rst(rst), .rst1(rst1), .vin(vin), .bs(bs), .x1_v(x1_v), .x2_v(x2_v)
   );
 
   // STIMULUS SETTINGS
@@ -68,9 +70,31 @@ module siclide_tb;
   end
 
   // CLOCK AND INPUT
-  always #(TS_NS / 2.0) clk = ~clk;
+  initial begin
+    if (!$value$plusargs("clk_rise_ns=%f", clk_rise_ns)) clk_rise_ns = TS_NS / 2.0;
+    #(clk_rise_ns);
+    forever begin
+      clk = 1'b1;
+      #(TS_NS / 2.0);
+      clk = 1'b0;
+      #(TS_NS / 2.0);
+    end
+  end
 
   always #(TS_NS / STEPS) vin = amplitude * $sin(2.0 * PI * freq * $realtime * 1.0e-9);
+
+  // RESET RELEASE
+  // Each reset is held from t = 0 to its release, and a release at 0 holds none.
+  initial begin
+    if (!$value$plusargs("rst_ns=%f", rst_ns))   rst_ns = 0.0;
+    if (!$value$plusargs("rst1_ns=%f", rst1_ns)) rst1_ns = 0.0;
+    rst  = rst_ns > 0.0;
+    rst1 = rst1_ns > 0.0;
+    fork
+      #(rst_ns) rst = 1'b0;
+      #(rst1_ns) rst1 = 1'b0;
+    join
+  end
 
   // BIT STREAM
   // Bit n is decided at the rising edge at n Ts and read a quarter period later.

@@ -46,7 +46,7 @@ module seq_tb;
   );
 
   siclide_model modulator (
-    .clk(clk), .pd(pd), .rst(rst), .vin(vin), .bs(bs), .x1_v(x1_v), .x2_v(x2_v)
+    .clk(clk), .pd(pd), .rst(rst), .rst1(rst1), .vin(vin), .bs(bs), .x1_v(x1_v), .x2_v(x2_v)
   );
 
   always #(TS_NS / 2.0) clk = ~clk;

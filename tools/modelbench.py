@@ -59,6 +59,8 @@ CROSS_WITHIN = 40e-9
 MIN_EDGES = 4
 STRAIGHT = 0.02  # largest RMS departure of x1 from its fitted line, over the line's rise in the window
 
+CLOCK_TOLERANCE = 1e-3  # largest departure of CLK's period from the model's, as a share of it
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 CODE_PARAM = re.compile(r"^\s*\.param\s+code\s*=\s*\d+\s*$", re.IGNORECASE)
@@ -360,12 +362,17 @@ def compile_model(coefficient, root, workdir, name="model", clamp=True, seed=1):
     return binary
 
 
-def run_model(binary, workdir, stem, amplitude, freq, clocks, wave=False):
+def run_model(binary, workdir, stem, amplitude, freq, clocks, wave=False, timing=None):
+    """A sine run of the model; timing gives clk_rise, rst and rst1 in seconds, as in siclide_tb."""
     bits = os.path.join(workdir, f"{stem}.bits")
     command = ["vvp", "-n", binary, f"+amplitude={amplitude:.9g}", f"+freq={freq:.9g}",
                f"+clocks={clocks}", f"+bits={bits}"]
     if wave:
         command += [f"+wave={os.path.join(workdir, stem + '.wave')}", "+wave_step_ns=5"]
+    for name, instant in (timing or {}).items():
+        if name not in ("clk_rise", "rst", "rst1") or not 0 <= instant < clocks * TS:
+            raise BenchError(f"{stem}: {name} at {instant:.4g} s is not a time within the run")
+        command.append(f"+{name}_ns={1e9 * instant:.6f}")
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     if result.returncode != 0 or "$finish called" not in result.stdout + result.stderr:
         raise BenchError(f"the model run {stem} did not finish: {result.stderr.strip()[:300]}")
@@ -432,29 +439,33 @@ def bench_model(env, workdir):
     return figures
 
 
-def bench_agree(env, workdir, settle=25e-6, freq=20e3, amplitude=0.5):
+def bench_agree(env, workdir, settle=25e-6):
     # TRANSISTORS
     # The whole circuit tunes itself; the model's blocks then run at the code that it chose.
     figures = run_deck("agree", "benches/agree.sp", env, workdir)
     if "code" not in figures:
         raise BenchError("agree: no tuning code was recorded")
     code = code_of(one(figures, "code", "agree"))
+    amplitude = one(figures, "vin", "agree")
+    freq = one(figures, "fsig", "agree")
     wave = read_wave(os.path.join(workdir, "agree.txt"))
-    need(wave, "x1p", "x1n", "dv")
+    need(wave, "clk", "dv", "rst", "rst1", "x1p", "x1n")
     valid = data_valid(wave["time"], wave["dv"])
     if valid is None or valid > settle:
         raise BenchError(f"agree: DV did not rise before {settle * 1e6:g} us, so the sequencer did not run")
+    timing = dict(clk_rise=clock_rise(wave["time"], wave["clk"]), **releases(wave))
     transistor = rms_swing(wave["time"], wave["x1p"], wave["x1n"], freq, settle)
     blocks = block_figures(env, workdir, code)
     coefficient = coefficients(blocks)
 
     # MODEL
-    # The same sine from t = 0, recorded to the end of the transistors' run. The transistors make no
-    # noise in a transient, so the model runs without its input noise, which would move the bit
-    # pattern and with it the swing by several percent.
+    # The same sine from t = 0, recorded to the end of the transistors' run, with the clock rising
+    # with CLK and each integrator released when its reset falls. The transistors make no noise in a
+    # transient, so the model runs without its input noise, which would move the bit pattern and with
+    # it the swing by several percent.
     clocks = int(math.ceil(wave["time"][-1] / TS)) + 1
     binary = compile_model(dict(coefficient, noise_v_rthz=0.0), env["root"], workdir)
-    run_model(binary, workdir, "agree_model", amplitude, freq, clocks, wave=True)
+    run_model(binary, workdir, "agree_model", amplitude, freq, clocks, wave=True, timing=timing)
     model_wave = read_wave(os.path.join(workdir, "agree_model.wave"))
     need(model_wave, "x1d")
     zero = [0.0] * len(model_wave["time"])
@@ -476,6 +487,43 @@ def data_valid(time, dv):
         if dv[index - 1] < level <= dv[index]:
             return time[index]
     return None
+
+
+def clock_rise(time, clk):
+    """Time of CLK's first rise through half its swing, which lies within the first clock period."""
+    if max(clk) - min(clk) < 0.5:
+        raise BenchError("agree: CLK does not switch")
+    edges = crossings(time, clk, (max(clk) + min(clk)) / 2, "rise")
+    if len(edges) < 2 or edges[0] >= TS:
+        raise BenchError(f"agree: CLK does not rise within its first {TS * 1e9:g} ns")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if abs(period / TS - 1) > CLOCK_TOLERANCE:
+        raise BenchError(f"agree: CLK's period is {period * 1e9:.4g} ns, the model's {TS * 1e9:g} ns")
+    return edges[0]
+
+
+def release(time, reset):
+    """Time at which a reset falls through half its swing for the last time, or None if it never
+    falls or ends high."""
+    if max(reset) - min(reset) < 0.5:
+        return None
+    level = (max(reset) + min(reset)) / 2
+    edges = crossings(time, reset, level, "fall")
+    if not edges or reset[-1] >= level:
+        return None
+    return edges[-1]
+
+
+def releases(wave):
+    """Release times of the second integrator (RST) and the first (RST1)."""
+    need(wave, "rst", "rst1")
+    times = {}
+    for name in ("rst", "rst1"):
+        times[name] = release(wave["time"], wave[name])
+        if times[name] is None:
+            raise BenchError(f"agree: {name.upper()} does not fall and stay low, so the model cannot be "
+                             "released with the transistors")
+    return times
 
 
 def environment():
