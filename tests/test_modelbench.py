@@ -9,8 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "modelbench"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import modelbench  # noqa: E402
+from cases import waves  # noqa: E402
 from modelbench import E_UNIT, TS, X1_UNIT, BenchError  # noqa: E402
 from modelsweep import TYPICAL  # noqa: E402
 from sndr import SndrError  # noqa: E402
@@ -466,6 +468,45 @@ def test_slow_input_is_followed_by_the_bit_stream_mean(model, amplitude):
         assert stream[block].mean() == pytest.approx(inputs[block].mean(), abs=0.01)
 
 
+# RESETS
+# RST falls just after a rise of the clock, and RST1 three clocks later, as the sequencer releases them.
+
+CLOCK_RISE = 0.6e-9
+RST_FALL = 3.0009e-6
+RST1_FALL = RST_FALL + 3 * TS
+
+
+def model_wave(model, stem, timing=None):
+    binary, workdir = model
+    modelbench.run_model(binary, workdir, stem, 0.5, 20e3, 40, wave=True, timing=timing)
+    wave = modelbench.read_wave(str(workdir / f"{stem}.wave"))
+    return np.array(wave["time"]), np.array(wave["x1d"]), np.array(wave["x2d"])
+
+
+def test_each_integrator_is_held_until_its_reset_falls(model):
+    timing = {"clk_rise": CLOCK_RISE, "rst": RST_FALL, "rst1": RST1_FALL}
+    time, x1, x2 = model_wave(model, "staged", timing)
+    assert np.all(x1[time < RST1_FALL] == 0.0)
+    assert np.all(x2[time < RST_FALL] == 0.0)
+    staged = (time > RST_FALL) & (time < RST1_FALL)
+    assert np.max(np.abs(x2[staged])) > 0.02
+    assert np.max(np.abs(x1[(time > RST1_FALL) & (time < RST1_FALL + TS)])) > 0.02
+
+
+def test_without_resets_both_integrators_move_in_the_first_clock(model):
+    time, x1, x2 = model_wave(model, "free")
+    first = time < TS
+    assert np.max(np.abs(x1[first])) > 0.02
+    assert np.max(np.abs(x2[first])) > 0.02
+
+
+@pytest.mark.parametrize("timing", [{"rst": -1e-9}, {"rst1": 40 * TS}, {"rst2": 1e-6}])
+def test_a_reset_outside_the_run_or_of_another_name_fails(model, timing):
+    binary, workdir = model
+    with pytest.raises(BenchError, match="not a time within the run"):
+        modelbench.run_model(binary, workdir, "bad_timing", 0.5, 20e3, 40, timing=timing)
+
+
 def test_missing_binary_fails(tmp_path):
     with pytest.raises(BenchError, match="did not finish"):
         modelbench.run_model(str(tmp_path / "none.vvp"), tmp_path, "none", 0.5, 1e3, 64)
@@ -630,3 +671,141 @@ def test_data_valid_is_the_first_rising_edge(dv, expected):
 @pytest.mark.parametrize("dv", [[0.0, 0.0, 0.0, 0.0], [1.8, 1.8, 1.8, 1.8], [1.8, 1.8, 0.0, 0.0]])
 def test_data_valid_that_never_rises_is_none(dv):
     assert modelbench.data_valid([0.0, 1e-6, 2e-6, 3e-6], dv) is None
+
+
+# RELEASES
+
+def reset_record(corners, stop=10e-6):
+    """A reset through the given (time, level) corners, sampled every 5 ns and at each corner."""
+    corner_times = [instant for instant, _ in corners]
+    time = np.union1d(np.arange(0.0, stop, 5e-9), corner_times)
+    return time.tolist(), np.interp(time, corner_times, [level for _, level in corners]).tolist()
+
+
+@pytest.mark.parametrize("corners, expected", [
+    ([(0.0, 0.0), (0.2e-6, 0.0), (0.201e-6, 1.8), (3.75e-6, 1.8), (3.751e-6, 0.0)], 3.7505e-6),
+    ([(0.0, 1.8), (3.75e-6, 1.8), (3.751e-6, 0.0)], 3.7505e-6),
+    ([(0.0, 1.8), (0.1e-6, 1.8), (0.101e-6, 0.0), (0.2e-6, 0.0), (0.201e-6, 1.8), (4.5e-6, 1.8),
+      (4.501e-6, 0.0)], 4.5005e-6),
+], ids=["rise_then_fall", "high_from_the_start", "dip_before_the_release"])
+def test_release_is_the_last_fall_through_half_the_swing(corners, expected):
+    assert modelbench.release(*reset_record(corners)) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("corners", [
+    [(0.0, 0.0), (1.0, 0.0)],
+    [(0.0, 1.8), (1.0, 1.8)],
+    [(0.0, 0.0), (0.2e-6, 0.0), (0.201e-6, 1.8)],
+    [(0.0, 1.8), (3.75e-6, 1.8), (3.751e-6, 0.0), (5e-6, 0.0), (5.001e-6, 1.8)],
+    [(0.0, 0.3), (3.75e-6, 0.3), (3.751e-6, 0.0)],
+], ids=["low", "high", "rises_only", "falls_and_rises_again", "small_step"])
+def test_reset_that_does_not_fall_and_stay_low_has_no_release(corners):
+    assert modelbench.release(*reset_record(corners)) is None
+
+
+# CLOCK
+
+def clock_record(period=waves.PERIOD, inverted=False, late=0, cycles=20):
+    time = waves.timeline(cycles)
+    clk = [waves.SUPPLY * waves.square(t % period, 0.0, period / 2) if t >= late else 0.0 for t in time]
+    if inverted:
+        clk = [waves.SUPPLY - level for level in clk]
+    return time, clk
+
+
+# The 1 ns edge is sampled every 5 ns, so the rise reads halfway between the samples around it.
+@pytest.mark.parametrize("inverted, expected", [(False, 2.5e-9), (True, 127.5e-9)])
+def test_clock_rise_is_the_first_rise_of_clk(inverted, expected):
+    assert modelbench.clock_rise(*clock_record(inverted=inverted)) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("record, message", [
+    (clock_record(period=2 * waves.PERIOD), "period"),
+    (clock_record(late=2 * waves.PERIOD), "does not rise within"),
+    ((waves.timeline(20), [waves.SUPPLY] * len(waves.timeline(20))), "does not switch"),
+], ids=["double_period", "late_start", "flat"])
+def test_clock_that_cannot_lead_the_model_fails(record, message):
+    with pytest.raises(BenchError, match=message):
+        modelbench.clock_rise(*record)
+
+
+# AGREEMENT RECORD
+
+DECK = {"code": [6.0], "vin": [0.5], "fsig": [20e3]}
+RECORD_RST_FALL = 4.0e-6
+RECORD_RST1_FALL = 4.75e-6
+X1_AMPLITUDE = 0.1
+
+
+def agree_record(path, drop=(), rst_fall=RECORD_RST_FALL, rst1_fall=RECORD_RST1_FALL):
+    """75.5 us of the whole circuit, with DV rising at 8 us and a 0.1 V sine on x1."""
+    time = waves.timeline(302)
+    sine = [X1_AMPLITUDE / 2 * math.sin(2 * math.pi * 20e3 * t) for t in time]
+    columns = {
+        "time": time,
+        "clk": [waves.SUPPLY * waves.clock(t) for t in time],
+        "dv": [waves.SUPPLY * waves.square(t, 8e-6, 1.0) for t in time],
+        "rst": [waves.SUPPLY * waves.square(t, -1.0, rst_fall) for t in time],
+        "rst1": [waves.SUPPLY * waves.square(t, -1.0, rst1_fall) for t in time],
+        "x1p": [0.9 + half for half in sine],
+        "x1n": [0.9 - half for half in sine],
+    }
+    waves.write(path, {name: values for name, values in columns.items() if name not in drop})
+
+
+@pytest.fixture
+def agree_run(signoff_env, monkeypatch):
+    workdir = signoff_env / "run"
+    workdir.mkdir()
+    monkeypatch.setattr(modelbench, "run_deck", lambda *args, **kwargs: {k: list(v) for k, v in DECK.items()})
+    monkeypatch.setattr(modelbench, "block_figures", lambda env, folder, code: block_figures())
+    return workdir
+
+
+def test_agree_releases_the_model_with_the_transistors(agree_run):
+    agree_record(agree_run / "agree.txt")
+    figures = modelbench.bench_agree({"root": str(ROOT)}, str(agree_run))
+    assert figures["x1_rms_mv"] == pytest.approx(1e3 * X1_AMPLITUDE / math.sqrt(2), rel=1e-3)
+    assert figures["swing_err_pct"] == pytest.approx(
+        100 * abs(figures["x1_rms_model_mv"] / figures["x1_rms_mv"] - 1), rel=1e-9)
+
+    wave = modelbench.read_wave(str(agree_run / "agree_model.wave"))
+    time, x1, x2 = (np.array(wave[name]) for name in ("time", "x1d", "x2d"))
+    assert np.all(x2[time < RECORD_RST_FALL] == 0.0)
+    assert np.all(x1[time < RECORD_RST1_FALL] == 0.0)
+    assert np.max(np.abs(x1[(time > RECORD_RST1_FALL) & (time < RECORD_RST1_FALL + TS)])) > 0.02
+
+    # The model's DAC turns x1 within 50 ns after CLK's fall, which lies 127.5 ns into each period
+    # as read. A model clock half a period off turns it near the start of the period instead.
+    steps = np.concatenate(([True], np.diff(x1) != 0))
+    step_time, step_x1 = time[steps], x1[steps]
+    slope = np.sign(np.diff(step_x1))
+    turns = step_time[1:-1][(slope[1:] != slope[:-1]) & (step_time[1:-1] > 6e-6)]
+    assert len(turns) > 50
+    assert np.all((np.mod(turns, TS) > 127.5e-9) & (np.mod(turns, TS) < 177.5e-9))
+
+
+@pytest.mark.parametrize("column", ["rst", "rst1", "clk"])
+def test_agree_without_a_reset_or_clock_vector_fails(agree_run, capsys, column):
+    agree_record(agree_run / "agree.txt", drop=(column,))
+    assert modelbench.main(["agree"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1
+    assert "missing vectors" in captured.err and column in captured.err
+
+
+@pytest.mark.parametrize("name, falls", [("RST", {"rst_fall": 1.0}), ("RST1", {"rst1_fall": 1.0})])
+def test_agree_with_a_reset_that_never_falls_fails(agree_run, name, falls):
+    agree_record(agree_run / "agree.txt", **falls)
+    with pytest.raises(BenchError, match=f"{name} does not fall"):
+        modelbench.bench_agree({"root": str(ROOT)}, str(agree_run))
+
+
+@pytest.mark.parametrize("figure", ["vin", "fsig"])
+def test_agree_without_the_deck_sine_fails(agree_run, monkeypatch, figure):
+    agree_record(agree_run / "agree.txt")
+    figures = {name: values for name, values in DECK.items() if name != figure}
+    monkeypatch.setattr(modelbench, "run_deck", lambda *args, **kwargs: figures)
+    with pytest.raises(BenchError, match=f"no '{figure} = "):
+        modelbench.bench_agree({"root": str(ROOT)}, str(agree_run))
