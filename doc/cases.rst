@@ -65,9 +65,12 @@ these were run on 2026-12-24:
   ss_cold against 0.8 untuned, so the last integrator's 9 to 10 units at this input take more volts
   on a 1.62 V supply. This case fails its 150 mV headroom (a listed case, outside the specification's
   rows) and was not run again after the staged reset release.
-- Not run again at the tuned codes in this round, for lack of machine time: the step, the overload
-  with and without the clamp, wake-up from both rails, the supply ramps and the currents. Their tables
-  below date from the untuned circuit.
+- The step, the overload with and without the clamp, wake-up from both rails, the supply ramps and
+  the currents were run again at the tuned codes on 2026-12-24, on commit e24958a or on commit
+  fd98d6b, which differ only in the tune cell's device sizes and in the code that ff_hot chooses (13
+  on e24958a, 12 on fd98d6b). Every ff_hot run of these entries was made on fd98d6b. Their tables
+  below name the run. Every start is valid, every overload and step recovers within the first window,
+  and the -0.9 to +0.9 FS step at ss_cold comes within 73 mV of a rail (see "Step from -FS to +FS").
 
 Corner crossings
 ----------------
@@ -378,6 +381,8 @@ Step from -FS to +FS
 ~~~~~~~~~~~~~~~~~~~~
 
 The input steps 20 us after the reset release (at 24.0 us) and the run ends 76 us after the step.
+Run at the tuned codes (``make cases`` entries ``step`` and ``step_noclamp`` on commit e24958a,
+2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -392,49 +397,54 @@ The input steps 20 us after the reset release (at 24.0 us) and the run ends 76 u
    * - tt
      - -1.0 to +1.0
      - working
-     - -6.3
+     - 2.6
      - 0.25
      - 0.00
      - -
    * - tt
      - -1.0 to +1.0
      - held in power-down
-     - -4.7
+     - 2.7
      - 0.25
      - 0.00
      - -
    * - ss_cold
      - -1.0 to +1.0
      - working
-     - 2.0
+     - 3.3
      - 0.25
      - 0.00
      - -
    * - tt
      - -0.9 to +0.9
      - working
-     - 651.4
+     - 517.9
      - 0.25
-     - 0.08
+     - 0.04
      - 0
    * - ss_cold
      - -0.9 to +0.9
      - working
-     - 472.6
+     - 72.8
      - 0.25
-     - 0.00
-     - 0
+     - 0.02
+     - 11.87
 
 A step between the full-scale values has no meaningful recovery, because both end states rail the
-second integrator, so we ran -0.9 to +0.9 FS as well. Every step recovers within the first window, and
-the -0.9 to +0.9 FS step keeps at least 472 mV of headroom.
+second integrator, so we ran -0.9 to +0.9 FS as well. Every step recovers within the first window.
+At tt the -0.9 to +0.9 FS step keeps 518 mV of headroom. At ss_cold it now comes within 73 mV of a
+rail and clears 150 mV only 11.9 us after the step, where the untuned circuit kept 473 mV: with k Ts
+tuned up to 1.0 at ss_cold the second integrator swings further on 1.62 V, as in the 0.95 FS DC case.
+This is a listed case outside the specification's rows, and it is not mended.
 
 Overload
 ~~~~~~~~
 
 The input is held beyond full scale for the 20 us after the reset release and returns to 0.5 FS at
 24.0 us. The copy of the top level with the clamp's PD pin tied to VDD is made by ``make cases`` in
-``build/cases/siclide_clamp_pd.spice``.
+``build/cases/siclide_clamp_pd.spice``. The 1.1 FS rows were run at the tuned codes (``make cases``
+entries ``overload`` on commit e24958a and ``overload_hot`` on commit fd98d6b, 2026-12-24). The 1.5 FS
+rows date from the untuned circuit.
 
 .. list-table::
    :header-rows: 1
@@ -449,67 +459,67 @@ The input is held beyond full scale for the 20 us after the reset release and re
    * - tt
      - 1.1
      - working
-     - -4.3
-     - 0.25
-     - 0.00
-     - 5.41
-   * - tt
-     - 1.1
-     - held in power-down
-     - -5.5
-     - 0.25
-     - 0.00
-     - 5.52
-   * - ss_cold
-     - 1.1
-     - working
-     - -3.0
-     - 0.25
-     - 0.04
-     - 5.55
-   * - ss_cold
-     - 1.1
-     - held in power-down
-     - -3.5
-     - 0.25
-     - 0.04
-     - 6.15
-   * - ss_hot
-     - 1.1
-     - working
-     - -1.9
-     - 0.25
-     - 0.04
-     - 5.88
-   * - ss_hot
-     - 1.1
-     - held in power-down
-     - -3.3
-     - 0.25
-     - 0.04
-     - 6.02
-   * - ff_hot
-     - 1.1
-     - working
-     - -4.6
-     - 0.25
-     - 0.00
-     - 5.02
-   * - ff_hot
-     - 1.1
-     - held in power-down
-     - -7.5
+     - -1.5
      - 0.25
      - 0.02
-     - 5.14
+     - 4.75
    * - tt
+     - 1.1
+     - held in power-down
+     - -2.0
+     - 0.25
+     - 0.02
+     - 4.82
+   * - ss_cold
+     - 1.1
+     - working
+     - -0.6
+     - 0.25
+     - 0.04
+     - 4.93
+   * - ss_cold
+     - 1.1
+     - held in power-down
+     - -0.9
+     - 0.25
+     - 0.04
+     - 5.06
+   * - ss_hot
+     - 1.1
+     - working
+     - -1.0
+     - 0.25
+     - 0.02
+     - 4.67
+   * - ss_hot
+     - 1.1
+     - held in power-down
+     - -2.1
+     - 0.25
+     - 0.04
+     - 4.80
+   * - ff_hot
+     - 1.1
+     - working
+     - 1.0
+     - 0.25
+     - 0.00
+     - 5.04
+   * - ff_hot
+     - 1.1
+     - held in power-down
+     - -1.3
+     - 0.25
+     - 0.00
+     - 5.17
+   * - tt (untuned, 2026-12-23)
      - 1.5
      - working
      - -4.9
      - 0.25
      - 0.02
      - 6.25
-   * - tt
+   * - tt (untuned, 2026-12-23)
      - 1.5
      - held in power-down
      - -5.3
@@ -518,12 +528,14 @@ The input is held beyond full scale for the 20 us after the reset release and re
      - 6.34
 
 Every overload takes an integrator to its rail, so no headroom figure here meets 150 mV. Every corner
-recovers within the first window, and the outputs clear the rails 5.0 to 6.3 us after the return.
+recovers within the first window, and at 1.1 FS the outputs clear the rails 4.7 to 5.2 us after the
+return.
 
 Supply ramp
 ~~~~~~~~~~~
 
-Run with c = 0.40. VDD and the bench supply of the clock and PD buffers ramp from 0 to VDD in 10 us
+Run at the tuned codes (``make cases`` entries ``ramp`` and ``ramp_bounded`` on commit fd98d6b,
+2026-12-24). VDD and the bench supply of the clock and PD buffers ramp from 0 to VDD in 10 us
 with PD high, so PD follows VDD up. PD is released at 14 us. The currents are those drawn from each reference source
 (positive into the macro), as a signed mean and as the sample of largest magnitude.
 
@@ -539,53 +551,54 @@ with PD high, so PD follows VDD up. PD is released at 14 us. The currents are th
      - release to DV (us)
    * - tt
      - at full value from t = 0
-     - 4777 / 30535
-     - -793 / -2145
-     - -25.2 / -3.7
-     - 0.02
+     - 4961 / 31670
+     - -777 / -2096
+     - -28.1 / -3.7
+     - 0.04
      - 7.50
    * - ss_cold
      - at full value from t = 0
-     - 3899 / 25414
-     - -843 / -1653
-     - -25.0 / -3.5
-     - 0.06
-     - 7.50
-   * - ff_hot
-     - at full value from t = 0
-     - 5640 / 35340
-     - -736 / -2461
-     - -25.1 / -3.7
-     - 0.00
-     - 7.50
-   * - tt
-     - within VDD + 0.3 V
-     - 0.68 / 2.06
-     - -0.07 / -0.33
-     - -25.2 / -3.7
+     - 4030 / 26353
+     - -823 / -1615
+     - -27.7 / -3.5
      - 0.02
      - 7.50
    * - ff_hot
+     - at full value from t = 0
+     - 5873 / 36658
+     - -725 / -2408
+     - -28.0 / -3.7
+     - 0.02
+     - 7.50
+   * - tt
      - within VDD + 0.3 V
-     - 6.72 / 21.6
-     - -4.32 / -12.8
-     - -25.1 / -3.7
-     - 0.00
+     - 0.90 / 2.40
+     - -0.07 / 0.51
+     - -25.9 / -3.7
+     - 0.04
+     - 7.50
+   * - ff_hot
+     - within VDD + 0.3 V
+     - 7.23 / 23.7
+     - -4.34 / -14.9
+     - -24.9 / -3.7
+     - 0.02
      - 7.50
 
 Every start was clean: the stream after data-valid is within 2% FS and data-valid comes 7.50 us after
 the release, against the 10 us limit. With the references at their full values from the start, VREFP
-delivers its largest current (25 to 35 mA through the bench's 10 ohm) at VDD = 0, as the design
-review expected from PMOS junctions on VREFP forward-biased to n-wells on VDD, and the current falls below 1 uA once
-VDD passes 0.98 V (ss_cold) to 1.32 V (ff_hot). VREFN takes current out of the macro (up to 2.5 mA)
+delivers its largest current (26 to 37 mA through the bench's 10 ohm) at VDD = 0, as the design
+review expected from PMOS junctions on VREFP forward-biased to n-wells on VDD. In the untuned runs'
+waveforms the current fell below 1 uA once VDD passed 0.98 V (ss_cold) to 1.32 V (ff_hot). VREFN takes current out of the macro (up to 2.5 mA)
 over the same part of the ramp. We did not trace that path. With the references and the input held
-within VDD + 0.3 V, as the datasheet requires, the reference currents stay below 2.1 uA at tt and
-22 uA at ff_hot.
+within VDD + 0.3 V, as the datasheet requires, the reference currents stay below 2.4 uA at tt and
+24 uA at ff_hot.
 
 Wake-up from the rails
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Run with c = 0.40. The operating point is solved in power-down with X1P, X1N, X2P and X2N held at VSS
+Run at the tuned codes (``make cases`` entry ``wake_rails``, tt, ss_cold and ss_hot on commit e24958a,
+ff_hot on commit fd98d6b, 2026-12-24). The operating point is solved in power-down with X1P, X1N, X2P and X2N held at VSS
 or at VDD by ``.ic``. The outputs then float until PD is released at 1 us, with a 0.3 FS input. Headroom is taken
 from 9 us (after data-valid) to the end of the run.
 
@@ -602,49 +615,49 @@ from 9 us (after data-valid) to the end of the run.
      - VSS
      - 0.02
      - 7.50
-     - 726
+     - 723
      - pass
    * - tt
      - VDD
-     - 0.02
+     - 0.04
      - 7.50
-     - 726
+     - 733
      - pass
    * - ss_cold
+     - VSS
+     - 0.16
+     - 7.50
+     - 582
+     - pass
+   * - ss_cold
+     - VDD
+     - 0.10
+     - 7.50
+     - 576
+     - pass
+   * - ss_hot
      - VSS
      - 0.04
      - 7.50
-     - 621
-     - pass
-   * - ss_cold
-     - VDD
-     - 0.02
-     - 7.50
-     - 624
-     - pass
-   * - ss_hot
-     - VSS
-     - 0.02
-     - 7.50
-     - 638
+     - 582
      - pass
    * - ss_hot
      - VDD
-     - 0.02
+     - 0.04
      - 7.50
-     - 638
+     - 582
      - pass
    * - ff_hot
      - VSS
-     - 0.00
+     - 0.04
      - 7.50
-     - 663
+     - 726
      - pass
    * - ff_hot
      - VDD
-     - 0.00
+     - 0.02
      - 7.50
-     - 663
+     - 717
      - pass
 
 No start stuck. The false operating point with both outputs at VSS (see the design notes) was not

@@ -254,9 +254,9 @@ of the nearest, with a Ts within 1.9 % of 0.377.
 Currents of the references and the input
 ----------------------------------------
 
-Mean currents drawn at 0.3 FS DC over 20 to 30 us (``make cases``, case ``currents``, with c = 0.40, 2026-12-23,
-extracted), signed as drawn from each source. This case was not run again after the tuning, the
-clamp's bias change and the staged reset release.
+Mean currents drawn at 0.3 FS DC over 20 to 30 us, signed as drawn from each source (``signoff sim
+sweeps/cases.toml currents --corner tt,ff_hot --at pd=0,1`` on commit fd98d6b, 2026-12-24, extracted
+first integrator, at the tuned codes).
 
 .. list-table::
    :header-rows: 1
@@ -270,36 +270,37 @@ clamp's bias change and the staged reset release.
      - VDD (uA)
    * - converting
      - tt
-     - 12.8
-     - -12.7
+     - 12.9
+     - -12.8
      - 2.01
      - -1.92
      - 493
    * - converting
      - ff_hot
-     - 14.0
-     - -13.8
-     - 2.29
-     - -2.14
-     - 712
+     - 14.5
+     - -14.3
+     - 2.28
+     - -2.13
+     - 713
    * - powered down
      - tt
-     - 0.000006
+     - 0.0009
      - -0.000006
      - 0.61
      - -0.61
-     - 0.0005
+     - 0.0009
    * - powered down
      - ff_hot
-     - -0.000008
-     - 0.000018
-     - 0.68
+     - -0.000005
+     - 0.000023
+     - 0.69
      - -0.68
-     - 0.0048
+     - 0.0064
 
 In power-down the input still draws current between its own pins, through the input resistors of the
 integrators and the clamp's divider, and none from the supply: 0.61 uA at 0.3 FS here, and 2.2 uA
-(+0.9 FS) and 2.6 uA (-0.9 FS) at ff_hot. The references draw a few picoamperes.
+(+0.9 FS) and 2.6 uA (-0.9 FS) at ff_hot (untuned circuit, 2026-12-23). The references draw at most
+about 1 nA.
 
 The clamp
 ---------

@@ -346,7 +346,11 @@ Attempts at 77 dB
    retargeted, the comparator's DAC resistors at 333 k and the stability benches rerun at the
    smaller C1, and the slow corners run first.
 
-The best figure reached on the circuit as built is 75.9 dB at ff_hot on the lowest of four seeds.
+With the tune cell's offset narrowed (``doc/design_notes.rst``, "Code spread over mismatch"),
+ff_hot chooses its nearest code, 12, and reads 76.8 dB on the lowest of four seeds (mean 78.1 dB),
+while ss_hot is unchanged at 76.2 dB (``signoff sim signoff/siclide.toml model --corner
+ff_hot,ss_hot`` on commit fd98d6b, model). The best figure reached on the circuit as built is now
+76.2 dB at ss_hot on the lowest of four seeds, 0.8 dB short of the goal.
 
 Joint sweep of a Ts and c
 -------------------------
@@ -475,13 +479,58 @@ code as the block search at every corner but ff_hot, where the transient chose 1
      - 94.7
      - 6.4
 
-The row misses at tt and is listed in ``signoff/pending``. The model's swing at tt is the same as
-before the tuning, while the transistors' rose by 12 %. One attempt was made: the same bench at tt
-with both integrators released together (the sequencer built with N_STAGE = 0, by hand) read
-96.0 mV against 95.9 mV, 0.15 %. The difference therefore comes from the staged release, which the
-model does not mirror: it converts from t = 0 without a reset, and the transistors' loop settles into
-another bit pattern when its first integrator joins three cycles late. The model's reset should
-follow the transistors' RST and RST1; that was not built.
+The row missed at tt. The model's swing at tt was the same as before the tuning, while the
+transistors' rose by 12 %. With both integrators released together (the sequencer built with
+N_STAGE = 0, by hand) the same bench at tt read 96.0 mV against 95.9 mV, 0.15 %, so the difference
+came from the staged release, which the model did not mirror: it converted from t = 0 without a
+reset, and the transistors' loop settles into another bit pattern when its first integrator joins
+three cycles late.
+
+The model now has a reset for each integrator (``rst`` holds e, ``rst1`` holds x1), and the agree
+bench releases them at the instants where the transistors' RST and RST1 fall (about 4.00 and
+4.75 us), with the model's clock started at CLK's first rise. With both resets low and the default
+clock the model's bit streams are unchanged. From ``signoff sim signoff/siclide.toml agree --corner
+CORNER`` on commit a064862 (before the tune cell was resized; ff_hot chose code 12 in this
+transient as it does now):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - transistors (mV)
+     - model (mV)
+     - difference (%)
+   * - tt
+     - 6
+     - 107.4
+     - 101.3
+     - 5.7
+   * - ss_cold
+     - 2
+     - 93.6
+     - 101.6
+     - 8.6
+   * - ss_hot
+     - 1
+     - 93.9
+     - 98.1
+     - 4.5
+   * - ff_hot
+     - 12
+     - 101.2
+     - 101.6
+     - 0.4
+
+The row is met at every corner, with the least margin at ss_cold. On commit a1860ed, with the tune
+cell resized, tt read 3.7 % (105.2 against 101.3 mV) and ss_cold 8.5 % (93.6 against 101.6 mV), from
+the same command. The model's bits follow the
+transistors' through the reset and part from them about three cycles after RST1 falls, and
+rerunning the model alone on the recorded transients with the release instants and the clock phase
+moved gave swings from 91 to 104 mV, so the figure depends on how the loop starts by about 5 %, half
+of the 10 % limit. Over the first signal period alone (25 to 75 us) the difference reads 10.8 % at tt
+and 10.3 % at ss_cold, because the transistors' swing moves by 2 to 5 % from one period to the next,
+so the record keeps its two periods.
 
 Nearly all of the swing is the clock-rate ripple of x1, so the figure checks the loop's bit pattern
 as well as the first integrator.
