@@ -101,11 +101,16 @@ seq_flow:
 	bash benches/logic/seq_flow.sh
 
 # Model sweeps, outside CI and recorded in doc/model.rst
-.PHONY: sweep-tsc sweep-amplitude sweep-corners
+.PHONY: sweep-tsc sweep-tsc-tuned sweep-amplitude sweep-corners
 
 sweep-tsc:
 	mkdir -p build/sweeps
 	python3 tools/modelsweep.py ts_c --out build/sweeps/ts_c.csv -j 4
+
+# The same over the tuned spread of a Ts, with c up to 0.6
+sweep-tsc-tuned:
+	mkdir -p build/sweeps
+	python3 tools/modelsweep.py ts_c --tuned --c 0.4 0.45 0.5 0.55 0.6 --work build/sweeps/tuned --out build/sweeps/ts_c_tuned.csv -j 4
 
 sweep-amplitude:
 	mkdir -p build/sweeps

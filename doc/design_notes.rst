@@ -207,6 +207,13 @@ Model and its benches
   file, so its ``$ROOT`` reached ngspice unfilled, Icarus found no sequencer, and the run went on with
   RST and DV undriven. The bench now writes the project's included files inline with ``$ROOT`` filled
   in, fails on "unable to open", and fails when DV has not risen by the end of settling.
+- **Agreement lost to the staged release.** With the tuning and the staged reset release the x1
+  swing at tt read 10.7 % apart (107.4 mV on the transistors, 95.9 mV in the model), because the
+  model converted from t = 0 without a reset while the transistors' first integrator joined the loop
+  three cycles after the second, and the loop settled into another bit pattern. The model has a
+  reset for each integrator, released where the record's RST and RST1 fall, and its clock starts at
+  CLK's first rise, where it used to rise half a period late. tt then read 5.7 % and ss_cold 8.6 %
+  (``agree`` on commit a064862, model against extracted integ1).
 
 Tune cell
 ---------

@@ -413,6 +413,60 @@ between 0.40 and 0.45. Raising a Ts and c together (c = 0.6 reads 78.8 dB and mo
 to 0.53) would need a smaller C1 in the drawn integrator, and its a Ts at ff_hot would then leave
 the first integrator's row of 0.30 to 0.53. It was not done.
 
+Over the tuned spread
+~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-tsc-tuned`` runs the same sweep over the tuned spread of a Ts (the tune rows' 6 % about
+0.377) with c from 0.4 to 0.6, again with the typical coefficients of tt and k Ts in proportion.
+Mean SNDR at -6 dBFS in dB over three noise seeds, lowest seed in parentheses (model, commit
+a1860ed, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - a Ts
+     - c = 0.4
+     - 0.45
+     - 0.5
+     - 0.55
+     - 0.6
+   * - 0.354
+     - 78.3 (78.0)
+     - 78.1 (76.7)
+     - 79.3 (78.9)
+     - 78.3 (77.5)
+     - 75.9 (75.2)
+   * - 0.366
+     - 78.9 (78.2)
+     - 78.9 (78.7)
+     - 79.2 (79.2)
+     - 79.0 (78.2)
+     - 77.5 (77.2)
+   * - 0.377
+     - 79.5 (79.0)
+     - 79.1 (78.7)
+     - 78.7 (78.1)
+     - 79.5 (78.5)
+     - 78.6 (78.0)
+   * - 0.388
+     - 78.2 (77.7)
+     - 79.1 (77.7)
+     - 79.0 (78.3)
+     - 80.0 (79.8)
+     - 79.2 (79.0)
+   * - 0.4
+     - 78.0 (76.8)
+     - 78.7 (77.9)
+     - 79.5 (78.8)
+     - 79.0 (78.2)
+     - 80.1 (79.1)
+
+Within the tuned spread no point stands out: the means lie between 75.9 and 80.1 dB, and between
+77.5 and 80.1 dB for c from 0.4 to 0.55, about as far apart as one seed from another. The nominal
+a Ts of 0.377 and c = 0.45 sit inside that plateau, so they are kept. The tuned a Ts of ss_hot and
+ff_hot lies inside this band too, so their shortfall from 77 dB comes from their other coefficients
+(bandwidths, gains, td and the clamp), which this sweep holds at tt.
+
 Agreement with the transistors
 ------------------------------
 

@@ -42,9 +42,13 @@ def point(workdir, name, coefficient, amplitude, clamp=True, seed=1):
     return measure(stream[SKIP:], FS, 1e3, start=SKIP)
 
 
-def sweep_ts_c(workdir, jobs):
-    a_values = (0.29, 0.33, 0.38, 0.43, 0.48, 0.53)
-    c_values = (0.3, 0.4, 0.45, 0.5, 0.6)
+# a Ts over the untuned corners' spread, and over the tuned one (the tune rows' 6 % about 0.377)
+UNTUNED_ATS = (0.29, 0.33, 0.38, 0.43, 0.48, 0.53)
+TUNED_ATS = (0.354, 0.366, 0.377, 0.388, 0.400)
+TS_C_C = (0.3, 0.4, 0.45, 0.5, 0.6)
+
+
+def sweep_ts_c(workdir, jobs, a_values=UNTUNED_ATS, c_values=TS_C_C):
     tasks = []
     for a_ts in a_values:
         for c in c_values:
@@ -149,19 +153,22 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--runs", help="the corners' folders of a model run, for the corners sweep")
     parser.add_argument("--scale", type=float, default=1.0, help="corners: factor on a Ts and k Ts")
-    parser.add_argument("--c", type=float, nargs="+", default=list(CORNER_C), help="corners: values of c")
+    parser.add_argument("--c", type=float, nargs="+", help="corners, ts_c: values of c")
+    parser.add_argument("--tuned", action="store_true", help="ts_c: a Ts over the tuned spread")
     args = parser.parse_args(argv)
     workdir = os.path.abspath(os.path.join(args.work, args.sweep))
     os.makedirs(workdir, exist_ok=True)
     try:
         if args.sweep == "ts_c":
-            rows = sweep_ts_c(workdir, args.jobs)
+            rows = sweep_ts_c(workdir, args.jobs, TUNED_ATS if args.tuned else UNTUNED_ATS,
+                              tuple(args.c) if args.c else TS_C_C)
         elif args.sweep == "amplitude":
             rows = sweep_amplitude(workdir, args.jobs)
         elif not args.runs:
             raise BenchError("the corners sweep needs --runs")
         else:
-            rows = sweep_corners(workdir, args.jobs, args.runs, args.scale, tuple(args.c))
+            rows = sweep_corners(workdir, args.jobs, args.runs, args.scale,
+                                 tuple(args.c) if args.c else CORNER_C)
     except (BenchError, SndrError, WaveError) as error:
         print(f"modelsweep: {error}", file=sys.stderr)
         return 1
