@@ -11,7 +11,7 @@ specification's limits over to the cases.
 
 Every figure below comes from the first integrator extracted from its Magic layout (capacitance
 only) with the other blocks as schematics, the kit's corner models, estimated wire loads and junction
-areas. The comparator's direct term is c = 0.45 except where a section says otherwise. Every run was made on 2026-12-23. Failures stay in the tables.
+areas. The comparator's direct term is c = 0.45 except where a section says otherwise. Runs were made on 2026-12-23 and 2026-12-24, and each table names its run. Failures stay in the tables.
 
 Runs at the tuned codes
 -----------------------
@@ -23,7 +23,9 @@ these were run on 2026-12-24:
 
 - The tuning search at six crossings (``signoff sim sweeps/crossings.toml tune``, commit 2aab9e7). Every
   chosen code lies within one of the nearest, and a Ts within 1.9 % of 0.377. ``sf_typ`` and
-  ``fs_typ`` timed out on a loaded machine and have no figure.
+  ``fs_typ`` timed out on a loaded machine and have no figure. The block benches at the crossings
+  (``make crossings`` on commit fd98d6b) ran the search again at all eight, and chose 6 at both
+  ``sf_typ`` and ``fs_typ``, 14 at ``ss_rc_low_cold`` and the codes above elsewhere.
 
   .. list-table::
      :header-rows: 1
@@ -58,13 +60,16 @@ these were run on 2026-12-24:
        - 0.970
 
 - 0.95 and 0.97 FS DC at ss_cold, with and without the clamp (``make cases``, ``dc_level`` and
-  ``dc_level_noclamp``, before the staged reset release, both integrators released together). The error stays within
-  0.33 % FS, but the second integrator now reaches VDD: the closest approach is 1.2 mV (0.95 FS) and
-  1.5 mV (0.97 FS) with the clamp, 1.1 and 1.5 mV without it. X2 swings to 1.46 V differential in the
-  start-up overshoot at 15.6 us and to about 0.8 V in the cycles after, because k Ts is now 1.0 at
-  ss_cold against 0.8 untuned, so the last integrator's 9 to 10 units at this input take more volts
-  on a 1.62 V supply. This case fails its 150 mV headroom (a listed case, outside the specification's
-  rows) and was not run again after the staged reset release.
+  ``dc_level_noclamp``). Before the staged reset release, with both integrators released together,
+  the error stayed within 0.33 % FS but the second integrator reached VDD: the closest approach was
+  1.2 mV (0.95 FS) and 1.5 mV (0.97 FS) with the clamp, 1.1 and 1.5 mV without it, with X2 at
+  1.46 V differential in the start-up overshoot at 15.6 us and about 0.8 V in the cycles after,
+  because k Ts is now 1.0 at ss_cold against 0.8 untuned, so the last integrator's 9 to 10 units
+  take more volts on a 1.62 V supply. Run again after the staged release (commit fd98d6b,
+  2026-12-24), 0.95 FS keeps 474 mV of headroom with the clamp and 473 mV without it (error 0.05 %
+  FS), while 0.97 FS still comes within 1.5 mV of a rail (error 0.35 % FS with the clamp, 0.29 %
+  without). The 0.97 FS case fails its 150 mV headroom (a listed case, outside the specification's
+  rows).
 - The step, the overload with and without the clamp, wake-up from both rails, the supply ramps and
   the currents were run again at the tuned codes on 2026-12-24, on commit e24958a or on commit
   fd98d6b, which differ only in the tune cell's device sizes and in the code that ff_hot chooses (13
@@ -127,107 +132,139 @@ low-supply crossing, so only the supply differs from that sign-off corner.
      - 27
      - typical
 
-Each block's shortest testbench ran once at each crossing. Every row passed. The clamp threshold is
-the range of the values that its testbench prints for both polarities, the clamp gain is the value
-farthest from 1, and the lock margin, the comparator and DAC figures are the worst of theirs.
+Each block's shortest testbench ran once at each crossing, at the code that the crossing's tuning
+search chose (``make crossings``, commit fd98d6b, 2026-12-24). Every row passed. The clamp threshold
+is the range of the values that its testbench prints for both polarities, the clamp gain is the
+value farthest from 1, and the lock margin, the comparator and DAC figures are the worst of theirs.
+The clamp cascode margin is the saturation margin of the cascode bias device XMT5, which the clamp
+bench prints and no row bounds.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - code
      - bias start-up (us)
      - integ1 PM, DM / CM (deg)
      - integ2 PM, DM / CM (deg)
      - noise (uVrms)
      - clamp U / d
      - clamp lock margin
+     - clamp cascode margin (mV)
      - comparator (ns)
      - DAC switch (ohm)
    * - limit
+     - 
      - <= 2
      - >= 50 / 45
      - >= 50 / 45
      - <= 30
      - 1.2 to 1.4 / 0.7 to 1.3
      - >= 1.1
+     - printed
      - <= 20
      - <= 150
    * - ``ss_cold_typ``
-     - 0.49
-     - 78.9 / 92.6
-     - 79.4 / 102.8
+     - 7
+     - 0.68
+     - 70.4 / 91.7
+     - 71.1 / 100.4
      - 13.8
-     - 1.316 to 1.317 / 0.999
+     - 1.325 to 1.325 / 0.998
      - 1.30
+     - 45
      - 1.34
      - 110
    * - ``ff_hot_low_vdd``
-     - 0.32
-     - 71.6 / 90.3
-     - 74.7 / 102.3
+     - 12
+     - 0.44
+     - 58.1 / 87.9
+     - 60.3 / 97.7
      - 16.0
-     - 1.298 to 1.299 / 1.034
-     - 1.28
+     - 1.305 to 1.306 / 1.035
+     - 1.27
+     - 4
      - 0.76
      - 83
    * - ``ss_rc_low_cold``
-     - 0.44
-     - 70.1 / 88.6
-     - 76.0 / 99.9
+     - 14
+     - 0.61
+     - 57.1 / 86.6
+     - 62.3 / 96.0
      - 13.1
-     - 1.307 to 1.308 / 1.167
-     - 1.20
+     - 1.322 to 1.323 / 1.173
+     - 1.17
+     - 12
      - 1.34
      - 110
    * - ``ss_rc_low_hot``
-     - 0.31
-     - 68.9 / 87.1
-     - 72.2 / 98.2
+     - 13
+     - 0.42
+     - 54.8 / 84.5
+     - 57.0 / 93.5
      - 15.9
-     - 1.295 to 1.296 / 1.104
-     - 1.21
+     - 1.304 to 1.305 / 1.104
+     - 1.19
+     - -19
      - 1.08
      - 95
    * - ``ff_rc_high_hot``
-     - 0.10
-     - 84.9 / 93.4
-     - 83.1 / 103.9
+     - 1
+     - 0.20
+     - 86.9 / 93.4
+     - 79.1 / 102.7
      - 17.7
-     - 1.271 to 1.272 / 0.785
+     - 1.272 to 1.273 / 0.785
      - 1.27
+     - 431
      - 0.70
      - 77
    * - ``ff_rc_high_cold``
-     - 0.21
-     - 80.5 / 91.0
-     - 84.8 / 101.0
+     - 2
+     - 0.32
+     - 87.2 / 91.1
+     - 80.6 / 99.9
      - 14.4
-     - 1.290 / 0.838
+     - 1.290 to 1.291 / 0.837
      - 1.29
+     - 435
      - 0.69
      - 87
    * - ``sf_typ``
-     - 0.36
-     - 78.9 / 93.2
-     - 79.6 / 103.8
+     - 6
+     - 0.49
+     - 72.5 / 92.3
+     - 71.6 / 101.5
      - 15.4
-     - 1.297 to 1.298 / 0.951
+     - 1.299 to 1.299 / 0.951
      - 1.29
+     - 174
      - 0.74
      - 105
    * - ``fs_typ``
-     - 0.30
-     - 77.8 / 88.2
-     - 78.7 / 99.4
+     - 6
+     - 0.41
+     - 71.1 / 87.3
+     - 69.5 / 96.9
      - 15.4
-     - 1.298 / 0.949
+     - 1.299 to 1.300 / 0.949
      - 1.29
+     - 246
      - 0.93
      - 81
 
 The stretch noise row (15 uVrms) is met at ``ss_cold_typ``, ``ss_rc_low_cold`` and
-``ff_rc_high_cold`` only. The clamp gain at ``ff_rc_high_hot`` (0.785, against 0.7) and the lock
-margin at ``ss_rc_low_cold`` (1.20, against 1.1) are the closest approaches to a limit. The noise figure is a ``.noise`` estimate, as in sign-off.
+``ff_rc_high_cold`` only. The clamp gain at ``ff_rc_high_hot`` (0.785, against 0.7) and the integ1
+phase margin at ``ss_rc_low_hot`` (54.8 deg, against 50) are the closest approaches to a limit. The
+noise figure is a ``.noise`` estimate, as in sign-off.
+
+The clamp cascode margin, at least 64 mV at the sign-off corners, is 45 mV at ``ss_cold_typ``, 12 mV
+at ``ss_rc_low_cold``, 4 mV at ``ff_hot_low_vdd`` and -19 mV at ``ss_rc_low_hot``, where XMT5 leaves
+saturation. The clamp's threshold and gain still hold there, because XMT5 only sets the cascode
+gate, but its bias then depends on XMT5's drain voltage. The bias branch takes its drop from a
+fixed resistor (XRC) against a PMOS diode at 1.62 V, and both move against it when low resistors
+raise the bias current. Not mended: it needs XRC to track the diode, and it is carried in
+``signoff/pending`` and in the design review.
 
 Listed cases
 ------------
@@ -708,15 +745,17 @@ device with the high gate, and every table in this document was run again on the
 Runs
 ----
 
-Every run was made with ``--samples 0`` on 2026-12-23. ``make cases`` runs the ``CASES`` list of the
-Makefile in order with ``-j 3`` and ``--out build/cases/FOLDER``, and ``make crossings`` runs the
-crossings. Both were first run on the mended clamp with c = 0.40. After c moved to 0.45 the crossings
-and the entries ``dc_ss_cold``, ``dc_tt``, ``dc_0p95``, ``dc_0p9``, ``step``, ``step_noclamp``,
-``overload`` (the entries ``overload`` and ``overload_hot`` in one run) and ``overload_1p5`` were run
-again with the same benches and settings, four at once with ``-j 2``, into ``build/cases2`` and
-``build/crossings2``. The tables above are from those runs. The entries ``wake_rails``, ``ramp``,
-``ramp_bounded`` and ``currents`` were not run again, and their tables come from the comparator with
-c = 0.40. ``clamp_wide`` runs the clamp alone, which c does not touch.
+Every run was made with ``--samples 0``. ``make cases`` runs the ``CASES`` list of the Makefile in
+order with ``-j 3`` and ``--out build/cases/FOLDER``, and ``make crossings`` runs the crossings. On
+2026-12-23 both were run on the untuned circuit, first with c = 0.40 and then, for the crossings and
+the DC, step and overload entries, with c = 0.45. On 2026-12-24 the crossings and the entries
+``wake_rails``, ``step``, ``step_noclamp``, ``overload``, ``overload_hot``, ``ramp``,
+``ramp_bounded``, ``currents`` and the 0.95 and 0.97 FS part of ``dc_ss_cold`` were run again at the
+tuned codes with the same benches and settings, two or four at once with ``-j 2``, on commit e24958a
+(tt, ss_cold and ss_hot runs of ``wake_rails``, ``step``, ``step_noclamp`` and ``overload``) or
+fd98d6b (the rest). The entries ``dc_tt``, ``dc_0p95``, ``dc_0p9``, the 1.0 FS part of
+``dc_ss_cold`` and ``overload_1p5`` were not run again, and their tables date from the untuned
+circuit. ``clamp_wide`` runs the clamp alone, which the tuning does not touch.
 
 .. list-table::
    :header-rows: 1
@@ -726,26 +765,27 @@ c = 0.40. ``clamp_wide`` runs the clamp alone, which c does not touch.
    * - ``signoff sim sweeps/crossings.toml BENCH --corner <the eight crossings>`` for startup, stab1,
        stab2, noise, clamp, comp and dac
      - every row met
-   * - entry ``wake_rails`` (c = 0.40)
+   * - entry ``wake_rails``
      - every start valid
    * - entries ``overload``, ``overload_hot`` and ``overload_1p5``
      - every overload recovers
    * - entries ``step`` and ``step_noclamp``
      - every step recovers
-   * - entries ``ramp`` and ``ramp_bounded`` (c = 0.40)
-     - clean starts, references drawing up to 35 mA early in the unbounded ramp
+   * - entries ``ramp`` and ``ramp_bounded``
+     - clean starts, references drawing up to 37 mA early in the unbounded ramp
    * - entries ``dc_ss_cold``, ``dc_tt``, ``dc_0p95`` and ``dc_0p9``
-     - headroom rows missed at 1.0 FS, and at 0.95 FS at ff_hot with the clamp held in power-down
+     - headroom rows missed at 0.97 FS at ss_cold (tuned) and at 1.0 FS, and at 0.95 FS at ff_hot with
+       the clamp held in power-down (untuned)
    * - entry ``clamp_wide``
      - figures only, no row
-   * - entry ``currents`` (c = 0.40)
+   * - entry ``currents``
      - figures only, no row
 
 Currents of the references and the input
 ----------------------------------------
 
-The case ``currents`` (``benches/cases/currents.sp``, run with c = 0.40) converts a 0.3 FS DC input, or holds PD high
+The case ``currents`` (``benches/cases/currents.sp``) converts a 0.3 FS DC input, or holds PD high
 throughout, and prints the mean current drawn from each source over 20 to 30 us. Run with
-``signoff sim sweeps/cases.toml currents --corner tt,ff_hot --at pd=0,1 --samples 0`` on 2026-12-23
-(extracted first integrator). The results are in the datasheet's table of currents
+``signoff sim sweeps/cases.toml currents --corner tt,ff_hot --at pd=0,1 --samples 0`` on commit
+fd98d6b, 2026-12-24 (extracted first integrator, tuned codes). The results are in the datasheet's table of currents
 (``doc/datasheet.rst``). Every run completed.

@@ -44,8 +44,9 @@ Whole circuit
 - **Second integrator at VDD near full scale.** With k Ts tuned to 1.0 at ss_cold, 0.95 and 0.97 FS DC
   brought X2P within 1.2 mV of VDD, where the untuned circuit (k Ts 0.8) kept 0.97 FS clear, because
   the last integrator's 9 to 10 units now take more volts on 1.62 V. Not mended: it needs a smaller e
-  unit (a larger C2 with the comparator's divider rescaled), and the case was not run again after the
-  staged reset release.
+  unit (a larger C2 with the comparator's divider rescaled). After the staged reset release 0.95 FS
+  keeps 474 mV, and 0.97 FS still comes within 1.5 mV of VDD (``make cases`` entry ``dc_ss_cold`` on
+  commit fd98d6b).
 - **Zero tolerance in the validity check.** With no tolerance the first-cycles check failed steady
   transistor streams: started anywhere from 40 cycles after reset, the first 16 cycles left the later
   band by up to 0.88 units and X2 its range by up to 23 % of it, because the transistor loop is only

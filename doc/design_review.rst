@@ -274,3 +274,12 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        GDS, which only ``make layout`` built.
      - Every make target that simulates builds the layout and the RTL first.
      - ``make run`` from a fresh clone
+   * - 34
+     - moderate
+     - At the crossings with low resistors or a low supply the clamp's cascode bias device XMT5 keeps
+       45 mV (``ss_cold_typ``), 12 mV (``ss_rc_low_cold``), 4 mV (``ff_hot_low_vdd``) and -19 mV
+       (``ss_rc_low_hot``) of saturation margin, because its drain sits a fixed resistor's drop below
+       a PMOS diode, and both drops grow with the bias current when the resistors are low.
+     - Not built. XRC should track the diode (a drop set by a replica of the folding source), so that
+       the margin holds 50 mV at every crossing.
+     - ``make crossings`` (clamp bench prints ``t5_margin_mv``); carried in ``signoff/pending``
