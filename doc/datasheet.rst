@@ -65,7 +65,7 @@ Conditions of use
 
 - PD must be high while VDD ramps. The bias then starts from its zero-current state on release.
 - The references and the input must stay below VDD + 0.3 V, also while VDD ramps. With the references
-  at full value and VDD at zero, VREFP sinks up to 35 mA through the selectors' junctions at ff_hot
+  at full value and VDD at zero, VREFP sinks up to 37 mA through the selectors' junctions at ff_hot
   (``doc/cases.rst``, "Supply ramp").
 - The references are 1.4 V and 0.4 V, and the input common mode 0.9 V. The bit stream's scale is the
   reference difference, so the references set the gain. Offsets are given untrimmed.
@@ -91,7 +91,7 @@ below the table, and model figures from the model with coefficients simulated at
      - limit
      - source
    * - SNDR at -6 dBFS, 1 kHz, 20 kHz band, lowest of four seeds (dB)
-     - 75.9
+     - 76.2
      - 78.1
      - 78.4
      - >= 74
@@ -127,9 +127,9 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 1
      - extracted
    * - offset at 0 FS, 8 mismatch samples at tt, untrimmed (% FS)
-     - 0
+     - 0.02
      -
-     - 0.08
+     - 0.12
      - <= 1
      - extracted
    * - comparator offset, 8 mismatch samples at tt, untrimmed (mV)
@@ -157,7 +157,7 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 2
      - extracted
    * - power-down current from VDD and the references at ff_hot (uA)
-     - 0.0035
+     - 0.0039
      -
      - 0.0082
      - <= 1
@@ -175,7 +175,7 @@ below the table, and model figures from the model with coefficients simulated at
      - 0.7 to 1.3
      - schematic
    * - a Ts at the chosen code, against 0.377 (%)
-     - -3.3
+     - +0.34
      - +0.56
      - +0.75
      - -6 to 6
@@ -187,20 +187,19 @@ below the table, and model figures from the model with coefficients simulated at
      - 0.30 to 0.53
      - extracted (``signoff/integ1.toml``, three corners)
    * - x1 swing, model against transistors (%)
-     - 1.2
-     - 10.7
-     - 10.7
+     - 0.9
+     - 3.7
+     - 8.5
      - <= 10
-     - model and extracted, missed at tt
+     - model and extracted
 
-The run is ``.ci/run`` on a clean clone of commit 2aab9e7 on 2026-12-24, read from its run folders;
-every block bench and the model ran at the code that the search chose at the corner. The swing
-agreement misses at tt, and the tuned a Ts misses in one of eight mismatch samples (-7.4 %); both
-are listed in ``signoff/pending``. The a Ts row at code 6 comes from ``signoff run
+The run is ``.ci/run`` on a clean clone of commit cbbe615 on 2026-12-24, read from its run folders;
+every block bench and the model ran at the code that the search chose at the corner. Every row is
+met, and the tuned a Ts of the eight mismatch samples at tt lies within -3.3 to +0.7 %. The a Ts row at code 6 comes from ``signoff run
 signoff/integ1.toml`` in the same run, which ended SIGNOFF PASS.
 
-With the tuning the SNDR rows are met at every corner on the lowest of four seeds, with 1.9 dB to
-spare at ff_hot. The goal of 77 dB and the stretch figure of 80 dB are missed (``doc/model.rst``).
+With the tuning the SNDR rows are met at every corner on the lowest of four seeds, with 2.2 dB to
+spare at ss_hot. The goal of 77 dB and the stretch figure of 80 dB are missed (``doc/model.rst``).
 
 Tuning
 ------
@@ -209,7 +208,7 @@ Both integrating capacitors are tuned at every wake-up (README, "Tuning"). The `
 search on transistors (tune cell, bias and sequencer from a power-down release), then the extracted
 first integrator's AC deck at the chosen code and its neighbours, and the second integrator's at the
 chosen code. "Untuned" is code 6, the code that centres tt. From ``.ci/run`` on a clean clone of
-commit 2aab9e7 (extracted first integrator, the rest schematic):
+commit cbbe615 (extracted first integrator, the rest schematic):
 
 .. list-table::
    :header-rows: 1
@@ -239,17 +238,19 @@ commit 2aab9e7 (extracted first integrator, the rest schematic):
      - 0.380
      - 1.000
    * - ff_hot
-     - 13
+     - 12
      - 12
      - 0.481
-     - 0.364
-     - 0.962
+     - 0.379
+     - 0.997
 
 At the crossing with the lowest RC (``ss_rc_low_cold``, resistors and capacitors low at -40 C) the
 search chooses code 15, the top of the law, where 14 lies nearest, and a Ts reads 0.370 against 0.518
 untuned (``signoff sim sweeps/crossings.toml tune``, 2026-12-24). Six of the eight crossings were
 run (``sf_typ`` and ``fs_typ`` timed out on a loaded machine), and every code run lies within one
-of the nearest, with a Ts within 1.9 % of 0.377.
+of the nearest, with a Ts within 1.9 % of 0.377. That run predates the tune cell's larger OTA pair
+and StrongARM devices. With them, the block benches of ``make crossings`` (commit fd98d6b) chose 14 at
+``ss_rc_low_cold``, 6 at ``sf_typ`` and ``fs_typ``, and the same codes as before elsewhere.
 
 Currents of the references and the input
 ----------------------------------------

@@ -265,15 +265,18 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - moderate
      - The tune cell and the bank switches add devices to every whole-circuit transient.
      - The tuned a Ts is taken from a block deck (tune cell and sequencer, then the AC deck), and
-       the half-C2 fault is aimed at the short ``tune`` bench. Each whole-circuit transient still
-       costs 2.7 times what it did, and ``.ci/run`` took 667 CPU-minutes against the budget of 200.
+       the half-C2 fault is aimed at the short ``tune`` bench. The 0.9 FS wake-up figures come from
+       the ``dc_0p9`` record, and the comparator's offset search runs on the mismatch samples only.
+       ``.ci/run`` took 667 CPU-minutes on commit 2aab9e7 and 337 on commit cbbe615, against the
+       budget of 200.
      - CI record in the README; the budget is listed in ``signoff/pending``
    * - 33
      - serious
      - ``make run`` failed on a fresh clone because the configuration names the first integrator's
        GDS, which only ``make layout`` built.
      - Every make target that simulates builds the layout and the RTL first.
-     - ``make run`` from a fresh clone
+     - ``make run`` from a fresh clone with an empty HOME (commit 8afdfe5, 2026-12-24: exit 0, 0.3 FS
+       error 0.02 % FS and 0.901 mW at tt)
    * - 34
      - moderate
      - At the crossings with low resistors or a low supply the clamp's cascode bias device XMT5 keeps

@@ -30,11 +30,10 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from `.ci/run` on a clean clone of commit 2aab9e7 on 2026-12-24, read from its
-run folders (`build/signoff/siclide/spec`) as each bench finished. That commit's `signoff/pending` was
-empty, so its `signoff run signoff/siclide.toml` cannot end better than SIGNOFF FAIL on the two rows
-below that miss; `signoff/pending` now lists them. `signoff run signoff/integ1.toml` ended SIGNOFF
-PASS. Every transistor bench simulated the first integrator extracted from its Magic layout
+The table below comes from `.ci/run` on a clean clone of commit cbbe615 on 2026-12-24, with an
+empty HOME, read from its run folders (`build/signoff/siclide/spec`, `build/signoff/integ1/spec`).
+Both `signoff run signoff/siclide.toml` and `signoff run signoff/integ1.toml` ended SIGNOFF PASS,
+every planted fault caught (six in the first, one in the second). Every transistor bench simulated the first integrator extracted from its Magic layout
 (`doc/layout.rst`, capacitance only) and the other blocks on the schematic, with the kit's corner
 models, estimated wire loads and junction areas. Every block bench and the model ran at the code that
 the tuning search chose at its corner. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C,
@@ -43,23 +42,23 @@ Mismatch rows run 8 fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| tuning code chosen / nearest | offset within 1 | 6 / 6 | 2 / 2 | 1 / 1 | 13 / 12 | transistors, extracted integ1 |
-| a Ts at the chosen code, against 0.377 (%) | -6 to 6 | +0.56 | +0.34 | +0.75 | -3.33 | extracted integ1 |
-| a Ts, 8 mismatch samples (%) | -6 to 6 | **-7.39** to +5.18 | | | | extracted integ1, missed in one sample |
-| k Ts at the chosen code, against 1 (%) | -6 to 6 | +0.26 | +0.08 | 0.00 | -3.82 | schematic |
+| tuning code chosen / nearest | offset within 1 | 6 / 6 | 2 / 2 | 1 / 1 | 12 / 12 | transistors, extracted integ1 |
+| a Ts at the chosen code, against 0.377 (%) | -6 to 6 | +0.56 | +0.34 | +0.75 | +0.65 | extracted integ1 |
+| a Ts, 8 mismatch samples (%) | -6 to 6 | -3.29 to +0.69 | | | | extracted integ1 |
+| k Ts at the chosen code, against 1 (%) | -6 to 6 | +0.26 | +0.08 | 0.00 | -0.28 | schematic |
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
 | 0.9 FS DC error (% FS) | <= 2 | 0.06 | 0.00 | 0.02 | 0.00 | extracted integ1 |
 | 0.9 FS headroom to either rail (mV) | >= 150 | 641 | 578 | 566 | 695 | extracted integ1 |
 | 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
-| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.08 | | | | extracted integ1 |
+| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0.02 to 0.12 | | | | extracted integ1 |
 | active power at 0.3 FS (mW) | <= 1.7 | 0.901 | | | | extracted integ1 |
 | power-down release to data-valid, 0.3 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
 | error after data-valid, 0.3 FS (% FS) | <= 2 | 0.02 | 0.10 | 0.04 | 0.04 | extracted integ1 |
 | power-down release to data-valid, 0.9 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
 | error after data-valid, 0.9 FS (% FS) | <= 2 | 0.17 | 0.11 | 0.05 | 0.11 | extracted integ1 |
-| power-down current (uA) | <= 1 | | | | 0.0035 to 0.0082 | extracted integ1 |
-| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 71.6 / 90.0 | 83.7 / 95.8 | 83.0 / 95.8 | 57.6 / 83.5 | extracted integ1 |
-| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 70.4 / 99.5 | 77.6 / 103.7 | 75.6 / 104.0 | 59.8 / 93.9 | extracted integ1 |
+| power-down current (uA) | <= 1 | | | | 0.0039 to 0.0082 | extracted integ1 |
+| integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 71.6 / 90.0 | 83.7 / 95.8 | 83.0 / 95.8 | 58.8 / 83.8 | extracted integ1 |
+| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 70.4 / 99.5 | 77.6 / 103.7 | 75.6 / 104.0 | 60.6 / 94.2 | extracted integ1 |
 | bias start-up (us) | <= 2 | 0.45 | 0.74 | 0.48 | 0.20 | schematic |
 | clamp threshold U | 1.2 to 1.4 | 1.30 | 1.33 | 1.31 | 1.28 | schematic |
 | clamp gain d | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
@@ -71,25 +70,34 @@ Mismatch rows run 8 fixed-seed samples at tt.
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus, model |
 | sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 7.83 / 0.101 | | | | stock flow, sky130hd slow and fast |
 | first integrator a Ts at code 6 (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.380 | 0.309 | | 0.483 | extracted integ1 |
-| SNDR at -6 dBFS, lowest of four seeds (dB) | >= 74 | 78.1 | 78.4 | 76.2 | 75.9 | model |
+| SNDR at -6 dBFS, lowest of four seeds (dB) | >= 74 | 78.1 | 78.4 | 76.2 | 76.8 | model |
 | SNDR at 0.8 FS, lowest of four seeds (dB) | >= 65 | 80.6 | 80.4 | 79.7 | 80.0 | model |
-| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | **10.7** | 1.2 | 3.7 | 6.4 | model and extracted integ1 |
+| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 3.7 | 8.5 | 3.8 | 0.9 | model and extracted integ1 |
 
-Two rows are missed and listed in `signoff/pending`: the swing agreement at tt, and the tuned a Ts
-in one mismatch sample, where the tune cell's comparator offsets move the chosen code by two. The
-goal of 77 dB at -6 dBFS on the lowest of four seeds is missed at ss_hot and ff_hot
-(`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is met with 1.9 dB to spare. The
-stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are untrimmed.
+Every row is met. The goal of 77 dB at -6 dBFS on the lowest of four seeds is missed at ss_hot
+(76.2 dB) and ff_hot (76.8 dB) (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is
+met with 2.2 dB to spare. The stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are
+untrimmed.
 
-That `.ci/run` (empty HOME, eight cores) took 5525 s of wall time and 667 CPU-minutes of user
-time (40008 s), against 285 CPU-minutes before the tuning and a budget of 200, so on a 2-core machine
-it would not end within 120 minutes. A 68 us whole-circuit transient now costs 720 s of CPU at tt
-against 267 s (`signoff sim signoff/siclide.toml dc_0p3 --corner tt`, extracted integ1, before and after the tuning): the circuit's equations grew from 2540 to 4113, the powered-down tune cell adds about
-38 % to each step and the extracted first integrator with its switched groups about 25 %. Three
-levers were tried and measured: `option klu` (16 % faster, but it moved the `dc_0p3` figures, so the
-DC records keep the default solver), a 200 ps step ceiling in the comparator's offset search (it
-moved the sampled offsets, so it was not taken), and a wake record of 38 us in place of 74 us with
-the half-C2 fault aimed at the short `tune` bench (taken). The budget is listed in `signoff/pending`.
+| planted fault | caught by |
+|---|---|
+| `bias_kick_on_vdd`: the bias start-up pull-down's source on VDD | `bias_startup` |
+| `clamp_open`: half of the clamp's output on a misspelt net | `clamp_d_pos` |
+| `integ2_half_c2`: the second integrator's units at half area | `tune_kts` |
+| `integ1_miller_small`: integ1's Miller capacitors under-sized in the layout | `pm_dm1` |
+| `seq_trial_order`: the search's trials run from bit 0 | `tune_ats` |
+| `seq_short_settle`: data-valid one cycle short of the settling count | `seq_bench` |
+| `pair_drain_swapped` (`signoff/integ1.toml`): an input-pair drain strapped to the other side in the layout | LVS |
+
+That `.ci/run` took 2772 s of wall time on this machine's eight virtual cores and 337 CPU-minutes of
+user time (20216 s, with 139 s of system time), against a budget of 200 CPU-minutes, so on a 2-core
+machine it would take about 170 minutes, over CI's 120. The previous record was 667 CPU-minutes on
+commit 2aab9e7, on a machine shared with other runs. By the run folders' times, the sampled
+zero-input records of the project row `offset_0fs` take about 45 % of it (a zero input toggles the
+DAC every cycle), the specification's own whole-circuit records (`dc_0p3` on nine runs, `wake`,
+`agree`, `dc_0p9` and `pd_leak`) about 50 %, and every block bench, fault, the model, the flow and the
+unit tests the rest. The attempts are in `doc/design_notes.rst` ("Runs that repeated each other",
+"Whole-circuit run time with the tuning"), and the budget is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -166,7 +174,7 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `make layout`, `make png` | the first integrator's layout from `layout/integ1.tcl`, and its picture |
 | `make seq_tb`, `make seq_flow` | the sequencer's testbench and reset test, and its run through the stock flow |
-| `make sweep-tsc`, `make sweep-corners`, `make sweep-amplitude` | the model's joint sweep of a Ts and c, c over each corner's own coefficients with eight noise seeds, and SNDR against amplitude with and without the clamp |
+| `make sweep-tsc`, `make sweep-tsc-tuned`, `make sweep-corners`, `make sweep-amplitude` | the model's joint sweep of a Ts and c over the untuned and the tuned spread, c over each corner's own coefficients with eight noise seeds, and SNDR against amplitude with and without the clamp |
 | `make crossings`, `make cases` | the corner crossings and the listed whole-circuit cases |
 | `make plots` | the datasheet's plots from the runs above |
 
@@ -176,7 +184,9 @@ and netlist: `tune` runs the search (`benches/tune_search.sp`, the tune cell, bi
 then the first integrator's AC deck at the chosen code and its neighbours, the noise and stability
 decks run at the code that the search chooses at the corner, `model` runs the search and then the
 blocks at that code and the model with their coefficients, and `agree` takes the code that its own
-whole-circuit transient chose. `seq_tb` and `seq_flow` (`benches/logic/`) run the logic.
+whole-circuit transient chose and releases the model's integrators where the transient's RST and
+RST1 fall. `dc_0p9` also prints the 0.9 FS wake-up figures, because its record starts from the
+powered-down state, and `comp_offset` runs the comparator's offset search on the mismatch samples. `seq_tb` and `seq_flow` (`benches/logic/`) run the logic.
 `benches/tune.sp` walks the tune cell through all 16 codes and prints each decision. The bit-stream mean, headroom, power and
 wake-up time are computed by `tools/bitstream.py`, tested under `tests/`. The specification's limits
 are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
