@@ -45,17 +45,14 @@ XMR2 VDD lb r2 r2 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=12
 XRR r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=670 $ matches XRS
 
 * FOLDING SOURCES AND CASCODES
-* XMPB's low gate-source voltage keeps XMT5 in saturation below vcg. At W/L 1 it left XMT5 out of
-* saturation at 1.62 V with low resistors and devices hot. The folding sources share the W/L, so
-* their own headroom under the cascodes does not change.
-XMPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, 2.5 uA, long for matching, W/L 2 for XMT5's margin
+XMPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 2.5 uA, long for matching, W/L 1 for headroom at ss
 XRC vpb vcg VSS sky130_fd_pr__res_high_po_0p35 l=70 $ 0.17 V, keeps XMT5 saturated at -40 C
-XMPS1A fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two units a fold
-XMPS1B fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPS2A fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPS2B fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPRA fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPRB fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPS1A fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units a fold
+XMPS1B fs1 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS2A fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS2B fs2 vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPRA fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPRB fr vpb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC1 qn vcg fs1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ up to 5 uA, low Vgs for the sources
 XMC2 qp vcg fs2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCR qr vcg fr VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
