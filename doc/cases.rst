@@ -170,9 +170,9 @@ bench prints and no row bounds.
      - 70.4 / 91.7
      - 71.1 / 100.4
      - 13.8
-     - 1.326 to 1.327 / 0.997
+     - 1.325 to 1.325 / 0.998
      - 1.30
-     - 105
+     - 45
      - 1.34
      - 110
    * - ``ff_hot_low_vdd``
@@ -181,9 +181,9 @@ bench prints and no row bounds.
      - 58.1 / 87.9
      - 60.3 / 97.7
      - 16.0
-     - 1.308 to 1.309 / 1.034
+     - 1.305 to 1.306 / 1.035
      - 1.27
-     - 90
+     - 4
      - 0.76
      - 83
    * - ``ss_rc_low_cold``
@@ -192,9 +192,9 @@ bench prints and no row bounds.
      - 57.1 / 86.6
      - 62.3 / 96.0
      - 13.1
-     - 1.326 to 1.327 / 1.170
-     - 1.18
-     - 71
+     - 1.322 to 1.323 / 1.173
+     - 1.17
+     - 12
      - 1.34
      - 110
    * - ``ss_rc_low_hot``
@@ -203,9 +203,9 @@ bench prints and no row bounds.
      - 54.8 / 84.5
      - 57.0 / 93.5
      - 15.9
-     - 1.310 to 1.311 / 1.100
-     - 1.20
-     - 57
+     - 1.304 to 1.305 / 1.104
+     - 1.19
+     - -19
      - 1.08
      - 95
    * - ``ff_rc_high_hot``
@@ -214,9 +214,9 @@ bench prints and no row bounds.
      - 86.9 / 93.4
      - 79.1 / 102.7
      - 17.7
-     - 1.274 to 1.274 / 0.784
+     - 1.272 to 1.273 / 0.785
      - 1.27
-     - 519
+     - 431
      - 0.70
      - 77
    * - ``ff_rc_high_cold``
@@ -225,9 +225,9 @@ bench prints and no row bounds.
      - 87.2 / 91.1
      - 80.6 / 99.9
      - 14.4
-     - 1.291 to 1.291 / 0.836
+     - 1.290 to 1.291 / 0.837
      - 1.29
-     - 495
+     - 435
      - 0.69
      - 87
    * - ``sf_typ``
@@ -236,9 +236,9 @@ bench prints and no row bounds.
      - 72.5 / 92.3
      - 71.6 / 101.5
      - 15.4
-     - 1.300 to 1.300 / 0.950
+     - 1.299 to 1.299 / 0.951
      - 1.29
-     - 256
+     - 174
      - 0.74
      - 105
    * - ``fs_typ``
@@ -247,9 +247,9 @@ bench prints and no row bounds.
      - 71.1 / 87.3
      - 69.5 / 96.9
      - 15.4
-     - 1.300 to 1.301 / 0.949
+     - 1.299 to 1.300 / 0.949
      - 1.29
-     - 327
+     - 246
      - 0.93
      - 81
 
@@ -258,14 +258,13 @@ The stretch noise row (15 uVrms) is met at ``ss_cold_typ``, ``ss_rc_low_cold`` a
 phase margin at ``ss_rc_low_hot`` (54.8 deg, against 50) are the closest approaches to a limit. The
 noise figure is a ``.noise`` estimate, as in sign-off.
 
-The clamp columns come from the clamp as it is now, with its PMOS bias and folding units at W/L 2
-(``signoff sim sweeps/crossings.toml clamp`` at the eight crossings, on the clamp of commit b58f4da).
-On the first run (commit fd98d6b, units at W/L 1) the cascode margin was 45 mV at ``ss_cold_typ``,
-12 mV at ``ss_rc_low_cold``, 4 mV at ``ff_hot_low_vdd`` and -19 mV at ``ss_rc_low_hot``, where XMT5
-left saturation. XMT5's drain sits a fixed resistor's drop below the PMOS diode XMPB, and both drops
-grow with the bias current when the resistors are low. At W/L 2 the diode needs less gate-source
-voltage, the margin is at least 57 mV at every crossing, and the clamp's U, d and lock margin moved by
-less than 0.004. The other columns come from the first run.
+The clamp cascode margin, at least 64 mV at the sign-off corners, is 45 mV at ``ss_cold_typ``, 12 mV
+at ``ss_rc_low_cold``, 4 mV at ``ff_hot_low_vdd`` and -19 mV at ``ss_rc_low_hot``, where XMT5 leaves
+saturation. The clamp's threshold and gain still hold there, because XMT5 only sets the cascode
+gate, but its bias then depends on XMT5's drain voltage. The bias branch takes its drop from a
+fixed resistor (XRC) against a PMOS diode at 1.62 V, and both move against it when low resistors
+raise the bias current. Not mended: it needs XRC to track the diode, and it is carried in
+``signoff/pending`` and in the design review.
 
 Listed cases
 ------------
@@ -757,10 +756,6 @@ tuned codes with the same benches and settings, two or four at once with ``-j 2`
 fd98d6b (the rest). The entries ``dc_tt``, ``dc_0p95``, ``dc_0p9``, the 1.0 FS part of
 ``dc_ss_cold`` and ``overload_1p5`` were not run again, and their tables date from the untuned
 circuit. ``clamp_wide`` runs the clamp alone, which the tuning does not touch.
-
-After these runs the clamp's PMOS bias and folding units went from W/L 1 to W/L 2 (commit b58f4da).
-Only the clamp bench at the crossings was run again on it; every whole-circuit case above ran on the
-W/L 1 clamp.
 
 .. list-table::
    :header-rows: 1

@@ -147,12 +147,14 @@ Bias and clamp
   \|u\| = 2.4, so c(u) rose two to three times faster than d = 1 up to the tail's ceiling and exceeded
   u - r. The current is now sensed on the device with the high gate, with PMOS hvt rectifiers, and a
   row holds \|u\| - c(u) at 1.1 units or more.
-- **Clamp cascode bias at the crossings.** At 1.62 V with low resistors, XMT5 kept 4 to 12 mV of
-  saturation margin (-19 mV at ``ss_rc_low_hot``, hot), because its drain sits a fixed resistor's
-  drop below a W/L 1 PMOS diode and both drops grow with the bias current. The diode and the
-  folding sources are now W/L 2 at the same length, and the margin is at least 57 mV at every
-  crossing and 130 mV at the sign-off corners (``signoff sim sweeps/crossings.toml clamp`` at the
-  twelve corners and crossings, schematic).
+- **Clamp cascode bias at the crossings, first attempt.** At 1.62 V with low resistors XMT5 keeps
+  4 to 12 mV of saturation margin (-19 mV at ``ss_rc_low_hot``), because its drain sits a fixed
+  resistor's drop below a W/L 1 PMOS diode and both drops grow with the bias current. With the diode
+  and the folding sources at W/L 2 the margin was at least 57 mV at every crossing and the clamp's U,
+  d and lock margin moved by less than 0.004 (``signoff sim sweeps/crossings.toml clamp``), but the
+  clean-clone ``.ci/run`` of that commit (b58f4da) missed ``swing_agreement`` at ss_cold, 10.05 %
+  against 8.48 % before, because the loop settled into another bit pattern. The change was
+  reverted, and the miss at the crossings stays listed in ``signoff/pending``.
 
 Comparator and DAC
 ------------------

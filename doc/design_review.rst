@@ -283,8 +283,7 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        45 mV (``ss_cold_typ``), 12 mV (``ss_rc_low_cold``), 4 mV (``ff_hot_low_vdd``) and -19 mV
        (``ss_rc_low_hot``) of saturation margin, because its drain sits a fixed resistor's drop below
        a PMOS diode, and both drops grow with the bias current when the resistors are low.
-     - The PMOS bias diode and the folding sources, which share its W/L, go from W/L 1 to 2 at the same
-       length. The diode's gate-source voltage falls, the folding sources keep their headroom, and the
-       margin is at least 57 mV at every crossing.
-     - ``make crossings`` (the clamp bench prints ``t5_margin_mv``), and the clamp rows over corners
-       and mismatch
+     - Not built. W/L 2 for the diode and the folding sources held 57 mV at every crossing but moved
+       the swing agreement at ss_cold past its limit in the whole run, and was reverted. XRC should
+       track the diode (a drop set by a replica of the folding source).
+     - ``make crossings`` (clamp bench prints ``t5_margin_mv``); carried in ``signoff/pending``
