@@ -263,7 +263,8 @@ at ``ss_rc_low_cold``, 4 mV at ``ff_hot_low_vdd`` and -19 mV at ``ss_rc_low_hot`
 saturation. The clamp's threshold and gain still hold there, because XMT5 only sets the cascode
 gate, but its bias then depends on XMT5's drain voltage. The bias branch takes its drop from a
 fixed resistor (XRC) against a PMOS diode at 1.62 V, and both move against it when low resistors
-raise the bias current. Not mended: it needs XRC to track the diode, and it is carried in
+raise the bias current. One attempt, the diode and the folding sources at W/L 2, is recorded in the
+design notes and was reverted. Not mended: it needs XRC to track the diode, and it is carried in
 ``signoff/pending`` and in the design review.
 
 Listed cases

@@ -99,6 +99,10 @@ DAC every cycle), the specification's own whole-circuit records (`dc_0p3` on nin
 unit tests the rest. The attempts are in `doc/design_notes.rst` ("Runs that repeated each other",
 "Whole-circuit run time with the tuning"), and the budget is listed in `signoff/pending`.
 
+A later clean-clone `.ci/run` of commit b58f4da, which widened the clamp's PMOS bias units, missed
+`swing_agreement` at ss_cold (10.05 %) and ended SIGNOFF FAIL (3068 s wall, 378 CPU-minutes). That
+change was reverted, so the circuits, benches and configurations now equal those of cbbe615.
+
 ## Blocks
 
 | cell | file | function |
