@@ -36,11 +36,16 @@ clean:
 .PHONY: layout png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+LAYOUT_CELLS := integ1
+
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/integ1.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
+	    && test -s build/layout/$$cell.gds || { echo "layout of $$cell failed, see build/layout/$$cell.log" >&2; exit 1; }; \
+	done
 
 # Generates doc/integ1_layout.png, which is committed
 png: layout
