@@ -1,8 +1,20 @@
-First integrator layout
-=======================
+Layout
+======
 
-The first integrator (``integ1``) is drawn by one Magic script, ``layout/integ1.tcl``, from the
-PDK's device generators. ``make layout`` runs it headless and writes ``build/layout/integ1.gds``.
+The blocks of the signal path are drawn by short Magic scripts, one a block, from the PDK's device
+generators and, for logic, the kit's own hd cell layouts. ``make layout`` runs every script listed in
+``LAYOUT_CELLS`` headless and writes ``build/layout/CELL.gds``. Procedures that draw a device, a track
+or a strap at coordinates that the caller gives are shared in ``layout/devices.tcl``. Where each
+device and track goes is written in each block's own script.
+
+Each drawn block has its own configuration of kind analog (``signoff/CELL.toml``) with tt, ss_cold and
+ff_hot, one row on the block alone, DRC in KLayout's and Magic's decks, LVS and capacitance
+extraction.
+
+First integrator
+----------------
+
+The first integrator (``integ1``) is drawn by ``layout/integ1.tcl``.
 The block is 603 x 346 um (208,815 um2). The tunable C1 array takes most of the width.
 
 .. image:: integ1_layout.png
@@ -10,7 +22,7 @@ The block is 603 x 346 um (208,815 um2). The tunable C1 array takes most of the 
 The picture is made by ``make png`` (``layout/plot.py`` with the KLayout module).
 
 Floorplan
----------
+~~~~~~~~~
 
 The devices sit in five rows, and each row has a channel of metal3 tracks below it, one track a net.
 Gates and the top ends of the resistors are strapped up on metal2 to the lower tracks of the
@@ -33,7 +45,7 @@ Every device keeps the generator's own tap ring. A p+ tap ring also surrounds th
 and row 4, each tied to VSS in the channel below. The resistor array shares one generator ring.
 
 Matching
---------
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +74,7 @@ The generator's ``dummy`` option draws nothing for res_high_po, so the dummy seg
 stripes with both ends on VSS. LVS drops them, as it drops the shorted transistor dummies.
 
 MIM units
----------
+~~~~~~~~~
 
 The generator draws units of at most 30 x 30 um, so the schematic describes each capacitor as the
 units that are drawn. C1 is built from one 16.95 um unit (0.586 pF at tt, 0.0467 of the earlier
@@ -124,7 +136,7 @@ X1N for the 15 fixed units (and between SN and X1P), 212 fF across group 3, and 
 Miller capacitor. The extracted netlist, which every bench simulates, keeps it.
 
 Labels
-------
+~~~~~~
 
 Every port and the inner nets that the benches probe are labelled on their metal3 track in the top
 cell. ``signoff extract`` keeps the inner names in ``build/extracted/integ1.spice``.
@@ -140,7 +152,7 @@ cell. ``signoff extract`` keeps the inner names in ``build/extracted/integ1.spic
      - SP SN D1P D1N TAIL CMS CMO CMT
 
 Results
--------
+~~~~~~~
 
 ``signoff run signoff/integ1.toml`` on 2026-12-24 gave SIGNOFF PASS: DRC clean in KLayout's and
 Magic's decks, LVS matched, capacitance extracted, the integ1 row met at every corner, and the planted
@@ -175,7 +187,7 @@ Run by hand at fixed codes, the lowest over the four corners and codes 0, 6 and 
 ff_hot and code 15.
 
 Extracted capacitance
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Total capacitance of the main nets in the extracted netlist (2026-12-24), to every other net and to
 VSS alone, MIM devices excluded.
@@ -229,3 +241,77 @@ VSS alone, MIM devices excluded.
 The totals of X1P, X1N, SP, SN and the group nodes are mostly the MIM overlap term. Between the two
 sides, X1P to X1N is 91 fF and SP to SN 98 fF. An open group still couples its bottom plate to the
 output across from it (43 fF from BP3 to X1N), which adds under a tenth of a unit to C1.
+
+DAC
+---
+
+The DAC (``dac``) is drawn by ``layout/dac.tcl``. It is 72.9 x 59.1 um (4,311 um2).
+
+The three reference selectors sit side by side in one NMOS row and one PMOS row, each placed outward
+from its own centre, with the DkP switches on its left and the DkN switches on its right. Above them a
+row of the schematic's own hd cells holds the break-before-make gates and the two driver chains,
+mirrored about a middle tap with their outputs at the centre. Metal3 channels run between the rows.
+
+* Each selector brings VREFP and VREFN down to the port tracks on its own metal4 drop. The outer
+  selectors' drops join the tracks away from the middle and the ports are labelled where the middle
+  selector's drop lands, so no stretch of reference wiring carries two selectors' current.
+* The four gate lines split once above the middle selector. The outer branches run one selector pitch
+  sideways and the middle branch the same length as a hairpin, so the three selectors see equal
+  metal3 and metal4 lengths (the middle one has four more via3).
+* Every transistor keeps the generator's tap ring. Their metal1 is joined into one VDD rail along the
+  PMOS row and one VSS rail along the NMOS row.
+
+Only the 13 ports are labelled, because no bench probes inside the DAC.
+
+``signoff run signoff/dac.toml`` on commit c79c7a7 gave SIGNOFF PASS (DRC clean in both decks, LVS matched at 65
+devices after parallel fingers are merged). Its row is the worst switch resistance passing either
+reference, with the integrators' input resistors and the comparator's divider as the load
+(``benches/dac.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - switch resistance, extracted (ohm)
+     - schematic (ohm)
+   * - tt
+     - 90.8
+     - 90.8
+   * - ss_cold
+     - 110.6
+     - 110.1
+   * - ff_hot
+     - 76.4
+     - 76.5
+
+The capacitance extraction does not include wire resistance, so the separate reference wiring does not
+show in these figures. In the same bench the worst settling time of a selector output (no row) grows from 1.48 to
+2.10 ns at tt and from 2.35 to 3.45 ns at ss_cold, mostly from the 48 to 54 fF that each gate line
+gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to VSS (fF)
+   * - VREFP
+     - 140
+     - 15
+   * - VREFN
+     - 86
+     - 15
+   * - D1P to D3N, each
+     - 25 to 26
+     - 2.5 to 2.8
+   * - G1P, G0P
+     - 51, 54
+     - 8.5, 8.0
+   * - G1N, G0N
+     - 49, 48
+     - 15, 17
+
+The table is read from ``build/extracted/dac.spice`` (``signoff extract signoff/dac.toml``).
+
+The extracted netlist has 198 MOSFETs, one a finger, against 108 instances in the schematic (24
+switches of 114 fingers, and 84 transistors in the kit cells).
