@@ -15,16 +15,6 @@ set pitch 1.0                       ;# track pitch, metal3 0.4 wide
 set margin 2.0                      ;# channel edge to the nearest track or device
 set gap 2.0                         ;# between device cells; keeps separate n-wells apart
 
-# A pin is a terminal to be strapped: channel, group (lower tracks serve the row below, upper
-# tracks the row above), net, position and strap kind.
-proc pin {channel group net x y kind} {
-    lappend ::pins [list $channel $group $net $x $y $kind]
-}
-
-proc need {channel group net} {
-    dict lappend ::tracks($channel) $group $net
-}
-
 # PLAN
 # Row 0: input and DAC resistors, CMFB resistors, nulling resistors, Miller and CMFB MIM capacitors,
 # C1 array and group switches.
@@ -206,101 +196,11 @@ foreach devices $mosrows {
     incr row
 }
 set channels $row
-for {set c 0} {$c <= $channels} {incr c} {
-    if {![info exists tracks($c)]} {set tracks($c) {}}
-    set order {}
-    foreach group {lower upper} {
-        if {[dict exists $tracks($c) $group]} {
-            foreach net [lsort -unique [dict get $tracks($c) $group]] {lappend order $group $net}
-        }
-    }
-    set tracks($c) $order
-}
-
-# Each channel is placed below its row and its track heights are fixed before the row.
-proc channel {c y} {
-    global tracks trackY pitch margin
-    set i 0
-    foreach {group net} $tracks($c) {
-        set trackY($c,$group,$net) [expr {$y + $margin + $i * $pitch}]
-        incr i
-    }
-    expr {$y + 2 * $margin + max(0, $i - 1) * $pitch}
-}
-
-# Places a transistor and pins its gate to the channel above and its other terminals to the one
-# below. Returns the right edge.
-proc mos {name device w l nf x y nets row} {
-    lassign $nets drain gate source body
-    lassign [place $name $device $x $y [list w $w l $l nf $nf botc 0 viagl 100]] cell ox oy
-    set left [expr {$ox + [lindex $::fixed 0]}]
-    set gates {}
-    set stripes {}
-    set found {}
-    foreach r [shapes $cell viali] {
-        lassign [center $r] cx cy
-        if {abs($cx - [lindex $::fixed 0]) < 0.2} continue
-        lappend found [list $cx $cy $r]
-    }
-    set highest [tcl::mathfunc::max {*}[lmap f $found {lindex $f 1}]]
-    foreach f $found {
-        if {[lindex $f 1] > $highest - 0.01} {lappend gates [lindex $f 2]} else {lappend stripes $f}
-    }
-
-    # Gate contacts joined on metal1 when there are several fingers.
-    set gx1 [tcl::mathfunc::min {*}[lmap r $gates {lindex $r 0}]]
-    set gx2 [tcl::mathfunc::max {*}[lmap r $gates {lindex $r 2}]]
-    lassign [lindex $gates 0] - gy1 - gy2
-    if {$nf > 1} {
-        rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
-    }
-    pin [expr {$row + 1}] lower $gate [expr {$ox + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate
-
-    set i 0
-    foreach s [lsort -real -index 0 $stripes] {
-        set net [expr {$i % 2 ? $drain : $source}]
-        pin $row upper $net [expr {$ox + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via
-        incr i
-    }
-    pin $row upper $body $left [expr {$oy + [lindex $::fixed 1] + 0.6}] via
-    expr {$ox + [lindex $::fixed 2]}
-}
+order $channels
 
 # ROW 0
 set pins {}
 set y [channel 0 0]
-
-proc resistor {name device x y params nets} {
-    lassign [place $name $device $x $y [concat $params {viagl 100}]] cell ox oy
-    set contacts [lmap r [shapes $cell xpolycontact] {center $r}]
-    set vias [shapes $cell viali]
-    set top [lsort -real -index 0 [lmap c $contacts {if {[lindex $c 1] > 0} {set c} else continue}]]
-    set bottom [lsort -real -index 0 [lmap c $contacts {if {[lindex $c 1] < 0} {set c} else continue}]]
-    set i 0
-    foreach {a b} $nets {
-        foreach end [list [lindex $top $i] [lindex $bottom $i]] net [list $a $b] channel {1 0} group {lower upper} {
-            lassign $end cx cy
-            set px [expr {$ox + $cx}]
-            set py [expr {$oy + $cy}]
-            # The snaked resistor has no li to metal1 via at its ends.
-            set covered 0
-            foreach v $vias {
-                lassign [center $v] vx vy
-                if {abs($vx - $cx) < 0.3 && abs($vy - $cy) < 1.5} {set covered 1}
-            }
-            if {!$covered} {
-                square metal1 $px $py 0.37 1.2
-                square mcon $px $py 0.25 1.0
-            }
-            pin $channel $group $net $px $py via
-        }
-        incr i
-    }
-    pin 0 upper VSS [expr {$ox + [lindex $::fixed 0]}] [expr {$oy + [lindex $::fixed 1] + 1.0}] via
-    set ::rowtop [expr {max($::rowtop, $oy + [lindex $::fixed 3])}]
-    expr {$ox + [lindex $::fixed 2]}
-}
-
 set x 0
 set rowtop $y
 set x [resistor RIN res_high_po_1p41 $x $y {l 107.35 nx 18} $segments]
@@ -309,28 +209,7 @@ foreach {name top bottom} $cmfb {
 }
 set x [resistor RZ res_high_po_1p41 [expr {$x + $gap}] $y {l 16 nx 2} $nulling]
 
-# MIM columns, each unit strapped on metal4 down or up as its run goes. Returns the right edge.
-proc mims {columns x y} {
-    global gap
-    foreach {side top runs} $columns {
-        set cy $y
-        foreach {bottom count way} $runs {
-            lassign [expr {$way eq "down" ? {0 upper} : {1 lower}}] channel group
-            for {set i 0} {$i < $count} {incr i} {
-                lassign [place C[incr ::units] cap_mim_m3_1 $x $cy [list w $side l $side]] cell ox oy
-                lassign [center [lindex [shapes $cell mimcapcontact] 0]] tx ty
-                lassign [center [lindex [shapes $cell via3] 0]] bx by
-                pin $channel $group $top [expr {$ox + $tx}] [expr {$oy + $ty}] top
-                pin $channel $group $bottom [expr {$ox + $bx}] [expr {$oy + $by}] bottom
-                set cy [expr {$cy + [lindex $::fixed 3] - [lindex $::fixed 1] + $gap}]
-            }
-        }
-        set ::rowtop [expr {max($::rowtop, $cy)}]
-        set x [expr {$x + [lindex $::fixed 2] - [lindex $::fixed 0] + $gap + 1.5}]
-    }
-    return $x
-}
-
+# MIM columns, then the group switches.
 set units 0
 set x [mims $columns [expr {$x + 3 * $gap}] $y]
 set x [mims $array [expr {$x + 2 * $gap}] $y]
@@ -362,104 +241,21 @@ channel $row $ybase
 # GUARD RINGS
 # A p+ tap ring around the input pairs and one around each other row, tied to VSS in the channel
 # below. The devices keep their own rings too.
-proc ring {x1 y1 x2 y2 channel} {
-    set h 0.085
-    set sides [list \
-        [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        foreach layer {psd locali} {
-            rect $layer [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
-        }
-        set inset [expr {$b == $d ? [list 0.3 0] : [list 0 0.3]}]
-        lassign $inset dx dy
-        rect psc [expr {$a + $dx - $h}] [expr {$b + $dy - $h}] [expr {$c - $dx + $h}] [expr {$d - $dy + $h}]
-    }
-    square mcon [expr {$x1 + 0.6}] $y1 0.17 0.17
-    pin $channel upper VSS [expr {$x1 + 0.6}] $y1 via
-}
-
 foreach {first last} {1 2 3 3 4 4} {
     set x2 [expr {max([lindex $extent($first) 0], [lindex $extent($last) 0])}]
     ring -1.5 [expr {[lindex $extent($first) 1] - 1.0}] [expr {$x2 + 1.0}] [expr {[lindex $extent($last) 2] + 1.0}] $first
 }
 
 # STRAPS
-foreach p $pins {
-    lassign $p c group net x y kind
-    set ty $trackY($c,$group,$net)
-    lappend reach($c,$group,$net) $x
-    # Short overhang at the terminal end, to clear the gate strap of a small device.
-    if {$ty > $y} {
-        set lo [expr {$y - 0.16}]
-        set hi [expr {$ty + 0.2}]
-    } else {
-        set lo [expr {$ty - 0.2}]
-        set hi [expr {$y + 0.16}]
-    }
-    switch $kind {
-        via {
-            square metal1 $x $y 0.26 0.32
-            square via1 $x $y 0.26 0.26
-            rect metal2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
-            square via2 $x $ty 0.28 0.28
-        }
-        gate {
-            square metal1 $x $y 0.32 0.26
-            square via1 $x $y 0.26 0.26
-            rect metal2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
-            square via2 $x $ty 0.28 0.28
-        }
-        top {
-            rect metal4 [expr {$x - 1.0}] $lo [expr {$x + 1.0}] $hi
-            square via3 $x $ty 0.32 0.32
-        }
-        bottom {
-            rect metal4 [expr {$x - 0.3}] $lo [expr {$x + 0.3}] $hi
-            square via3 $x $ty 0.32 0.32
-        }
-    }
-}
+straps
 
 # TRACKS AND SPINES
-set spines {}
-foreach key [array names trackY] {
-    lassign [split $key ,] c group net
-    dict lappend used $net $key
-}
-set column 0
-dict for {net keys} $used {
-    set xs {}
-    foreach key $keys {lappend xs {*}$reach($key)}
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    if {[llength $keys] > 1} {
-        set sx [expr {-$margin - $column * $pitch}]
-        incr column
-        set x1 $sx
-        set ys [lmap key $keys {set trackY($key)}]
-        rect metal2 [expr {$sx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        foreach ty $ys {square via2 $sx $ty 0.28 0.28}
-    }
-    foreach key $keys {
-        set ty $trackY($key)
-        set tx1 [tcl::mathfunc::min {*}[concat $reach($key) $x1]]
-        if {[llength $keys] == 1} {set tx1 $x1}
-        rect metal3 [expr {$tx1 - 0.3}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}] [expr {$ty + 0.2}]
-    }
-    set labelY($net) [list [expr {$x1 - 0.22}] $trackY([lindex $keys 0])]
-}
+spines
 
 # LABELS
 set ports {VINP VINN DACP DACN X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB VDD VSS}
 set probes {SP SN D1P D1N TAIL CMS CMO CMT}
-foreach net [concat $ports $probes] {
-    lassign $labelY($net) lx ly
-    box values [q $lx]um [q $ly]um [q $lx]um [q $ly]um
-    label $net c metal3
-    if {$net in $ports} {port make}
-}
+labels $ports $probes
 
 select top cell
 writeall force
