@@ -32,11 +32,11 @@ lock:
 clean:
 	rm -rf build
 
-# First integrator drawn by a Magic script, and its picture for the docs
+# The integrators drawn by Magic scripts, and the first one's picture for the docs
 .PHONY: layout png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := integ1
+LAYOUT_CELLS := integ1 integ2
 
 layout:
 	rm -rf build/layout

@@ -229,3 +229,65 @@ VSS alone, MIM devices excluded.
 The totals of X1P, X1N, SP, SN and the group nodes are mostly the MIM overlap term. Between the two
 sides, X1P to X1N is 91 fF and SP to SN 98 fF. An open group still couples its bottom plate to the
 output across from it (43 fF from BP3 to X1N), which adds under a tenth of a unit to C1.
+
+Second integrator
+-----------------
+
+The second integrator (``integ2``) is drawn by ``layout/integ2.tcl`` in the same way: one row of
+resistors, MIM units and group switches, then channels and rows of transistors. The procedures that
+draw a device, a ring, a strap or a track at the place that the script gives are shared in
+``layout/devices.tcl``; each script keeps its own lists of devices and nets and where they go. The
+script writes its generated cells to ``build/layout/integ2/`` and ``build/layout/integ2.gds``. The
+block is about 532 x 443 um (235,743 um2): the 211 um stripes of the 100 k segments set the height
+of row 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - arrangement
+   * - XMIP1, XMIP2, XMIN1, XMIN2
+     - common centroid, ABBA in row 1, one 16 um finger each, a shorted dummy at each end
+   * - XRIP, XRIN, XRDN, XRDP (20 segments of 100 k)
+     - one array of 22 stripes: IP IN DN DP IP IN DN DP DN IN, then DP IP DP DN IN IP DP IP IN DN,
+       so P and N alternate and both sides have their centroid at the middle; IP and IN, and DN and
+       DP, have equal centroids, a tenth of a stripe either side of the middle. The end stripes are
+       dummies tied to VSS.
+   * - XRXP, XRXN (10 segments of 50 k)
+     - a second array of 12 stripes beside the first, P N N P P N N P P N, dummies at the ends
+   * - C2, 30 units of 11.29 um a side
+     - as C1: twelve columns of five, P N N P P N N P P N N P, point-symmetric, a dummy column at each
+       end
+   * - XCCP, XCCN
+     - one 22.3 um unit a side, top plate on ZP and ZN as in the schematic
+   * - rows 2 and 3
+     - the other NMOS devices, then the PMOS devices, each row in a p+ tap ring
+
+ICLP and ICLN are ports, labelled on their tracks with the other ports. Row 1 and the C2 top plates
+take them; the clamp drives them from outside the block.
+
+``signoff run signoff/integ2.toml`` gives DRC clean in both decks and LVS matched (187 devices, 19
+ports). Its row measures k Ts from the slope of x2 after reset with 0.1 V differential held on X1,
+with the comparator and the clamp as the load (``benches/integ2.sp``, code 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - k Ts, schematic
+     - k Ts, extracted
+   * - tt
+     - 1.003
+     - 0.938
+   * - ss_cold
+     - 0.812
+     - 0.765
+   * - ff_hot
+     - 1.280
+     - none: the OTA stays at its low state under reset
+
+The tune bench's AC deck gives 1.0026 at tt on the schematic and 0.9375 with this layout. The
+extracted C2 is about 5 % above the drawn one: Magic adds 194 fF of metal4 to metal3 overlap under
+the 15 fixed units a side (ICLP to X2N, ICLN to X2P) and 81 fF under groups 1 and 2, and the adjacent
+tracks of the group nodes couple each open group to the closed ones. The row stays open in
+``signoff/pending``.
