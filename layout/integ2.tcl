@@ -52,22 +52,25 @@ set nulling {X2P ZP  X2N ZN}
 # differ by one unit, and group 0 sits beside the middle on both sides. A column of shorted dummies,
 # tied to VSS, closes each end.
 # Column: unit side, top plate, then runs from the bottom: bottom plate, units, strap direction.
-set array {
-    11.29 VSS {VSS 5 down}
-    11.29 ICLP {BP3 4 down BP1 1 up}
-    11.29 ICLN {BN3 4 down BN1 1 up}
-    11.29 ICLN {BN2 2 down X2P 3 up}
-    11.29 ICLP {BP2 2 down X2N 3 up}
-    11.29 ICLP {X2N 5 down}
-    11.29 ICLN {X2P 5 down}
-    11.29 ICLN {X2P 4 down BN0 1 up}
-    11.29 ICLP {X2N 4 down BP0 1 up}
-    11.29 ICLP {X2N 3 down BP2 2 up}
-    11.29 ICLN {X2P 3 down BN2 2 up}
-    11.29 ICLN {BN1 1 down BN3 4 up}
-    11.29 ICLP {BP1 1 down BP3 4 up}
-    11.29 VSS {VSS 5 down}
-}
+# The unit is the schematic's, smaller than the drawn C2 alone would need: the tracks under the top
+# plates add about 7 % in the layout.
+set unit 10.92
+set array [subst {
+    $unit VSS {VSS 5 down}
+    $unit ICLP {BP3 4 down BP1 1 up}
+    $unit ICLN {BN3 4 down BN1 1 up}
+    $unit ICLN {BN2 2 down X2P 3 up}
+    $unit ICLP {BP2 2 down X2N 3 up}
+    $unit ICLP {X2N 5 down}
+    $unit ICLN {X2P 5 down}
+    $unit ICLN {X2P 4 down BN0 1 up}
+    $unit ICLP {X2N 4 down BP0 1 up}
+    $unit ICLP {X2N 3 down BP2 2 up}
+    $unit ICLN {X2P 3 down BN2 2 up}
+    $unit ICLN {BN1 1 down BN3 4 up}
+    $unit ICLP {BP1 1 down BP3 4 up}
+    $unit VSS {VSS 5 down}
+}]
 
 # Group switches beside the array, in the same format as the rows below. Each group's transmission
 # gate joins its bottom plate to the output across from its summing node.
@@ -114,6 +117,10 @@ set mosrows {
         XMCS nfet_01v8 4 1 1 CMO CMS CMT VSS
         XMCR nfet_01v8 4 1 1 CMX CMR CMT VSS
         XMCN nfet_01v8 4 1 1 CMN CMN VSS VSS
+        XMUD nfet_01v8 1 1 1 SU CMS VSS VSS
+        XMUP nfet_01v8 1 0.5 1 D1P SU VSS VSS
+        XMUN nfet_01v8 1 0.5 1 D1N SU VSS VSS
+        XMDU nfet_01v8 0.42 0.15 1 SU PD VSS VSS
         XMNB nfet_01v8 4 1 2 IB IB VSS VSS
         XMNPB nfet_01v8 4 1 2 PB IB VSS VSS
         XMNPL nfet_01v8 4 1 2 PL IB VSS VSS
@@ -152,6 +159,7 @@ set mosrows {
         XMCO pfet_01v8 4 1 1 CMO CMO VDD VDD
         XMCX pfet_01v8 4 1 1 CMX CMX VDD VDD
         XMCM pfet_01v8 4 1 1 CMN CMX VDD VDD
+        XMUS pfet_01v8 0.42 1 1 SU PB VDD VDD
         XMSPP pfet_01v8 2 0.15 1 ICLP RSTEB X2N VDD
         XMSNP pfet_01v8 2 0.15 1 ICLN RSTEB X2P VDD
         XMIRP pfet_01v8_hvt 0.42 1 1 RSTB RST VDD VDD
@@ -265,7 +273,7 @@ spines
 # LABELS
 # ICLP and ICLN are ports: the clamp drives the summing nodes.
 set ports {VINP VINN X1P X1N DACP DACN ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB VDD VSS}
-set probes {D1P D1N TAIL CMS CMO CMT}
+set probes {D1P D1N TAIL CMS CMO CMT SU}
 labels $ports $probes
 
 select top cell
