@@ -118,8 +118,9 @@ set mosrows {
         XMCR nfet_01v8 4 1 1 CMX CMR CMT VSS
         XMCN nfet_01v8 4 1 1 CMN CMN VSS VSS
         XMUD nfet_01v8 1 1 1 SU CMS VSS VSS
-        XMUP nfet_01v8 1 0.5 1 D1P SU VSS VSS
-        XMUN nfet_01v8 1 0.5 1 D1N SU VSS VSS
+        XMUR nfet_01v8 0.5 1 1 SU SU VSS VSS
+        XMUP nfet_01v8 10 1 1 D1P SU VSS VSS
+        XMUN nfet_01v8 10 1 1 D1N SU VSS VSS
         XMDU nfet_01v8 0.42 0.15 1 SU PD VSS VSS
         XMNB nfet_01v8 4 1 2 IB IB VSS VSS
         XMNPB nfet_01v8 4 1 2 PB IB VSS VSS

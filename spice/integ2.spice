@@ -149,13 +149,16 @@ XMCM CMN CMX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XMCN CMN CMN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the CMFB tail share
 
 * START-UP GUARD
-* With the outputs near VSS under reset, the summing nodes follow them and the input pair is off, so
-* the CMFB, which acts only through the tail, cannot pull D1 down. The guard pulls D1 down whenever
-* CMS falls below a threshold, and is off with CMS near vcm.
-XMUD SU CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, holds SU near VSS against XMUS at CMS = 0.9 V, ss_cold included
+* Under reset the summing nodes follow the outputs, so with both outputs near VSS the input pair is
+* off and the CMFB, acting only through the tail, cannot pull D1 down. Below a threshold on CMS, XMUD
+* lets about 1 uA into XMUR, whose mirrors pull D1 down with about twice the load current.
+* Mirrors, not switches: a switched pull-down drove the outputs to VDD, and out of reset the summing
+* nodes followed them through C2 into a relaxation cycle.
+XMUD SU CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, takes all of XMUS at CMS = 0.9 V, ss_cold included
 XMUS SU PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA from the output-load mirror
-XMUP D1P SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks well over the 10 uA load, long for low leakage
-XMUN D1N SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks well over the 10 uA load, long for low leakage
+XMUR SU SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode, 1:20 into the pull-downs
+XMUP D1P SU VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 20 uA against the 10 uA load
+XMUN D1N SU VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 20 uA against the 10 uA load
 
 * RESET SWITCH GATING
 * Long hvt logic keeps the power-down leakage down at ff_hot.
