@@ -242,6 +242,93 @@ The totals of X1P, X1N, SP, SN and the group nodes are mostly the MIM overlap te
 sides, X1P to X1N is 91 fF and SP to SN 98 fF. An open group still couples its bottom plate to the
 output across from it (43 fF from BP3 to X1N), which adds under a tenth of a unit to C1.
 
+Second integrator
+-----------------
+
+The second integrator (``integ2``) is drawn by ``layout/integ2.tcl`` in the same way as the first:
+a row of resistors, MIM units and group switches, then channels and rows of transistors. It is about
+532 x 449 um (238,650 um2). The 211 um stripes of the 100 k segments set the height of row 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - arrangement
+   * - XMIP1, XMIP2, XMIN1, XMIN2
+     - common centroid, ABBA in row 1, one 16 um finger each, a shorted dummy at each end
+   * - XRIP, XRIN, XRDN, XRDP (20 segments of 100 k)
+     - one array of 22 stripes, IP IN DN DP IP IN DN DP DN IN, then DP IP DP DN IN IP DP IP IN DN.
+       P and N alternate and both sides have their centroid at the middle, and IP and IN, and DN and
+       DP, have equal centroids a tenth of a stripe either side of it. The end stripes are dummies
+       tied to VSS.
+   * - XRXP, XRXN (10 segments of 50 k)
+     - a second array of 12 stripes beside the first, P N N P P N N P P N, dummies at the ends
+   * - C2, 30 units of 10.92 um a side
+     - as C1, twelve columns of five, P N N P P N N P P N N P, point-symmetric, a dummy column at
+       each end
+   * - rows 2 and 3
+     - the other NMOS devices, then the PMOS devices, each row in a p+ tap ring
+
+ICLP and ICLN are ports, labelled on their tracks with the other ports, because the clamp drives
+them from outside the block. SU, the start-up guard's node, is labelled as a probe.
+
+The C2 unit is sized on the extracted k Ts. Magic adds 194 fF of metal4 to metal3 overlap under the
+15 fixed units a side and 81 fF under groups 1 and 2 (as for C1), and the tracks of the group nodes
+couple each open group to the closed ones, about 7 % of C2 in all. The unit went from 11.29 to
+10.92 um (0.262 to 0.245 pF), so the extracted k Ts sits on its design value at tt, code 6.
+
+Start-up guard
+~~~~~~~~~~~~~~
+
+The first extracted run found a false state at ff_hot. After the power-down release the outputs rise
+to the supply and then undershoot. Under reset each summing node is joined to an output, so both fell
+to about 63 mV, the NMOS pair turned off, the loads pulled D1P and D1N to VDD and the second stage
+held X2P and X2N at 60 mV. The common-mode loop acts on the tail share only and cannot help with the
+pair off. The state held until about 1.2 us after reset fell.
+
+XMUD senses CMS. While CMS is above an NMOS threshold it takes the 1 uA of XMUS and holds SU near
+VSS. Below it, SU rises and the mirror XMUR, XMUP, XMUN sinks about 22 uA from each of D1P and D1N,
+twice the load current, so the second stage lets go and the outputs rise. The mirror releases
+smoothly; switched pull-downs on SU (an earlier version) slammed the second stage off and set up a
+common-mode oscillation at ss_cold and ff_hot. During the ramp SU stays at 12 to 21 mV and each
+pull-down carries at most 47 pA (ff_hot).
+
+With the outputs shorted to VSS for 200 ns under reset, the block now recovers in 15 to 35 ns, and
+in 55 to 110 ns out of reset, at every corner; before the guard the state held through reset at
+every corner. These runs were made on a copy of the bench with 50 ohm switches added, not committed.
+
+Results
+~~~~~~~
+
+``signoff run signoff/integ2.toml`` on commit 0ad96eb gave SIGNOFF PASS: DRC clean in both decks, LVS
+matched (193 devices, 19 ports). The row measures k Ts from the slope of x2 after reset, with 0.1 V
+differential held on X1 and the comparator and the clamp as the load (``benches/integ2.sp``, code 6).
+The bench prints k Ts only when the output common mode lies within 0.2 V of vcm just before the
+release and the two halves of the ramp agree within 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - k Ts, extracted
+     - k Ts, schematic
+     - output common mode before release, extracted (mV)
+   * - tt
+     - 1.000
+     - 1.070
+     - -21.7
+   * - ss_cold
+     - 0.815
+     - 0.866
+     - -13.2
+   * - ff_hot
+     - 1.266
+     - 1.367
+     - -30.8
+
+The schematic figures come from ``signoff sim signoff/integ2.toml integ2 --corner tt,ss_cold,ff_hot
+--schematic`` on the same commit. The tune bench's AC deck agrees at tt: 0.9995 with this layout.
+
 DAC
 ---
 
