@@ -36,7 +36,7 @@ clean:
 .PHONY: layout png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := integ1
+LAYOUT_CELLS := integ1 comp
 
 layout:
 	rm -rf build/layout
