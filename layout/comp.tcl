@@ -35,16 +35,17 @@ set resistors {
     RDUM2 36.246 1 55 0 VSS VSS
 }
 
-# Rows 1 to 3: the StrongARM, mirrored about the middle of the divider. Name, device, finger
-# width, length, fingers, diffusion stripes from the left, gates from the left, body. The input
-# pair is one device of four fingers, XM2 XM1 XM1 XM2 on a shared tail, with a dummy at each end.
-# The tail XM0 is drawn as two single fingers: at this length the generator would put the gate
-# contacts of two fingers on opposite sides.
-# Gates are strapped down to the channel below the row and the rest up to the one above.
+# Rows 1 to 3: the StrongARM, mirrored about the middle of the divider; the devices right of the
+# middle are drawn mirrored too. Name, device, finger width, length, fingers, diffusion stripes
+# from the left, gates from the left, body. Gates are strapped down to the channel below the row
+# and the rest up to the one above.
+# The input pair is one diffusion of eight 1 um fingers, XM1 XM2 XM2 XM1 in pairs around a drain,
+# so DA and DB get equal drain area. A dummy closes each end. The tail XM0 is two single fingers:
+# at this length the generator would put the gate contacts of two fingers on opposite sides.
 set mosrows {
     {
         DUMMY1 nfet_01v8 2 0.5 1 {VSS VSS} {VSS} VSS
-        XM12 nfet_01v8 2 0.5 4 {DB TAIL DA TAIL DB} {GN GP GP GN} VSS
+        XM12 nfet_01v8 1 0.5 8 {TAIL DA TAIL DB TAIL DB TAIL DA TAIL} {GP GP GN GN GN GN GP GP} VSS
         DUMMY2 nfet_01v8 2 0.5 1 {VSS VSS} {VSS} VSS
     } {
         XM3 nfet_01v8 2 0.15 1 {DA OA} {OB} VSS
@@ -60,26 +61,25 @@ set mosrows {
         XM10 pfet_01v8 1 0.15 1 {DB VDD} {CKSA} VDD
     }
 }
-set ways {down down down}
-
-# Row 4: the kit's cells in one row, every pin strapped down. X5 and X6 meet on the middle, so
-# OA and OB see equal wiring. Name, cell, nets in the order of the pin list below.
+# Row 4: the kit's cells in one row, every pin strapped down. The buffers and the SR latch are
+# mirrored about the middle, X5 and X8 flipped, so OA and OB see equal wiring. Name, cell,
+# flipped, nets in the order of the pin list below.
 set logic {
-    TAPL tapvpwrvgnd_1 {}
-    X1 inv_1 {PD PDB}
-    X2 nand2_1 {CLK PDB CKN}
-    X3 inv_4 {CKN CKSA}
-    X4 nor2_1 {CLK PD CKFF}
-    X7 nand2_1 {SA QB Q}
-    X5 buf_1 {OA SA}
-    X6 buf_1 {OB SB}
-    X8 nand2_1 {SB Q QB}
-    TAPM tapvpwrvgnd_1 {}
-    X9 dfxtp_1 {CKFF Q QR}
-    X10 inv_1 {QR QRN}
-    X11 inv_2 {QRN BS}
-    X12 inv_2 {QR BSB}
-    TAPR tapvpwrvgnd_1 {}
+    TAPL tapvpwrvgnd_1 0 {}
+    X1 inv_1 0 {PD PDB}
+    X2 nand2_1 0 {CLK PDB CKN}
+    X3 inv_4 0 {CKN CKSA}
+    X4 nor2_1 0 {CLK PD CKFF}
+    X7 nand2_1 0 {SA QB Q}
+    X5 buf_1 1 {OA SA}
+    X6 buf_1 0 {OB SB}
+    X8 nand2_1 1 {SB Q QB}
+    TAPM tapvpwrvgnd_1 0 {}
+    X9 dfxtp_1 0 {CKFF Q QR}
+    X10 inv_1 0 {QR QRN}
+    X11 inv_2 0 {QRN BS}
+    X12 inv_2 0 {QR BSB}
+    TAPR tapvpwrvgnd_1 0 {}
 }
 
 # Contact points of the kit cells' pins in um of the cell. Each lies on the pin's own li1 and
@@ -150,34 +150,46 @@ foreach {name length count centre mirror top bottom} $resistors {
 }
 need 0 VSS above
 set row 1
-foreach devices $mosrows way $ways {
-    set gatechannel [expr {$way eq "up" ? $row + 1 : $row}]
-    set restchannel [expr {$way eq "up" ? $row : $row + 1}]
+foreach devices $mosrows {
     foreach {name type w l nf stripes gates body} $devices {
-        foreach net $gates {need $gatechannel $net [expr {$gatechannel > $row ? "below" : "above"}]}
-        foreach net [concat $stripes $body] {need $restchannel $net [expr {$restchannel > $row ? "below" : "above"}]}
+        foreach net $gates {need $row $net above}
+        foreach net [concat $stripes $body] {need [expr {$row + 1}] $net below}
     }
     incr row
 }
 need 1 VSS above
-foreach {name cell nets} $logic {
+foreach {name cell flipped nets} $logic {
     foreach net $nets {need 4 $net above}
 }
 need 4 VSS above
 need 4 VDD above
 
-# Tracks reached only from below lie lowest and those reached only from above highest, so that
-# straps of different nets from opposite sides cannot overlap there.
+# Track order from the bottom where it matters, the rest above in name order. A strap must not
+# pass a track of another net that a strap from the other side reaches at the same place, which
+# the clearance check below enforces.
+# The pair and latch nodes lie in adjacent pairs between static tracks. A moving net beside such
+# a pair gets a second, unstrapped track (NET+) the same distance away on the other side, so that
+# both nodes of the pair couple to it alike; VSS+ is a shield.
+set orders {
+    1 {DN DP GP GN VSS}
+    2 {TAIL VSS DA DB VSS+ TAIL+ VSS+ CKSA+ VSS+ OA OB VSS+ CKSA}
+    3 {TAIL VSS DA DB VSS+ TAIL+ VSS+ CKSA+ VSS+ OA OB VSS+ CKSA}
+    4 {VSS+ DA DB VSS+ OA OB VDD VSS+}
+}
 set channels 5
 for {set c 0} {$c < $channels} {incr c} {
     set order {}
+    set copies 0
+    if {[dict exists $orders $c]} {
+        foreach net [dict get $orders $c] {
+            lappend order [expr {[string match *+ $net] ? "$net[incr copies]" : $net}]
+        }
+    }
     foreach key [lsort [array names needs $c,*]] {
         set net [lindex [split $key ,] 1]
-        set sides [lsort -unique $needs($key)]
-        set class [expr {$sides eq "below" ? 0 : ($sides eq "above" ? 2 : 1)}]
-        lappend order [list $class $net]
+        if {$net ni $order} {lappend order $net}
     }
-    set tracks($c) [lmap item [lsort -index 0 -integer $order] {lindex $item 1}]
+    set tracks($c) $order
 }
 
 proc channel {c y} {
@@ -228,30 +240,24 @@ set xcentre [expr {27.5 * $stripe}]
 set array [list [expr {-0.345}] [expr {$ycentre - $half}] [expr {55 * $stripe + 0.345}] [expr {$ycentre + $half}]]
 
 # ROWS 1 TO 3
-# Places a transistor with the lower edge of its fixed box at y and its middle at x, and pins its
-# gates and stripes as the row's way says.
-proc mos {name cell x y stripes gates body row way} {
+# Places a transistor with the lower edge of its fixed box at y and its middle at x, mirrored if
+# asked, and pins its gates to the channel below and the rest to the one above.
+proc mos {name cell x y stripes gates body row mirror} {
     shapes $cell FIXED_BBOX
     lassign $::fixed fx1 fy1 fx2 fy2
+    if {$mirror} {lassign [list [expr {-$fx2}] [expr {-$fx1}]] fx1 fx2}
     set oy [expr {$y - $fy1}]
-    put $cell $name $x $oy
-    set contacts {}
-    foreach r [shapes $cell viali] {
-        lassign [center $r] cx cy
-        if {abs($cx - $fx1) < 0.2} continue
-        lappend contacts [list $cx $cy $r]
-    }
+    put $cell $name $x $oy $mirror
     set gatepads {}
     set stripepads {}
-    foreach c $contacts {
-        lassign [lindex $c 2] - y1 - y2
-        if {$y2 - $y1 < 0.2} {lappend gatepads [lindex $c 2]} else {lappend stripepads $c}
+    foreach r [shapes $cell viali] {
+        lassign $r x1 y1 x2 y2
+        if {$mirror} {set r [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]}
+        lassign [center $r] cx cy
+        if {abs($cx - $fx1) < 0.2 || abs($cx - $fx2) < 0.2} continue
+        if {$y2 - $y1 < 0.2} {lappend gatepads $r} else {lappend stripepads [list $cx $cy]}
     }
     set gatepads [lsort -real -index 0 $gatepads]
-    set gatechannel [expr {$way eq "up" ? $row + 1 : $row}]
-    set restchannel [expr {$way eq "up" ? $row : $row + 1}]
-    set gateside [expr {$way eq "up" ? "below" : "above"}]
-    set restside [expr {$way eq "up" ? "above" : "below"}]
 
     # Gates of one net joined on metal1 and strapped once, others strapped one by one.
     if {[llength [lsort -unique $gates]] == 1} {
@@ -261,31 +267,30 @@ proc mos {name cell x y stripes gates body row way} {
         if {[llength $gatepads] > 1} {
             rect metal1 [expr {$x + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$x + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
         }
-        pin $gatechannel [lindex $gates 0] [expr {$x + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate $gateside
+        pin $row [lindex $gates 0] [expr {$x + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate above
     } else {
         foreach r $gatepads net $gates {
             lassign [center $r] cx cy
-            pin $gatechannel $net [expr {$x + $cx}] [expr {$oy + $cy}] gate $gateside
+            pin $row $net [expr {$x + $cx}] [expr {$oy + $cy}] gate above
         }
     }
 
     foreach s [lsort -real -index 0 $stripepads] net $stripes {
-        pin $restchannel $net [expr {$x + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via $restside
+        pin [expr {$row + 1}] $net [expr {$x + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via below
     }
-    set by [expr {$way eq "up" ? $oy + $fy1 + 0.6 : $oy + $fy2 - 0.6}]
-    pin $restchannel $body [expr {$x + $fx1}] $by via $restside
-    list [expr {$x + $fx1}] [expr {$oy + $fy2}] [expr {$x + $fx2}]
+    set ring [expr {$mirror ? $fx2 : $fx1}]
+    pin [expr {$row + 1}] $body [expr {$x + $ring}] [expr {$oy + $fy2 - 0.6}] via below
+    expr {$oy + $fy2}
 }
 
 set row 1
 set ybase [expr {$ycentre + $half + $margin}]
-foreach devices $mosrows way $ways {
+foreach devices $mosrows {
     set y [channel $row $ybase]
     set width [expr {-$gap}]
     set placed {}
     foreach {name type w l nf stripes gates body} $devices {
-        set contacts [expr {$way eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]
-        set cell [make $name $type [concat [list w $w l $l nf $nf viagl 100] $contacts]]
+        set cell [make $name $type [list w $w l $l nf $nf topc 0 botc 1 viagl 100]]
         shapes $cell FIXED_BBOX
         set size [expr {[lindex $::fixed 2] - [lindex $::fixed 0]}]
         set width [expr {$width + $size + $gap}]
@@ -295,7 +300,8 @@ foreach devices $mosrows way $ways {
     set ytop $y
     foreach item $placed {
         lassign $item name cell size stripes gates body
-        lassign [mos $name $cell [expr {$x + $size / 2.0}] $y $stripes $gates $body $row $way] - top -
+        set middle [expr {$x + $size / 2.0}]
+        set top [mos $name $cell $middle $y $stripes $gates $body $row [expr {$middle > $xcentre + 0.01}]]
         set ytop [expr {max($ytop, $top)}]
         set x [expr {$x + $size + $gap}]
     }
@@ -307,24 +313,25 @@ foreach devices $mosrows way $ways {
 # ROW 4
 set y [channel 4 $ybase]
 set widths {}
-foreach {name cell nets} $logic {
+foreach {name cell flipped nets} $logic {
     set file [open $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__$cell.mag]
     regexp {FIXED_BBOX 0 0 (\d+) } [read $file] -> size
     close $file
     lappend widths [expr {$size * 0.005}]
 }
 set split 0
-foreach {name cell nets} $logic size $widths {
+foreach {name cell flipped nets} $logic size $widths {
     if {$name eq "X6"} break
     set split [expr {$split + $size}]
 }
 set x [expr {$xcentre - $split}]
 set logicleft $x
-foreach {name cell nets} $logic size $widths {
-    put sky130_fd_sc_hd__$cell $name $x $y
+foreach {name cell flipped nets} $logic size $widths {
+    put sky130_fd_sc_hd__$cell $name $x $y $flipped
     set places [dict get $kitpins $cell]
     foreach {port point} $places net $nets {
         lassign $point px py
+        set px [expr {$flipped ? $size - $px : $px}]
         pin 4 $net [expr {$x + $px}] [expr {$y + $py}] li above
     }
     # Rails are strapped at the taps, VPWR at the left and the middle, VGND at the right.
@@ -421,33 +428,34 @@ foreach p $pins {
 }
 
 # TRACKS AND SPINES
-# A net with tracks in several channels joins them on a metal2 spine beside the rows it crosses.
-# The latch and input pair nodes get mirrored spines, the A side left and the B side right, so
-# that both sides carry the same wiring.
-set mirrored {DA DB OA OB}
+# A net with tracks in several channels joins them on metal2 spines beside the rows it crosses.
+# The pair and latch nodes get one spine each, A left and B right at mirrored places; every other
+# such net gets one on either side, so that it passes both halves alike.
+set pairs {DA DB OA OB}
 foreach key [array names trackY] {
-    lassign [split $key ,] c net
-    dict lappend used $net $key
+    lassign [split $key ,] c entry
+    dict lappend used [lindex [split $entry +] 0] $key
 }
 set spines {}
-set order [concat $mirrored [lsort [lmap net [dict keys $used] {if {$net in $mirrored} continue; set net}]]]
-foreach net $order {
+foreach net [concat $pairs [lsort [lmap net [dict keys $used] {if {$net in $pairs} continue; set net}]]] {
     set keys [lsort [dict get $used $net]]
-    if {[llength $keys] > 1} {
-        set first [lindex [split [lindex $keys 0] ,] 0]
-        set last [lindex [split [lindex $keys end] ,] 0]
-        set all {}
-        for {set c $first} {$c <= $last} {incr c} {
-            foreach key [array names reach $c,*] {lappend all {*}$reach($key)}
+    set reached [lsort -unique -integer [lmap key $keys {lindex [split $key ,] 0}]]
+    if {[llength $reached] < 2} continue
+    set radius 0
+    foreach p $pins {
+        lassign $p c - x
+        if {$c >= [lindex $reached 0] && $c <= [lindex $reached end]} {
+            set radius [expr {max($radius, abs($x - $xcentre))}]
         }
-        set radius [tcl::mathfunc::max {*}[lmap v $all {expr {abs($v - $xcentre)}}]]
-        set side [expr {$net in {DB OB} ? -1 : 1}]
-        set ys [lmap key $keys {set trackY($key)}]
-        set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    set ys [lmap key $keys {set trackY($key)}]
+    set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set sides [expr {$net in $pairs ? ($net in {DB OB} ? 1 : -1) : {-1 1}}]
+    foreach side $sides {
         set offset [expr {$radius + $margin}]
         while 1 {
-            set sx [expr {$xcentre - $side * $offset}]
+            set sx [expr {$xcentre + $side * $offset}]
             set clear 1
             foreach s $spines {
                 lassign $s ox olo ohi
@@ -458,22 +466,50 @@ foreach net $order {
         }
         lappend spines [list $sx $ylo $yhi]
         rect metal2 [expr {$sx - 0.15}] $ylo [expr {$sx + 0.15}] $yhi
-        foreach ty $ys {square via2 $sx $ty 0.28 0.28}
-        foreach key $keys {lappend reach($key) $sx}
+        foreach key $keys {
+            square via2 $sx $trackY($key) 0.28 0.28
+            lappend reach($key) $sx
+        }
     }
-    foreach key $keys {
-        set ty $trackY($key)
-        rect metal3 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.3}] [expr {$ty - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}] [expr {$ty + 0.2}]
+}
+
+# Static tracks run the whole width of their channel, and copies from spine to spine. The tracks
+# of a pair are widened to mirror each other.
+foreach key [array names trackY] {
+    lassign [split $key ,] c entry
+    set net [lindex [split $entry +] 0]
+    if {$net in {VSS VDD}} {
+        set xs {}
+        foreach other [array names reach $c,*] {lappend xs {*}$reach($other)}
+        foreach s $spines {
+            lassign $s sx lo hi
+            if {$lo <= $trackY($key) && $trackY($key) <= $hi} {lappend xs $sx}
+        }
+        set reach($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set labelY($net) [list [expr {[tcl::mathfunc::min {*}$reach([lindex $keys 0])] - 0.22}] $trackY([lindex $keys 0])]
+}
+foreach {a b} $pairs {
+    for {set c 0} {$c < $channels} {incr c} {
+        if {![info exists reach($c,$a)] || ![info exists reach($c,$b)]} continue
+        set mirrorA [lmap v $reach($c,$a) {expr {2 * $xcentre - $v}}]
+        set mirrorB [lmap v $reach($c,$b) {expr {2 * $xcentre - $v}}]
+        lappend reach($c,$a) {*}$mirrorB
+        lappend reach($c,$b) {*}$mirrorA
+    }
+}
+foreach key [array names trackY] {
+    set ty $trackY($key)
+    rect metal3 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.3}] [expr {$ty - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}] [expr {$ty + 0.2}]
 }
 
 # LABELS
 set ports {INP INN DP DN CLK PD BS BSB VDD VSS}
 set probes {Q GP GN}
 foreach net [concat $ports $probes] {
-    lassign $labelY($net) lx ly
+    set key [lindex [lsort [array names trackY *,$net]] 0]
+    set lx [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.22}]
+    set ly $trackY($key)
     box values [q $lx]um [q $ly]um [q $lx]um [q $ly]um
     label $net c metal3
     if {$net in $ports} {port make}
