@@ -169,10 +169,11 @@ need 4 VDD above
 # the clearance check below enforces.
 # The pair and latch nodes lie in adjacent pairs between static tracks. A moving net beside such
 # a pair gets a second, unstrapped track (NET+) the same distance away on the other side, so that
-# both nodes of the pair couple to it alike; VSS+ is a shield.
+# both nodes of the pair couple to it alike; VSS+ is a shield. DA and DB swap places in channel 2,
+# where the pair has two straps each, so that their straps add up to the same length.
 set orders {
     1 {DN DP GP GN VSS}
-    2 {TAIL VSS DA DB VSS+ TAIL+ VSS+ CKSA+ VSS+ OA OB VSS+ CKSA}
+    2 {TAIL VSS DB DA VSS+ TAIL+ VSS+ CKSA+ VSS+ OA OB VSS+ CKSA}
     3 {TAIL VSS DA DB VSS+ TAIL+ VSS+ CKSA+ VSS+ OA OB VSS+ CKSA}
     4 {VSS+ DA DB VSS+ OA OB VDD VSS+}
 }
@@ -429,8 +430,8 @@ foreach p $pins {
 
 # TRACKS AND SPINES
 # A net with tracks in several channels joins them on metal2 spines beside the rows it crosses.
-# The pair and latch nodes get one spine each, A left and B right at mirrored places; every other
-# such net gets one on either side, so that it passes both halves alike.
+# The pair and latch nodes get one spine each, A left and B right at mirrored places and of equal
+# length; every other such net gets one on either side, so that it passes both halves alike.
 set pairs {DA DB OA OB}
 foreach key [array names trackY] {
     lassign [split $key ,] c entry
@@ -449,6 +450,10 @@ foreach net [concat $pairs [lsort [lmap net [dict keys $used] {if {$net in $pair
         }
     }
     set ys [lmap key $keys {set trackY($key)}]
+    if {$net in $pairs} {
+        set mate [lindex $pairs [expr {[lsearch $pairs $net] ^ 1}]]
+        lappend ys {*}[lmap key [dict get $used $mate] {set trackY($key)}]
+    }
     set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     set sides [expr {$net in $pairs ? ($net in {DB OB} ? 1 : -1) : {-1 1}}]
