@@ -20,9 +20,9 @@ set strap 0.3                       ;# metal2 strap width, as wide as a via2 lan
 
 # PLAN
 # Row 0: the summing divider, one row of equal stripes. Each 444 k leg is two snakes of 13 stripes
-# in series, and the halves are placed A B b a B A, so both 444 k legs have their centroid at the
-# middle of the row and the two 18 k stripes sit on either side of it. A single stripe tied to VSS
-# closes each end. The last snake is mirrored to bring both gate ends near the middle.
+# in series, placed in the order XR2 XR4 XR1 XR3 XR4 XR2, so both 444 k legs have their centroid
+# at the middle of the row and the two 18 k stripes sit on either side of it. A single stripe tied
+# to VSS closes each end. The last snake is mirrored to bring both gate ends near the middle.
 # Name, stripe length, stripes, centre stripe, mirrored, top net, bottom net.
 set resistors {
     RDUM1 36.246 1 0 0 VSS VSS
@@ -134,35 +134,34 @@ proc extent {cell layers} {
 }
 
 # TRACKS
-# A pin is a terminal strapped on metal2 to its net's metal3 track in a channel; side says whether
-# the pin lies below or above the channel. Channel c runs below row c.
-proc pin {channel net x y kind side} {
-    lappend ::pins [list $channel $net $x $y $kind $side]
+# A pin is a terminal strapped on metal2 to its net's metal3 track in a channel, below row c.
+proc pin {channel net x y kind} {
+    lappend ::pins [list $channel $net $x $y $kind]
 }
 
-proc need {channel net side} {
-    lappend ::needs($channel,$net) $side
+proc need {channel net} {
+    set ::needs($channel,$net) 1
 }
 
 foreach {name length count centre mirror top bottom} $resistors {
-    need 1 $top below
-    need 0 $bottom above
+    need 1 $top
+    need 0 $bottom
 }
-need 0 VSS above
+need 0 VSS
 set row 1
 foreach devices $mosrows {
     foreach {name type w l nf stripes gates body} $devices {
-        foreach net $gates {need $row $net above}
-        foreach net [concat $stripes $body] {need [expr {$row + 1}] $net below}
+        foreach net $gates {need $row $net}
+        foreach net [concat $stripes $body] {need [expr {$row + 1}] $net}
     }
     incr row
 }
-need 1 VSS above
+need 1 VSS
 foreach {name cell flipped nets} $logic {
-    foreach net $nets {need 4 $net above}
+    foreach net $nets {need 4 $net}
 }
-need 4 VSS above
-need 4 VDD above
+need 4 VSS
+need 4 VDD
 
 # Track order from the bottom where it matters, the rest above in name order. A strap must not
 # pass a track of another net that a strap from the other side reaches at the same place, which
@@ -234,11 +233,11 @@ foreach {name length count centre mirror top bottom} $resistors cell $cells {
             square metal1 $px $py 0.37 1.2
             square mcon $px $py 0.25 1.0
         }
-        if {$cy > 0} {pin 1 $top $px $py via below} else {pin 0 $bottom $px $py via above}
+        if {$cy > 0} {pin 1 $top $px $py via} else {pin 0 $bottom $px $py via}
     }
 }
 set xcentre [expr {27.5 * $stripe}]
-set array [list [expr {-0.345}] [expr {$ycentre - $half}] [expr {55 * $stripe + 0.345}] [expr {$ycentre + $half}]]
+set array [list -0.345 [expr {$ycentre - $half}] [expr {55 * $stripe + 0.345}] [expr {$ycentre + $half}]]
 
 # ROWS 1 TO 3
 # Places a transistor with the lower edge of its fixed box at y and its middle at x, mirrored if
@@ -268,19 +267,19 @@ proc mos {name cell x y stripes gates body row mirror} {
         if {[llength $gatepads] > 1} {
             rect metal1 [expr {$x + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$x + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
         }
-        pin $row [lindex $gates 0] [expr {$x + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate above
+        pin $row [lindex $gates 0] [expr {$x + ($gx1 + $gx2) / 2.0}] [expr {$oy + ($gy1 + $gy2) / 2.0}] gate
     } else {
         foreach r $gatepads net $gates {
             lassign [center $r] cx cy
-            pin $row $net [expr {$x + $cx}] [expr {$oy + $cy}] gate above
+            pin $row $net [expr {$x + $cx}] [expr {$oy + $cy}] gate
         }
     }
 
     foreach s [lsort -real -index 0 $stripepads] net $stripes {
-        pin [expr {$row + 1}] $net [expr {$x + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via below
+        pin [expr {$row + 1}] $net [expr {$x + [lindex $s 0]}] [expr {$oy + [lindex $s 1]}] via
     }
     set ring [expr {$mirror ? $fx2 : $fx1}]
-    pin [expr {$row + 1}] $body [expr {$x + $ring}] [expr {$oy + $fy2 - 0.6}] via below
+    pin [expr {$row + 1}] $body [expr {$x + $ring}] [expr {$oy + $fy2 - 0.6}] via
     expr {$oy + $fy2}
 }
 
@@ -333,11 +332,11 @@ foreach {name cell flipped nets} $logic size $widths {
     foreach {port point} $places net $nets {
         lassign $point px py
         set px [expr {$flipped ? $size - $px : $px}]
-        pin 4 $net [expr {$x + $px}] [expr {$y + $py}] li above
+        pin 4 $net [expr {$x + $px}] [expr {$y + $py}] li
     }
     # Rails are strapped at the taps, VPWR at the left and the middle, VGND at the right.
-    if {$name in {TAPL TAPM}} {pin 4 VDD [expr {$x + 0.23}] [expr {$y + 2.72}] via above}
-    if {$name eq "TAPR"} {pin 4 VSS [expr {$x + 0.23}] $y via above}
+    if {$name in {TAPL TAPM}} {pin 4 VDD [expr {$x + 0.23}] [expr {$y + 2.72}] via}
+    if {$name eq "TAPR"} {pin 4 VSS [expr {$x + 0.23}] $y via}
     set x [expr {$x + $size}]
 }
 set logictop [expr {$y + 2.72}]
@@ -359,7 +358,7 @@ proc ring {x1 y1 x2 y2 channel} {
         rect psc [expr {$a + $dx - $h}] [expr {$b + $dy - $h}] [expr {$c - $dx + $h}] [expr {$d - $dy + $h}]
     }
     square mcon [expr {$x1 + 0.6}] $y1 0.17 0.17
-    pin $channel VSS [expr {$x1 + 0.6}] $y1 via above
+    pin $channel VSS [expr {$x1 + 0.6}] $y1 via
 }
 
 lassign $array x1 y1 x2 y2
@@ -371,7 +370,7 @@ ring [expr {$left - 1.0}] [expr {[lindex $extent(1) 1] - 1.0}] [expr {$right + 1
 # CLEARANCE
 # Two straps of different nets in one channel must not meet. Stops the script if they would.
 foreach p $pins {
-    lassign $p c net x y kind side
+    lassign $p c net x y kind
     set ty $trackY($c,$net)
     set span [expr {$ty > $y ? [list [expr {$y - 0.16}] [expr {$ty + 0.2}]] : [list [expr {$ty - 0.2}] [expr {$y + 0.16}]]}]
     lappend spans($c) [list $net $x {*}$span]
@@ -394,7 +393,7 @@ foreach c [array names spans] {
 # STRAPS
 set count 0
 foreach p $pins {
-    lassign $p c net x y kind side
+    lassign $p c net x y kind
     set ty $trackY($c,$net)
     lappend reach($c,$net) $x
     # Short overhang at the terminal end, to clear the gate strap of a small device.
