@@ -287,3 +287,33 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        the swing agreement at ss_cold past its limit in the whole run, and was reverted. XRC should
        track the diode (a drop set by a replica of the folding source).
      - ``make crossings`` (clamp bench prints ``t5_margin_mv``); carried in ``signoff/pending``
+   * - 35
+     - serious
+     - With integ2 extracted, at ff_hot, the outputs rose to the supply after the power-down release and
+       undershot. Under reset each summing node follows an output, so both fell to 63 mV, the NMOS pair
+       turned off, D1P and D1N went to VDD and the second stage held X2P and X2N at 60 mV. The
+       common-mode loop acts on the tail share only and could not leave that state until about 1.2 us
+       after reset fell.
+     - A start-up guard: XMUD senses CMS and, below an NMOS threshold, the mirror XMUR, XMUP, XMUN
+       sinks about 22 uA from each of D1P and D1N. It recovers from outputs shorted to VSS in 15 to
+       35 ns under reset at every corner and carries at most 47 pA in normal operation.
+     - ``integ2`` in ``signoff/integ2.toml``, which prints k Ts only with the output common mode within
+       0.2 V of vcm before the release; every whole-circuit row with integ2 extracted
+   * - 36
+     - serious
+     - Extracted, C2 came out about 7 % above the drawn units (Magic's metal4 to metal3 overlap under
+       the top plates and the coupling of the group tracks), so k Ts at the code that centres tt read
+       0.938 and the tuned k Ts row would miss at tt (-6.25 %).
+     - The C2 unit is sized on the extracted k Ts (10.92 um, 0.245 pF), as C1 is on the extracted
+       a Ts.
+     - ``integ2_kts`` (``signoff/integ2.toml``) and ``tune_kts`` with integ2 extracted
+   * - 37
+     - moderate
+     - The first integrator has the same OTA. Under reset, after the power-down release, its outputs
+       sit at VDD until 1.66 us (tt), 1.13 us (ff_hot) and 2.73 us (ss_cold) in its own bench, where
+       power-down is released at 0.1 us. In the whole circuit RST1 falls 4.25 us after the release,
+       so 1.6 us remain at ss_cold.
+     - Not built. The cause of the slow return (the common-mode loop recovering from the high state)
+       has not been traced; integ2's guard acts only on the low state.
+     - a temporary common-mode measure on a copy of ``benches/integ1.sp`` (not committed); carried
+       in ``signoff/pending``

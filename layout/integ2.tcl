@@ -226,7 +226,7 @@ set x [resistor RX res_high_po_0p69 [expr {$x + $gap}] $y {l 105.05 nx 12} $x1se
 foreach {name top bottom} $cmfb {
     set x [resistor $name res_high_po_0p69 [expr {$x + $gap}] $y {l 105.94 nx 5 snake 1} [list $top $bottom]]
 }
-set x [resistor RZ res_high_po_1p41 [expr {$x + $gap}] $y {l 10 nx 2} $nulling]
+set x [resistor RZ res_high_po_1p41 [expr {$x + $gap}] $y {l 20 nx 2} $nulling]
 
 # MIM columns, then the group switches.
 set units 0

@@ -127,8 +127,8 @@ XML2P X2P PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=
 XML2N X2N PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 60 uA, Vov leaves 0.45 V of swing
 
 * MILLER COMPENSATION
-XRZP X2P ZP VSS sky130_fd_pr__res_high_po_1p41 l=10 $ 2.6 k, zero near the crossover
-XRZN X2N ZN VSS sky130_fd_pr__res_high_po_1p41 l=10 $ 2.6 k, zero near the crossover
+XRZP X2P ZP VSS sky130_fd_pr__res_high_po_1p41 l=20 $ 5.1 k, zero under the second pole with the drawn loads on D1 and X2
+XRZN X2N ZN VSS sky130_fd_pr__res_high_po_1p41 l=20 $ 5.1 k, zero under the second pole with the drawn loads on D1 and X2
 XCCP ZP D1P sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at ss
 XCCN ZN D1N sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, GBW above 20 MHz at ss
 
