@@ -47,9 +47,10 @@ layout:
 	    && test -s build/layout/$$cell.gds || { echo "layout of $$cell failed, see build/layout/$$cell.log" >&2; exit 1; }; \
 	done
 
-# Generates doc/integ1_layout.png, which is committed
+# Generates doc/integ1_layout.png and doc/blocks_layout.png, which are committed
 png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/integ1.gds doc/integ1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/integ2.gds build/layout/comp.gds build/layout/dac.gds doc/blocks_layout.png
 
 # Corner crossings and listed cases, outside CI and recorded in doc/cases.rst
 .PHONY: crossings cases

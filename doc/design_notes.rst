@@ -88,8 +88,8 @@ Integrators
   at ff_hot read 52.1 degrees, because the Miller units at the far end of row 0 added about 50 fF to
   D1P and D1N. They moved next to the resistors, for 56.4 degrees.
 
-First integrator layout
------------------------
+Block layouts
+-------------
 
 - **Snaked resistor ends open in LVS.** The generator's snaked res_high_po_0p69 has no contact from
   its local interconnect to metal1 at the ends. The script paints the contact and metal1 wherever a
@@ -109,6 +109,24 @@ First integrator layout
   X1P and X1N. Below l = 0.28 um the kit's generator alternates the gate contacts top and bottom, and
   the script read the bottom ones as source and drain stripes. The switch NMOS is l = 0.35 um, which
   also conducts better near 0.9 V at ss_cold (156 against 187 ohm).
+
+- **Second integrator at its low state.** The first extracted run at ff_hot held X2P and X2N at
+  60 mV under reset (design review 35). A start-up guard on CMS now pulls D1P and D1N down. Switched
+  pull-downs on SU, the first version, slammed the second stage off and set up a common-mode
+  oscillation of 0.13 to 1.83 V at ss_cold and ff_hot; a 1:20 mirror from a diode on SU releases
+  smoothly.
+- **Extracted C2 above the drawn one.** The MIM overlap term and the coupling of the group tracks
+  added about 7 % to C2, and k Ts at code 6 read 0.938. The unit is sized on the extracted k Ts,
+  10.92 um.
+- **Second integrator's phase margin, extracted.** ``stab2`` fell to 45.6 deg at ff_hot, mostly from
+  the capacitance on D1P, D1N, X2P and X2N. The nulling resistors went from 2.6 k to 5.1 k. The block
+  decks also dropped their 170 fF estimate on X2, which counted integ2's bottom plates a second time,
+  for the 20 fF of wiring that the top level estimates.
+- **Comparator offset from its wiring.** The first comparator layout had about -3 mV of systematic
+  offset and missed the 1 mV decisions at ff_hot. CKSA coupled more to OB than to OA, and DB carried
+  more capacitance than DA. A four-finger ABBA pair gave DB twice the drain area, so the pair is one
+  diffusion XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1, and each switching track beside DA, DB, OA or OB has an
+  unstrapped copy at the same distance on the other side.
 
 Bias and clamp
 --------------

@@ -317,3 +317,19 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        has not been traced; integ2's guard acts only on the low state.
      - a temporary common-mode measure on a copy of ``benches/integ1.sp`` (not committed); carried
        in ``signoff/pending``
+   * - 38
+     - serious
+     - With integ2 extracted, its differential phase margin in ``stab2`` fell to 45.6 deg at ff_hot,
+       below the 50 deg row. The extracted capacitance on D1P and D1N cost 5 deg and that on X2P and
+       X2N 4.5 deg.
+     - The nulling resistors went from 2.6 k to 5.1 k. The block decks' X2 load (170 fF, which counted
+       integ2's bottom plates a second time) became the 20 fF of wiring that the top level estimates.
+     - ``pm_dm2`` with integ2 extracted: 61.8 deg at ff_hot, 72.0 deg at tt
+   * - 39
+     - moderate
+     - The first comparator layout had about -3 mV of systematic offset: CKSA coupled more to OB than
+       to OA, and DB carried more capacitance than DA. The 1 mV decisions failed at ff_hot.
+     - The pair is drawn as one diffusion of eight fingers with equal drain areas, and every switching
+       track beside DA, DB, OA or OB has an unstrapped copy at the same distance on the other side.
+       The nominal extracted offset is -0.09 mV at tt.
+     - ``comp_resolve`` in ``signoff/comp.toml`` and in ``signoff/siclide.toml``; ``comp_offset``

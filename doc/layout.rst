@@ -9,7 +9,13 @@ device and track goes is written in each block's own script.
 
 Each drawn block has its own configuration of kind analog (``signoff/CELL.toml``) with tt, ss_cold and
 ff_hot, one row on the block alone, DRC in KLayout's and Magic's decks, LVS and capacitance
-extraction.
+extraction. ``signoff/siclide.toml`` simulates all four extracted in every bench, with estimated
+loads only for the wiring between the blocks (``spice/siclide.spice``).
+
+.. image:: blocks_layout.png
+
+The second integrator, the comparator and the DAC, left to right at one scale. ``make png`` makes
+this picture and the first integrator's below (``layout/plot.py`` with the KLayout module).
 
 First integrator
 ----------------
@@ -18,8 +24,6 @@ The first integrator (``integ1``) is drawn by ``layout/integ1.tcl``.
 The block is 603 x 346 um (208,815 um2). The tunable C1 array takes most of the width.
 
 .. image:: integ1_layout.png
-
-The picture is made by ``make png`` (``layout/plot.py`` with the KLayout module).
 
 Floorplan
 ~~~~~~~~~
@@ -277,6 +281,13 @@ The C2 unit is sized on the extracted k Ts. Magic adds 194 fF of metal4 to metal
 couple each open group to the closed ones, about 7 % of C2 in all. The unit went from 11.29 to
 10.92 um (0.262 to 0.245 pF), so the extracted k Ts sits on its design value at tt, code 6.
 
+Extracted, the second integrator's differential phase margin in ``stab2`` fell from 60.6 to 45.6 deg
+at ff_hot, below the 50 deg row. Removing the extracted capacitance on D1P and D1N in a copy of the
+netlist gave back 5 deg, and that on X2P and X2N 4.5 deg. The nulling resistors went from 2.6 k to
+5.1 k (l = 20), which puts the zero under the second pole with these loads. ``signoff sim
+signoff/siclide.toml stab2 --corner tt,ss_cold,ss_hot,ff_hot`` on commit b24cbd4 then gave 72.0,
+80.2, 78.4 and 61.8 deg (common mode 84.7, 90.5, 90.8 and 76.7 deg).
+
 Start-up guard
 ~~~~~~~~~~~~~~
 
@@ -301,7 +312,8 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/integ2.toml`` on commit 0ad96eb gave SIGNOFF PASS: DRC clean in both decks, LVS
-matched (193 devices, 19 ports). The row measures k Ts from the slope of x2 after reset, with 0.1 V
+matched (193 devices, 19 ports), and again with the 5.1 k nulling resistors on commit b24cbd4 with the
+same k Ts to five digits. The row measures k Ts from the slope of x2 after reset, with 0.1 V
 differential held on X1 and the comparator and the clamp as the load (``benches/integ2.sp``, code 6).
 The bench prints k Ts only when the output common mode lies within 0.2 V of vcm just before the
 release and the two halves of the ramp agree within 5 %.
@@ -328,6 +340,89 @@ release and the two halves of the ramp agree within 5 %.
 
 The schematic figures come from ``signoff sim signoff/integ2.toml integ2 --corner tt,ss_cold,ff_hot
 --schematic`` on the same commit. The tune bench's AC deck agrees at tt: 0.9995 with this layout.
+
+Comparator
+----------
+
+The comparator (``comp``) is drawn by ``layout/comp.tcl``. It is 70.4 x 134.6 um (9,481 um2), in five
+rows with a channel of metal3 tracks below each.
+
+* Row 0 holds the summing divider, 56 stripes of 0.69 um poly at a 1.17 um pitch on one centre line.
+  Each 444 k leg is two 13-stripe snakes in series, placed XR2 XR4 XR1 XR3 XR4 XR2, so both 444 k legs
+  have their centroid at the middle and the two 18 k stripes sit 0.6 um either side of it. A stripe
+  tied to VSS closes each end, and a p+ ring surrounds the array.
+* Row 1 holds the input pair as one diffusion of eight 1 um fingers on a shared tail, XM1 XM1 XM2 XM2
+  XM2 XM2 XM1 XM1, with a dummy transistor at each end. A four-finger ABBA would have left DB with
+  twice the drain area of DA.
+* Rows 2 and 3 hold the latch, XM3, XM0, XM4 and XM9 XM7 XM5 XM6 XM8 XM10, mirrored about the
+  divider's middle.
+* Row 4 holds the schematic's own hd cells, placed from the kit's layouts, with X5 and X8 flipped so
+  that the buffers and the SR latch are mirrored about the middle.
+
+DA and DB, and OA and OB, run on adjacent tracks between quiet tracks. Where a switching net (CKSA,
+TAIL) runs beside one of them, an unstrapped copy of its track runs at the same distance on the other
+side, and the spines of both sides have equal lengths. The first drawing put about -3 mV of
+systematic offset into the comparator, mostly from CKSA coupling more to OB than to OA and from DB
+carrying more capacitance than DA, and missed the 1 mV decisions at ff_hot. The nominal offset of the
+extracted comparator is now -0.09 mV at tt and -0.12 mV at ff_hot. The 1 mV bench notices about
+0.1 fF of imbalance on these nodes, so any edit of the latch wiring needs it run again.
+
+Q, GP and GN are labelled as probes besides the ports.
+
+``signoff run signoff/comp.toml`` on commit 4c0cdde gave SIGNOFF PASS: DRC clean in both decks, LVS
+matched, and the planted fault caught by LVS. The fault (``tests/faults/comp_pair_crossed.patch``)
+straps the last finger of the pair to GN, so XM1 has three fingers and XM2 five. The row is the time
+from CLK rising to a resolved latch with 1 mV differential input, with the DAC as the load
+(``benches/comp.sp``). Both decision edges are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - resolve time, extracted (ns)
+     - schematic (ns)
+   * - tt
+     - 2.59, 2.72
+     - 0.78, 0.81
+   * - ss_cold
+     - 4.44, 4.65
+     - 1.27, 1.33
+   * - ff_hot
+     - 2.12, 2.24
+     - 0.71, 0.74
+
+The extracted latch is about three times slower, and its supply current at tt is 2.13 uA against
+0.99 uA. The direct term c from ``benches/model/comp_c.sp`` reads 0.4492, 0.4494 and 0.4491 at tt,
+ss_cold and ff_hot, against 0.4500, 0.4502 and 0.4500 on the schematic, because splitting each 444 k
+leg in two adds contact resistance and 0.3 um of length. These were run on a configuration that
+includes ``signoff/comp.toml``, not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to VSS (fF)
+   * - GP, GN
+     - 8.6, 8.4
+     - 4.2, 4.6
+   * - DA, DB
+     - 18.2, 18.2
+     - 9.8, 9.6
+   * - OA, OB
+     - 28.1, 28.3
+     - 12.1, 11.3
+   * - TAIL
+     - 29.0
+     - 22.7
+   * - CKSA
+     - 44.8
+     - 32.9
+
+The table is read from ``build/extracted/comp.spice``. The extracted netlist has 84 MOSFETs against
+79 in the schematic: two dummies, the pair drawn as eight fingers, and XM0 as two. The schematic keeps
+``nf=2`` for XM0, XM1 and XM2 with the same total widths, and LVS matches after parallel fingers are
+merged.
 
 DAC
 ---
