@@ -341,6 +341,36 @@ release and the two halves of the ramp agree within 5 %.
 The schematic figures come from ``signoff sim signoff/integ2.toml integ2 --corner tt,ss_cold,ff_hot
 --schematic`` on the same commit. The tune bench's AC deck agrees at tt: 0.9995 with this layout.
 
+Total capacitance of the main nets in ``build/extracted/integ2.spice`` (``signoff extract
+signoff/integ2.toml`` on commit ecf8fcf, before the nulling resistors were lengthened), to every other
+net and to VSS alone, MIM devices excluded. As in the first integrator, the totals of X2P, X2N, ICLP
+and ICLN are mostly the MIM overlap term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to VSS (fF)
+   * - X2P, X2N
+     - 542, 561
+     - 142, 166
+   * - ICLP, ICLN
+     - 655, 646
+     - 150, 124
+   * - D1P, D1N
+     - 189, 196
+     - 50, 43
+   * - ZP, ZN
+     - 51, 55
+     - 4, 4
+   * - TAIL
+     - 46
+     - 23
+   * - CMS
+     - 110
+     - 38
+
 Comparator
 ----------
 
@@ -497,3 +527,9 @@ The table is read from ``build/extracted/dac.spice`` (``signoff extract signoff/
 
 The extracted netlist has 198 MOSFETs, one a finger, against 108 instances in the schematic (24
 switches of 114 fingers, and 84 transistors in the kit cells).
+
+The DAC's edge delay td, which the model takes from ``benches/model/dac_edge.sp``, grows from 1.295 ns
+on the schematic to 1.762 ns with the DAC alone extracted, and to 1.772 ns with the DAC and the first
+integrator extracted (tt, code 6, run on configurations that include ``signoff/dac.toml``, not
+committed). The gate lines' 48 to 54 fF and the kit cells' junction areas, which the kit's cell
+netlists leave at zero, share the increase.

@@ -1,6 +1,4 @@
-# Drawing procedures shared by the block scripts. Coordinates are in um, and every procedure
-# draws at the place that its caller gives.
-
+# GEOMETRY
 proc q {v} {expr {round($v * 200) / 200.0}}
 
 proc rect {layer x1 y1 x2 y2} {
