@@ -46,11 +46,11 @@ Xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD 0 dac
 .nodeset v(X1P)=0.9 v(X1N)=0.9 v(X2P)=0.9 v(X2N)=0.9
 
 * WIRE LOADS
-* Those of the top level.
+* Those of the top level, less X1's wiring to integ1, which is extracted.
 Cwx1p X1P 0 50f
 Cwx1n X1N 0 50f
-Cwx2p X2P 0 20f
-Cwx2n X2N 0 20f
+Cwx2p X2P 0 120f
+Cwx2n X2N 0 120f
 Cwiclp ICLP 0 15f
 Cwicln ICLN 0 15f
 Cwvinp VINP 0 30f
