@@ -116,12 +116,14 @@ Block layouts
   oscillation of 0.13 to 1.83 V at ss_cold and ff_hot; a 1:20 mirror from a diode on SU releases
   smoothly.
 - **Extracted C2 above the drawn one.** The MIM overlap term and the coupling of the group tracks
-  added about 7 % to C2, and k Ts at code 6 read 0.938. The unit is sized on the extracted k Ts,
-  10.92 um.
+  added about 7 % to C2, and k Ts at code 6 read 0.938. A 10.92 um unit put it on 1.000, but only
+  once the whole circuit simulates integ2 extracted, which is still open, so the unit stays 11.29 um.
 - **Second integrator's phase margin, extracted.** ``stab2`` fell to 45.6 deg at ff_hot, mostly from
-  the capacitance on D1P, D1N, X2P and X2N. The nulling resistors went from 2.6 k to 5.1 k. The block
-  decks also dropped their 170 fF estimate on X2, which counted integ2's bottom plates a second time,
-  for the 20 fF of wiring that the top level estimates.
+  the capacitance on D1P, D1N, X2P and X2N. The nulling resistors went from 2.6 k to 5.1 k.
+- **Whole-circuit run time with three more blocks extracted.** With integ2, the comparator and the
+  DAC extracted the whole-circuit transients ran 4 to 20 times longer (pd_leak at ff_hot 54 against
+  2.3 minutes on busy cores) and the clean-clone run of commit b24cbd4 was stopped. Each block alone
+  roughly doubled pd_leak. The whole circuit keeps those three on the schematic for now.
 - **Comparator offset from its wiring.** The first comparator layout had about -3 mV of systematic
   offset and missed the 1 mV decisions at ff_hot. CKSA coupled more to OB than to OA, and DB carried
   more capacitance than DA. A four-finger ABBA pair gave DB twice the drain area, so the pair is one

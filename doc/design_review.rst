@@ -304,9 +304,9 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - Extracted, C2 came out about 7 % above the drawn units (Magic's metal4 to metal3 overlap under
        the top plates and the coupling of the group tracks), so k Ts at the code that centres tt read
        0.938 and the tuned k Ts row would miss at tt (-6.25 %).
-     - The C2 unit is sized on the extracted k Ts (10.92 um, 0.245 pF), as C1 is on the extracted
-       a Ts.
-     - ``integ2_kts`` (``signoff/integ2.toml``) and ``tune_kts`` with integ2 extracted
+     - Not built. A unit sized on the extracted k Ts (10.92 um) gave 1.000 at tt, but the whole circuit
+       still simulates integ2 on the schematic, where that unit would move the tuned k Ts by +7 %.
+     - ``integ2_kts`` (``signoff/integ2.toml``); carried in ``signoff/pending``
    * - 37
      - moderate
      - The first integrator has the same OTA. Under reset, after the power-down release, its outputs
@@ -322,9 +322,9 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - With integ2 extracted, its differential phase margin in ``stab2`` fell to 45.6 deg at ff_hot,
        below the 50 deg row. The extracted capacitance on D1P and D1N cost 5 deg and that on X2P and
        X2N 4.5 deg.
-     - The nulling resistors went from 2.6 k to 5.1 k. The block decks' X2 load (170 fF, which counted
-       integ2's bottom plates a second time) became the 20 fF of wiring that the top level estimates.
-     - ``pm_dm2`` with integ2 extracted: 61.8 deg at ff_hot, 72.0 deg at tt
+     - The nulling resistors went from 2.6 k to 5.1 k.
+     - ``pm_dm2``, with integ2 extracted on commit b24cbd4 (61.8 deg at ff_hot, 72.0 deg at tt); the
+       sign-off run simulates integ2 on the schematic
    * - 39
      - moderate
      - The first comparator layout had about -3 mV of systematic offset: CKSA coupled more to OB than

@@ -9,8 +9,10 @@ device and track goes is written in each block's own script.
 
 Each drawn block has its own configuration of kind analog (``signoff/CELL.toml``) with tt, ss_cold and
 ff_hot, one row on the block alone, DRC in KLayout's and Magic's decks, LVS and capacitance
-extraction. ``signoff/siclide.toml`` simulates all four extracted in every bench, with estimated
-loads only for the wiring between the blocks (``spice/siclide.spice``).
+extraction. ``signoff/siclide.toml`` simulates only the first integrator extracted. With the second
+integrator, the comparator and the DAC extracted as well (commit b24cbd4), the whole-circuit
+transients ran 4 to 20 times longer and the clean-clone run was stopped unfinished, so those three
+stay on the schematic there with their estimated wire loads. This is listed in ``signoff/pending``.
 
 .. image:: blocks_layout.png
 
@@ -276,17 +278,21 @@ a row of resistors, MIM units and group switches, then channels and rows of tran
 ICLP and ICLN are ports, labelled on their tracks with the other ports, because the clamp drives
 them from outside the block. SU, the start-up guard's node, is labelled as a probe.
 
-The C2 unit is sized on the extracted k Ts. Magic adds 194 fF of metal4 to metal3 overlap under the
-15 fixed units a side and 81 fF under groups 1 and 2 (as for C1), and the tracks of the group nodes
-couple each open group to the closed ones, about 7 % of C2 in all. The unit went from 11.29 to
-10.92 um (0.262 to 0.245 pF), so the extracted k Ts sits on its design value at tt, code 6.
+The extraction adds about 7 % to C2. Magic adds 194 fF of metal4 to metal3 overlap under the 15
+fixed units a side and 81 fF under groups 1 and 2 (as for C1), and the tracks of the group nodes
+couple each open group to the closed ones. A unit of 10.92 um in place of 11.29 um put the extracted
+k Ts on its design value at tt (commit 0ad96eb), but the whole circuit still simulates integ2 on the
+schematic, where that unit would move the tuned k Ts by +7 %. The schematic and the layout therefore
+keep 11.29 um, and the row ``integ2_kts`` misses at ss_cold (listed in ``signoff/pending``).
 
 Extracted, the second integrator's differential phase margin in ``stab2`` fell from 60.6 to 45.6 deg
 at ff_hot, below the 50 deg row. Removing the extracted capacitance on D1P and D1N in a copy of the
 netlist gave back 5 deg, and that on X2P and X2N 4.5 deg. The nulling resistors went from 2.6 k to
 5.1 k (l = 20), which puts the zero under the second pole with these loads. ``signoff sim
 signoff/siclide.toml stab2 --corner tt,ss_cold,ss_hot,ff_hot`` on commit b24cbd4 then gave 72.0,
-80.2, 78.4 and 61.8 deg (common mode 84.7, 90.5, 90.8 and 76.7 deg).
+80.2, 78.4 and 61.8 deg (common mode 84.7, 90.5, 90.8 and 76.7 deg). That run had integ2, the
+comparator and the DAC extracted and the block decks' X2 load cut to the 20 fF of wiring. The
+whole circuit now simulates integ2 on the schematic, which keeps the 5.1 k resistors.
 
 Start-up guard
 ~~~~~~~~~~~~~~
@@ -311,12 +317,13 @@ every corner. These runs were made on a copy of the bench with 50 ohm switches a
 Results
 ~~~~~~~
 
-``signoff run signoff/integ2.toml`` on commit 0ad96eb gave SIGNOFF PASS: DRC clean in both decks, LVS
-matched (193 devices, 19 ports), and again with the 5.1 k nulling resistors on commit b24cbd4 with the
-same k Ts to five digits. The row measures k Ts from the slope of x2 after reset, with 0.1 V
-differential held on X1 and the comparator and the clamp as the load (``benches/integ2.sp``, code 6).
-The bench prints k Ts only when the output common mode lies within 0.2 V of vcm just before the
-release and the two halves of the ramp agree within 5 %.
+The row measures k Ts from the slope of x2 after reset, with 0.1 V differential held on X1 and the
+comparator and the clamp as the load (``benches/integ2.sp``, code 6). The bench prints k Ts only when
+the output common mode lies within 0.2 V of vcm just before the release and the two halves of the
+ramp agree within 5 %. ``signoff run signoff/integ2.toml`` gives DRC clean in both decks and LVS
+matched. With the 11.29 um unit and before the guard (commit c2fe591) the extracted k Ts read 0.938,
+0.765 and none at tt, ss_cold and ff_hot (the low state), and the schematic 1.003, 0.812 and 1.280.
+With the 10.92 um unit and the guard (commit 0ad96eb) the extracted figures were:
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +346,7 @@ release and the two halves of the ramp agree within 5 %.
      - -30.8
 
 The schematic figures come from ``signoff sim signoff/integ2.toml integ2 --corner tt,ss_cold,ff_hot
---schematic`` on the same commit. The tune bench's AC deck agrees at tt: 0.9995 with this layout.
+--schematic`` on the same commit. The tune bench's AC deck agreed at tt: 0.9995 with that layout.
 
 Total capacitance of the main nets in ``build/extracted/integ2.spice`` (``signoff extract
 signoff/integ2.toml`` on commit ecf8fcf, before the nulling resistors were lengthened), to every other
