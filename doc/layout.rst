@@ -269,7 +269,7 @@ a row of resistors, MIM units and group switches, then channels and rows of tran
        tied to VSS.
    * - XRXP, XRXN (10 segments of 50 k)
      - a second array of 12 stripes beside the first, P N N P P N N P P N, dummies at the ends
-   * - C2, 30 units of 10.92 um a side
+   * - C2, 30 units of 11.29 um a side
      - as C1, twelve columns of five, P N N P P N N P P N N P, point-symmetric, a dummy column at
        each end
    * - rows 2 and 3
