@@ -88,6 +88,7 @@ untrimmed.
 | `seq_trial_order`: the search's trials run from bit 0 | `tune_ats` |
 | `seq_short_settle`: data-valid one cycle short of the settling count | `seq_bench` |
 | `pair_drain_swapped` (`signoff/integ1.toml`): an input-pair drain strapped to the other side in the layout | LVS |
+| `comp_pair_crossed` (`signoff/comp.toml`): the last finger of the comparator's input pair strapped to the other gate in the layout | LVS |
 
 That `.ci/run` took 2772 s of wall time on this machine's eight virtual cores and 337 CPU-minutes of
 user time (20216 s, with 139 s of system time), against a budget of 200 CPU-minutes, so on a 2-core
@@ -98,6 +99,14 @@ DAC every cycle), the specification's own whole-circuit records (`dc_0p3` on nin
 `agree`, `dc_0p9` and `pd_leak`) about 50 %, and every block bench, fault, the model, the flow and the
 unit tests the rest. The attempts are in `doc/design_notes.rst` ("Runs that repeated each other",
 "Whole-circuit run time with the tuning"), and the budget is listed in `signoff/pending`.
+
+The second integrator, the comparator and the DAC are drawn too (`doc/layout.rst`). Each has its
+own configuration (`signoff/integ2.toml`, `signoff/comp.toml`, `signoff/dac.toml`) with one row on
+the block extracted, and `signoff/siclide.toml` still simulates them on the schematic. A clean-clone
+`.ci/run` of commit b24cbd4, with all four blocks extracted in the whole circuit, passed the unit tests
+and all four block configurations, but its whole-circuit transients ran 4 to 20 times longer, and it
+was stopped after 86 minutes with `agree` and `dc_0` unfinished (`signoff/pending`,
+`project:blocks_extracted_in_whole_circuit`).
 
 A later clean-clone `.ci/run` of commit b58f4da, which widened the clamp's PMOS bias units, missed
 `swing_agreement` at ss_cold (10.05 %) and ended SIGNOFF FAIL (3068 s wall, 378 CPU-minutes). That
