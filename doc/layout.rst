@@ -348,6 +348,11 @@ With the 10.92 um unit and the guard (commit 0ad96eb) the extracted figures were
 The schematic figures come from ``signoff sim signoff/integ2.toml integ2 --corner tt,ss_cold,ff_hot
 --schematic`` on the same commit. The tune bench's AC deck agreed at tt: 0.9995 with that layout.
 
+As committed (11.29 um unit, guard, 5.1 k nulling resistors), the clean-clone ``.ci/run`` of commit
+aacf136 gave 0.938, 0.765 and 1.187 at tt, ss_cold and ff_hot, with the output common mode at -21.7,
+-13.2 and -30.8 mV before the release. The guard gives ff_hot its figure, and ss_cold misses the
+0.80 bound.
+
 Total capacitance of the main nets in ``build/extracted/integ2.spice`` (``signoff extract
 signoff/integ2.toml`` on commit ecf8fcf, before the nulling resistors were lengthened), to every other
 net and to VSS alone, MIM devices excluded. As in the first integrator, the totals of X2P, X2N, ICLP
