@@ -1,14 +1,6 @@
 # SETUP
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
-set out [file normalize build/layout/comp]
-file mkdir $out
-foreach f [glob -nocomplain $out/*.mag $out/*.ext] {file delete $f}
-cd $out
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) comp
-load comp
+set out [setup comp build/layout/comp]
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 # GEOMETRY
@@ -345,20 +337,7 @@ set logictop [expr {$y + 2.72}]
 # A p+ tap ring around the divider and one around the StrongARM, each tied to VSS in the channel
 # below it. The transistors keep their own rings too.
 proc ring {x1 y1 x2 y2 channel} {
-    set h 0.085
-    set sides [list \
-        [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        foreach layer {psd locali} {
-            rect $layer [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
-        }
-        set inset [expr {$b == $d ? [list 0.3 0] : [list 0 0.3]}]
-        lassign $inset dx dy
-        rect psc [expr {$a + $dx - $h}] [expr {$b + $dy - $h}] [expr {$c - $dx + $h}] [expr {$d - $dy + $h}]
-    }
-    square mcon [expr {$x1 + 0.6}] $y1 0.17 0.17
-    pin $channel VSS [expr {$x1 + 0.6}] $y1 via
+    pin $channel VSS {*}[guard $x1 $y1 $x2 $y2] via
 }
 
 lassign $array x1 y1 x2 y2

@@ -1,14 +1,6 @@
 # SETUP
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
-set out [file normalize build/layout/dac]
-file mkdir $out
-foreach f [glob -nocomplain $out/*.mag $out/*.ext] {file delete $f}
-cd $out
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) dac
-load dac
+set out [setup dac build/layout/dac]
 set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 addpath $kit
 

@@ -1,3 +1,19 @@
+# SETUP
+# Opens an empty top cell in the given folder, after deleting the cells and extraction files that an
+# earlier run left there. Returns the folder.
+proc setup {cell folder} {
+    set out [file normalize $folder]
+    file mkdir $out
+    foreach f [glob -nocomplain $out/*.mag $out/*.ext] {file delete $f}
+    cd $out
+    drc off
+    units internal
+    snap internal
+    cellname rename (UNNAMED) $cell
+    load $cell
+    return $out
+}
+
 # GEOMETRY
 proc q {v} {expr {round($v * 200) / 200.0}}
 
@@ -185,8 +201,8 @@ proc mims {columns x y} {
     return $x
 }
 
-# A p+ tap ring on the box x1 y1 x2 y2, tied to VSS in the given channel below it.
-proc ring {x1 y1 x2 y2 channel} {
+# A p+ tap ring on the box x1 y1 x2 y2. Returns the point of its VSS contact.
+proc guard {x1 y1 x2 y2} {
     set h 0.085
     set sides [list \
         [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
@@ -200,7 +216,12 @@ proc ring {x1 y1 x2 y2 channel} {
         rect psc [expr {$a + $dx - $h}] [expr {$b + $dy - $h}] [expr {$c - $dx + $h}] [expr {$d - $dy + $h}]
     }
     square mcon [expr {$x1 + 0.6}] $y1 0.17 0.17
-    pin $channel upper VSS [expr {$x1 + 0.6}] $y1 via
+    return [list [expr {$x1 + 0.6}] $y1]
+}
+
+# The tap ring, tied to VSS in the given channel below it.
+proc ring {x1 y1 x2 y2 channel} {
+    pin $channel upper VSS {*}[guard $x1 $y1 $x2 $y2] via
 }
 
 # WIRING

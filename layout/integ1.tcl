@@ -1,14 +1,6 @@
 # SETUP
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
-set out [file normalize build/layout]
-file mkdir $out
-foreach f [glob -nocomplain $out/*.mag $out/*.ext] {file delete $f}
-cd $out
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) integ1
-load integ1
+set out [setup integ1 build/layout]
 
 # GEOMETRY
 set pitch 1.0                       ;# track pitch, metal3 0.4 wide

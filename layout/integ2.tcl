@@ -2,15 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 # The generated cells go to a folder of their own, so that this script's clean-up leaves the
 # other blocks' cells in build/layout alone; the GDS goes beside theirs.
-set out [file normalize build/layout/integ2]
-file mkdir $out
-foreach f [glob -nocomplain $out/*.mag $out/*.ext] {file delete $f}
-cd $out
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) integ2
-load integ2
+set out [setup integ2 build/layout/integ2]
 
 # GEOMETRY
 set pitch 1.0                       ;# track pitch, metal3 0.4 wide
