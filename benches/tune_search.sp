@@ -11,7 +11,8 @@ XMD3 IBC IBC 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TUNE CELL AND SEQUENCER
 xtune VREFP VREFN CLK CHG CMP TR0 TR1 TR2 TR3 TPD IBT VDD 0 tune
-xseq CLK PD CMP RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD 0 sequencer
+* BS is held low: the modulator is not in this bench, so RST1 falls at its latest edge.
+xseq CLK PD CMP 0 RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD 0 sequencer
 ctu0 TU0 0 20f
 ctu1 TU1 0 20f
 ctu2 TU2 0 20f

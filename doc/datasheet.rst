@@ -18,7 +18,7 @@ and is powered down between telemetry bursts. It is a hard macro with its first 
              |             |                                                |
              +-------------+--------------- dac <---------------------------+
                                              ^ VREFP/VREFN
-        bias: IB1, IB2, IBC, IBT      seq: PD, CLK, CMP -> RST, RST1, DV, CHG, TRIAL, TUNE
+        bias: IB1, IB2, IBC, IBT      seq: PD, CLK, CMP, BS -> RST, RST1, DV, CHG, TRIAL, TUNE
         tune: replica integrator, CHG and TRIAL -> CMP            TUNE[3:0] -> integ1, integ2
 
 The first integrator sees the input and its DAC only, so it sets the DC mean. The second sums the input,

@@ -10,13 +10,14 @@ module seq_reset_tb;
   logic clk = 1'b0;
   logic pd  = 1'b1;
   logic cmp = 1'b0;  // a known CMP, so an unknown code can come only from a missing reset
+  logic bs  = 1'b0;  // a known bit, so an unknown RST1 can come only from a missing reset
   logic rst, rst1, dv, chg, tune_pd;
   logic [3:0] trial, tune;
 
   int unknown = 0;
 
   seq sequencer (
-    .clk(clk), .pd(pd), .cmp(cmp), .rst(rst), .rst1(rst1), .dv(dv),
+    .clk(clk), .pd(pd), .cmp(cmp), .bs(bs), .rst(rst), .rst1(rst1), .dv(dv),
     .chg(chg), .tune_pd(tune_pd), .trial(trial), .tune(tune)
   );
 

@@ -8,7 +8,8 @@ module seq_tb;
   localparam int  SYNC       = 2;       // synchroniser stages
   localparam int  N_BIAS     = 12;
   localparam int  N_SETTLE   = 16;
-  localparam int  N_STAGE    = 3;       // RST1 outlasts RST by this many edges
+  localparam int  N_STAGE    = 3;       // first edge after RST's fall at which RST1 may fall
+  localparam int  N_JOIN     = 8;       // edge after RST's fall at which RST1 falls at the latest
   localparam int  FIRST_TRIAL = 3;      // count at the first edge of the bit-3 trial
   localparam int  LAST_SAMPLE = 11;     // count at the last CMP reading
   localparam real CMP_SETUP  = 10.0;    // CMP valid this long before and after a reading edge
@@ -20,6 +21,8 @@ module seq_tb;
   localparam real VIN        = 0.3;
   localparam real MEAN_TOL   = 0.02;    // 2 % FS, as the wake-up error row
   localparam int  MAX_RUN    = 8;       // longest run of equal bits at 0.3 FS
+  localparam real VIN_HIGH   = 0.9;     // near full scale, where the first change of bit comes late
+  localparam int  MAX_RUN_HIGH = 40;    // twice the run of 19 that 0.9 FS averages
   localparam int  MAX_CYCLES = 3000;
 
   logic clk = 1'b0;
@@ -34,6 +37,7 @@ module seq_tb;
   int failures = 0;
   int cycles   = 0;
   int rst_fall, rst1_fall, dv_rise;
+  int rst1_due;                // edge at which RST1 must fall, from the bits read
 
   real x_ideal = 6.42;         // replica's ideal continuous code
   logic [3:0] code = 4'd6;     // code that the search must return
@@ -41,7 +45,7 @@ module seq_tb;
   logic [3:0] tune_at_rst;     // TUNE at RST's fall
 
   seq sequencer (
-    .clk(clk), .pd(pd), .cmp(cmp), .rst(rst), .rst1(rst1), .dv(dv),
+    .clk(clk), .pd(pd), .cmp(cmp), .bs(bs), .rst(rst), .rst1(rst1), .dv(dv),
     .chg(chg), .tune_pd(tune_pd), .trial(trial), .tune(tune)
   );
 
@@ -138,16 +142,26 @@ module seq_tb;
 
   // Counts rising edges after a release and notes the first with RST low and the first with DV high.
   // The search outputs are compared at every edge, and the first difference is reported.
+  // RST1 is due at the first edge from the N_STAGE-th after RST's fall at which the bit read differs
+  // from the one read at the edge before, or at the N_JOIN-th. The model moves BS a half step after
+  // a rising edge, so 1 ns after the edge BS still holds the bit that the sequencer read there.
   task automatic follow(input int edges, input string label);
     bit steady = 1'b1;
     string miss = "";
+    logic bs_read, bs_before = 1'bx;
     rst_fall    = 0;
     rst1_fall   = 0;
+    rst1_due    = 0;
     dv_rise     = 0;
     tune_at_rst = 'x;
     for (int n = 1; n <= edges; n++) begin
       @(posedge clk);
       #1;
+      bs_read = bs;
+      if (rst_fall != 0 && rst1_due == 0
+          && ((n - rst_fall >= N_STAGE && bs_read !== bs_before) || n - rst_fall == N_JOIN))
+        rst1_due = n;
+      bs_before = bs_read;
       if (miss == "" && !search_as_expected(n - SYNC))
         miss = $sformatf("edge %0d: TRIAL %b, CHG %b, TUNE_PD %b, TUNE %b, expected TRIAL %b",
                          n, trial, chg, tune_pd, tune, trial_at(n - SYNC));
@@ -173,8 +187,9 @@ module seq_tb;
     follow(FOLLOW, label);
     check(rst_fall == RST_EDGE,
           $sformatf("%s: RST fell at edge %0d after the release, expected %0d", label, rst_fall, RST_EDGE));
-    check(rst1_fall - rst_fall == N_STAGE,
-          $sformatf("%s: RST1 fell %0d edges after RST, expected %0d", label, rst1_fall - rst_fall, N_STAGE));
+    check(rst1_fall == rst1_due && rst1_due != 0,
+          $sformatf("%s: RST1 fell %0d edges after RST, expected %0d from the bits read",
+                    label, rst1_fall - rst_fall, rst1_due - rst_fall));
     check(dv_rise - rst_fall == N_SETTLE,
           $sformatf("%s: DV rose %0d edges after RST fell, expected %0d",
                     label, dv_rise - rst_fall, N_SETTLE));
@@ -194,7 +209,7 @@ module seq_tb;
   endtask
 
   // Bit n is decided at a rising edge and read a quarter period later. The mean is sinc2-weighted.
-  task automatic stream(input string label);
+  task automatic stream(input string label, input real level = VIN, input int max_run = MAX_RUN);
     real weighted = 0.0, total = 0.0, weight, mean;
     int run = 0, longest = 0;
     bit last, valid = 1'b1, known = 1'b1, held = 1'b1;
@@ -215,9 +230,9 @@ module seq_tb;
     check(known, {label, ": BS unknown"});
     check(valid, {label, ": RST or DV moved during the bit-stream window"});
     check(held, {label, ": TUNE, TUNE_PD or CHG moved during the bit-stream window"});
-    check(mean > VIN - MEAN_TOL && mean < VIN + MEAN_TOL,
-          $sformatf("%s: bit-stream mean %.4f against %.2f", label, mean, VIN));
-    check(longest <= MAX_RUN, $sformatf("%s: %0d equal bits in a row", label, longest));
+    check(mean > level - MEAN_TOL && mean < level + MEAN_TOL,
+          $sformatf("%s: bit-stream mean %.4f against %.2f", label, mean, level));
+    check(longest <= max_run, $sformatf("%s: %0d equal bits in a row", label, longest));
   endtask
 
   initial begin
@@ -278,6 +293,25 @@ module seq_tb;
     hold_pd(4, "PD while data is valid");
     full_count("release after data valid");
     stream("release after data valid");
+
+    // NEAR FULL SCALE
+    // Near full scale the first-order loop's first change of bit comes after the N_STAGE-th edge, so
+    // RST1 waits for it. In the model's run at 0.9 FS it comes at the seventh edge after RST's fall;
+    // at -0.9 FS the bit at RST's fall stands against the input and the change would come at the
+    // eighteenth, so RST1 falls at the N_JOIN-th. The two cases take both ways out of the wait.
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      string label;
+      label = $sformatf("%0.1f FS release", sign * VIN_HIGH);
+      vin = sign * VIN_HIGH;
+      to_gap();
+      hold_pd(4, label);
+      full_count(label);
+      check(rst1_fall - rst_fall > N_STAGE,
+            $sformatf("%s: RST1 fell %0d edges after RST, so the first change of bit came at once",
+                      label, rst1_fall - rst_fall));
+      stream(label, sign * VIN_HIGH, MAX_RUN_HIGH);
+    end
+    vin = VIN;
 
     // SEARCH OVER THE REPLICA SPREAD
     search("fast replica", 12.1, 4'd12);

@@ -10,7 +10,7 @@ xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD VSS dac
 
 * TUNING
 xtune VREFP VREFN CLK CHG CMP TR0 TR1 TR2 TR3 TPD IBT VDD VSS tune
-xseq CLK PD CMP RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS sequencer
+xseq CLK PD CMP BS RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS sequencer
 
 * ESTIMATED WIRE LOADS
 * integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 also carries the
@@ -47,9 +47,9 @@ cw_cmp CMP VSS 10f
 * WAKE-UP SEQUENCER
 * The logic runs in Icarus. Its outputs drive kit buffers, which drive the analog blocks; the
 * code lines switch only during the search, so single-strength buffers serve them.
-.subckt sequencer CLK PD CMP RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS
-aseqin [CLK PD CMP] [clk_d pd_d cmp_d] seq_in
-aseq [clk_d pd_d cmp_d] [rst_d rst1_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d] seq_logic
+.subckt sequencer CLK PD CMP BS RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS
+aseqin [CLK PD CMP BS] [clk_d pd_d cmp_d bs_d] seq_in
+aseq [clk_d pd_d cmp_d bs_d] [rst_d rst1_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d] seq_logic
 aseqout [rst_d rst1_d dv_d chg_d tpd_d tr3_d tr2_d tr1_d tr0_d tu3_d tu2_d tu1_d tu0_d]
 + [RST_RAW RST1_RAW DV_RAW CHG_RAW TPD_RAW TR3_RAW TR2_RAW TR1_RAW TR0_RAW TU3_RAW TU2_RAW TU1_RAW TU0_RAW] seq_out
 xrstbuf RST_RAW VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2

@@ -469,7 +469,8 @@ def test_slow_input_is_followed_by_the_bit_stream_mean(model, amplitude):
 
 
 # RESETS
-# RST falls just after a rise of the clock, and RST1 three clocks later, as the sequencer releases them.
+# RST falls just after a rise of the clock, and RST1 three clocks later, the earliest edge at which
+# the sequencer releases it.
 
 CLOCK_RISE = 0.6e-9
 RST_FALL = 3.0009e-6

@@ -85,3 +85,23 @@ def test_bench_stopped_by_its_cycle_guard_fails(tmp_path):
     code, figures = bench(copy)
     assert code != 0
     assert "failures" not in figures
+
+
+def test_first_integrator_at_a_fixed_third_edge_is_caught(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv",
+         "rst1 && count + 1 < N_BIAS + N_JOIN\n               && !(count + 1 >= N_BIAS + N_STAGE && bs != bs_last);",
+         "count + 1 < N_BIAS + N_STAGE;")
+    assert bench(copy)[1]["failures"] > 0
+
+
+def test_first_integrator_without_its_latest_edge_is_caught(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv", "rst1 && count + 1 < N_BIAS + N_JOIN\n", "rst1\n")
+    assert bench(copy)[1]["failures"] > 0
+
+
+def test_first_integrator_on_the_bit_at_reset_fall_is_caught(tmp_path):
+    copy = project_copy(tmp_path)
+    edit(copy / "rtl" / "seq.sv", "count + 1 >= N_BIAS + N_STAGE && bs != bs_last", "bs != bs_last")
+    assert bench(copy)[1]["failures"] > 0

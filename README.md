@@ -147,8 +147,10 @@ The references and the input must stay below VDD + 0.3 V, also while the supply 
 PD stops every current source, opens the reset switches, the DAC selectors and the clamp's ladder, and
 gates the comparator's clock inside, while BS holds its last value. On release the sequencer passes PD
 through two flip-flops, holds RST for 12 cycles while the bias settles and raises DV 16 cycles after
-RST falls, about 7.5 us in all. The first integrator's reset (RST1) falls three cycles after RST, so the loop
-starts as a first-order one and does not overshoot at large inputs. The tuning search runs inside the
+RST falls, about 7.5 us in all. The loop starts as a first-order one, and the first integrator's reset
+(RST1) falls at the edge after that loop's first change of bit, from the third edge after RST's fall and
+at the eighth at the latest, so that near full scale X1 starts where the running loop would have it
+and X2 does not overshoot. The tuning search runs inside the
 reset window and PD clears the code to 1000.
 
 ## Tuning
