@@ -38,6 +38,22 @@ Whole circuit
   and ff_hot. 24 settling cycles (data-valid at 9.5 us) left 35 to 305 mV. The sequencer now releases
   the second integrator first and the first three cycles later, so the loop starts as a first-order
   one whose bits already follow the input.
+- **Validity at 0.9 FS on a fixed release edge.** With RST1 at the third edge after RST, the
+  clean-clone ``.ci/run`` of commit aacf136 found X2 at data-valid 93 mV above the range that it keeps
+  over the following 100 cycles at tt and 0.9 FS, where a quarter of that range, 89 mV, is allowed,
+  so ``wake_valid_0p9`` printed no time. The runs before it had passed with 22 to 24 mV, on windows
+  whose range happened to be 480 mV against 357 mV. The first integrator had joined four cycles before
+  the first-order loop's first change of bit; that bit took X1 to 0.28 V, which took about 28 cycles
+  to unwind at 0.9 FS while X2 rose to 0.47 V. A throwaway discrete-time loop (ideal integrators, the
+  DAC half a cycle late; a script that was not committed) failed 88 of 1710 starts with the fixed
+  third edge, over -0.97 to 0.97 FS, a Ts 0.355 to 0.40, k Ts 0.8 to 1.28, five comparator offsets
+  and both bits at RST's fall, and no fixed edge from 0 to 8 passed them all. RST1 now falls at the
+  edge after the first-order loop's first change of bit, from the third edge after RST's fall and at
+  the eighth at the latest. In the same script none of the 1710 starts failed, with the largest X2
+  excess at 19 % of its range. On transistors X1 and X2 at data-valid lie inside their later ranges
+  at every corner at 0.9 FS and at tt at 0.3 FS (``signoff sim signoff/siclide.toml dc_0p9`` at each
+  corner and ``wake --corner tt`` on the tree of commit dcb222f, integ1 extracted, the other blocks
+  on the schematic).
 - **Comparison read as a redirect.** The first tune search deck printed no code and ngspice stopped
   with "ambiguous output redirect", because ``>`` and ``<`` inside a ``.control`` expression are
   taken as redirections. The decks compare with ``gt`` and ``lt``.

@@ -210,7 +210,8 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        streams show, so two or more wrong bits are caught and a single one is not (listed misses in
        the unit tests). The wake bench starts from the operating point with PD high, and a 0.9 FS case
        runs at every corner. At 0.9 FS the loop overshot and was still settling at data-valid, so the
-       sequencer now releases the first integrator three cycles after the second (RST1).
+       sequencer releases the first integrator after the second (RST1); since case 40 it does so
+       at the edge after the first-order loop's first change of bit.
      - ``wake_valid``, ``wake_error``, ``wake_valid_0p9``, ``wake_error_0p9``; unit tests in
        ``tests/test_bitstream.py``
    * - 25
@@ -333,3 +334,17 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        track beside DA, DB, OA or OB has an unstrapped copy at the same distance on the other side.
        The nominal extracted offset is -0.09 mV at tt.
      - ``comp_resolve`` in ``signoff/comp.toml`` and in ``signoff/siclide.toml``; ``comp_offset``
+   * - 40
+     - serious
+     - With RST1 at a fixed third edge after RST, X2 at data-valid lay 93 mV above the range that it
+       keeps over the following 100 cycles at tt and 0.9 FS (89 mV allowed), so
+       ``wake_valid_0p9`` printed no time in the clean-clone ``.ci/run`` of aacf136. The first
+       integrator had joined before the first-order loop's first change of bit, and that bit left X1
+       at 0.28 V for about 28 cycles. In a discrete-time loop script (not committed) no fixed edge
+       from 0 to 8 passed every start over the input, a Ts, k Ts, offset and bit at RST's fall.
+     - BS is an input of the sequencer, and RST1 falls at the edge after the first-order loop's first
+       change of bit, from the third edge after RST's fall and at the eighth at the latest. X1 and X2
+       at data-valid now lie inside their later ranges at every corner (0 mV of excess).
+     - ``wake_valid_0p9`` and ``wake_valid`` at every corner; ``seq_tb``'s 0.9 and -0.9 FS releases,
+       which check RST1 against the bits read; unit tests in ``tests/test_seq_tb.py`` that plant a
+       fixed third edge, a missing eighth-edge bound and a wait that starts at RST's fall

@@ -542,7 +542,8 @@ three cycles late.
 
 The model now has a reset for each integrator (``rst`` holds e, ``rst1`` holds x1), and the agree
 bench releases them at the instants where the transistors' RST and RST1 fall (about 4.00 and
-4.75 us), with the model's clock started at CLK's first rise. With both resets low and the default
+4.75 us on that commit; RST1 now falls 0.75 to 2 us after RST, at the edge after the first change of
+bit, design review case 40), with the model's clock started at CLK's first rise. With both resets low and the default
 clock the model's bit streams are unchanged. From ``signoff sim signoff/siclide.toml agree --corner
 CORNER`` on commit a064862 (before the tune cell was resized; ff_hot chose code 12 in this
 transient as it does now):
