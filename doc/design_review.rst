@@ -312,8 +312,8 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - moderate
      - The first integrator has the same OTA. Under reset, after the power-down release, its outputs
        sit at VDD until 1.66 us (tt), 1.13 us (ff_hot) and 2.73 us (ss_cold) in its own bench, where
-       power-down is released at 0.1 us. In the whole circuit RST1 falls 4.25 us after the release,
-       so 1.6 us remain at ss_cold.
+       power-down is released at 0.1 us. In the whole circuit RST1 falls 4.25 us after the release
+       at the earliest, so 1.6 us remain at ss_cold.
      - Not built. The cause of the slow return (the common-mode loop recovering from the high state)
        has not been traced; integ2's guard acts only on the low state.
      - a temporary common-mode measure on a copy of ``benches/integ1.sp`` (not committed); carried
