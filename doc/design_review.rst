@@ -314,11 +314,12 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        sit at VDD until 1.66 us (tt), 1.13 us (ff_hot) and 2.73 us (ss_cold) in its own bench, where
        power-down is released at 0.1 us. In the whole circuit RST1 falls 4.25 us after the release
        at the earliest, so 1.6 us remain at ss_cold.
-     - Not built. Traced on the schematic at ss_cold: with the outputs at VDD the sense device XMCS
-       runs in triode (CMT 0.31 V under CMO 0.317 V, since the W/L 4 diode XMCO needs 1.3 V of gate
-       drive there), so the common-mode pair cannot steer its tail from XMCR, the tail keeps its
-       share and matches the loads, and D1 climbs only as the Miller capacitors charge. Wider
-       common-mode diodes or a guard for the high state, drawn into integ1's layout, would mend it.
+     - Not built. Traced on the schematic at ss_cold: after the release the tail starts before the
+       first-stage loads, whose gate PL is still at 1.50 V at 0.5 us, so D1 falls to 0.19 V and the
+       outputs go to VDD; D1 then climbs at about 0.36 V/us until the second stage turns on.
+       Common-mode diodes at W/L 16 turned the common-mode share of the tail off but left the climb
+       unchanged. A faster start of PL, or a guard that lifts D1 while the outputs sit high, drawn
+       into integ1's layout, would mend it.
      - a temporary common-mode measure on a copy of ``benches/integ1.sp`` (not committed); carried
        in ``signoff/pending``
    * - 38
