@@ -132,8 +132,12 @@ Block layouts
   oscillation of 0.13 to 1.83 V at ss_cold and ff_hot; a 1:20 mirror from a diode on SU releases
   smoothly.
 - **Extracted C2 above the drawn one.** The MIM overlap term and the coupling of the group tracks
-  added about 7 % to C2, and k Ts at code 6 read 0.938. A 10.92 um unit put it on 1.000, but only
-  once the whole circuit simulates integ2 extracted, which is still open, so the unit stays 11.29 um.
+  added about 7 % to C2, and k Ts at code 6 read 0.938. A 10.92 um unit put it on 1.000, but the
+  whole circuit simulates integ2 on the schematic, where that unit alone moved the tuned k Ts by
+  +7 %, so the unit first stayed 11.29 um and the drawn block missed its row at ss_cold (0.765). The
+  unit is now 10.92 um, and the benches that simulate integ2 on the schematic add its extracted
+  summing-node capacitance as ``integ2_wires``; the tuned k Ts then reads 0.8 to 1.9 % high on the
+  schematic, where the old unit read -0.3 to +0.3 % on the schematic and about 7 % low drawn.
 - **Second integrator's phase margin, extracted.** ``stab2`` fell to 45.6 deg at ff_hot, mostly from
   the capacitance on D1P, D1N, X2P and X2N. The nulling resistors went from 2.6 k to 5.1 k.
 - **Whole-circuit run time with three more blocks extracted.** With integ2, the comparator and the

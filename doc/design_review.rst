@@ -305,9 +305,10 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - Extracted, C2 came out about 7 % above the drawn units (Magic's metal4 to metal3 overlap under
        the top plates and the coupling of the group tracks), so k Ts at the code that centres tt read
        0.938 and the tuned k Ts row would miss at tt (-6.25 %).
-     - Not built. A unit sized on the extracted k Ts (10.92 um) gave 1.000 at tt, but the whole circuit
-       still simulates integ2 on the schematic, where that unit would move the tuned k Ts by +7 %.
-     - ``integ2_kts`` (``signoff/integ2.toml``); carried in ``signoff/pending``
+     - The unit is 10.92 um, sized on the extracted k Ts (1.000 at tt, 0.815 at ss_cold). The benches
+       that simulate integ2 on the schematic add the extracted capacitance at its summing nodes
+       (``integ2_wires``), so they see the drawn C2 within about 2 %.
+     - ``integ2_kts`` (``signoff/integ2.toml``); ``tune_kts`` in ``signoff/siclide.toml``
    * - 37
      - moderate
      - The first integrator has the same OTA. Under reset, after the power-down release, its outputs

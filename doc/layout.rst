@@ -269,7 +269,7 @@ a row of resistors, MIM units and group switches, then channels and rows of tran
        tied to VSS.
    * - XRXP, XRXN (10 segments of 50 k)
      - a second array of 12 stripes beside the first, P N N P P N N P P N, dummies at the ends
-   * - C2, 30 units of 11.29 um a side
+   * - C2, 30 units of 10.92 um a side
      - as C1, twelve columns of five, P N N P P N N P P N N P, point-symmetric, a dummy column at
        each end
    * - rows 2 and 3
@@ -278,12 +278,16 @@ a row of resistors, MIM units and group switches, then channels and rows of tran
 ICLP and ICLN are ports, labelled on their tracks with the other ports, because the clamp drives
 them from outside the block. SU, the start-up guard's node, is labelled as a probe.
 
-The extraction adds about 7 % to C2. Magic adds 194 fF of metal4 to metal3 overlap under the 15
-fixed units a side and 81 fF under groups 1 and 2 (as for C1), and the tracks of the group nodes
-couple each open group to the closed ones. A unit of 10.92 um in place of 11.29 um put the extracted
-k Ts on its design value at tt (commit 0ad96eb), but the whole circuit still simulates integ2 on the
-schematic, where that unit would move the tuned k Ts by +7 %. The schematic and the layout therefore
-keep 11.29 um, and the row ``integ2_kts`` misses at ss_cold (listed in ``signoff/pending``).
+The extraction adds about 7 % to C2 in k Ts. Magic adds 183 fF of metal4 to metal3 overlap under the
+15 fixed units a side and 77 to 81 fF under groups 1 and 2 (as for C1), the summing nodes carry 150
+and 124 fF to VSS and 76 fF between them, and the tracks of the group nodes couple each open group to
+the closed ones. The unit is therefore 10.92 um, which puts the extracted k Ts on its design value at
+tt. The benches that simulate integ2 on the schematic (the whole circuit and the block decks of
+``signoff/siclide.toml``) add those summing-node capacitances as ``integ2_wires``
+(``spice/integ2_wires.spice``, values read from ``build/signoff/integ2/netlists/integ2.spice`` after
+``signoff run signoff/integ2.toml`` on the commit that set the unit). That cell holds the groups'
+share at code 6 only, and not the wiring inside the OTA, so the schematic with it reads k Ts about
+1.9 % above the extracted block at tt (tune bench, below).
 
 Extracted, the second integrator's differential phase margin in ``stab2`` fell from 60.6 to 45.6 deg
 at ff_hot, below the 50 deg row. Removing the extracted capacitance on D1P and D1N in a copy of the
@@ -348,10 +352,13 @@ With the 10.92 um unit and the guard (commit 0ad96eb) the extracted figures were
 The schematic figures come from ``signoff sim signoff/integ2.toml integ2 --corner tt,ss_cold,ff_hot
 --schematic`` on the same commit. The tune bench's AC deck agreed at tt: 0.9995 with that layout.
 
-As committed (11.29 um unit, guard, 5.1 k nulling resistors), the clean-clone ``.ci/run`` of commit
-aacf136 gave 0.938, 0.765 and 1.187 at tt, ss_cold and ff_hot, with the output common mode at -21.7,
--13.2 and -30.8 mV before the release. The guard gives ff_hot its figure, and ss_cold misses the
-0.80 bound.
+With the 11.29 um unit, the guard and the 5.1 k nulling resistors, the clean-clone ``.ci/run`` of
+commit aacf136 gave 0.938, 0.765 and 1.187 at tt, ss_cold and ff_hot, and ss_cold missed the 0.80
+bound. With the 10.92 um unit and the 5.1 k resistors, ``signoff run signoff/integ2.toml`` gives
+0.815 at ss_cold and 1.266 at ff_hot, and the row is met. The tune bench on the schematic with
+``integ2_wires`` reads k Ts 1.019 at tt at its chosen code 6, 1.2 % above 1 at ss_cold (code 2),
+0.8 % at ss_hot (code 1) and 1.9 % at ff_hot (code 12) (``signoff sim signoff/siclide.toml tune
+--corner CORNER --samples 0``, schematic integ2, extracted integ1).
 
 Total capacitance of the main nets in ``build/extracted/integ2.spice`` (``signoff extract
 signoff/integ2.toml`` on commit ecf8fcf, before the nulling resistors were lengthened), to every other

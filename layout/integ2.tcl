@@ -44,7 +44,9 @@ set nulling {X2P ZP  X2N ZN}
 # differ by one unit, and group 0 sits beside the middle on both sides. A column of shorted dummies,
 # tied to VSS, closes each end.
 # Column: unit side, top plate, then runs from the bottom: bottom plate, units, strap direction.
-set unit 11.29
+# The unit is the schematic's, smaller than the drawn C2 alone would need: the tracks under the top
+# plates add about 5 % in the layout.
+set unit 10.92
 set array [subst {
     $unit VSS {VSS 5 down}
     $unit ICLP {BP3 4 down BP1 1 up}

@@ -34,70 +34,72 @@ XRDP4 RDP3 RDP4 VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.6
 XRDP5 RDP4 ICLN VSS sky130_fd_pr__res_high_po_0p69 l=211.21 $ 100 k segment, 0.69 um, little C
 
 * INTEGRATING CAPACITORS
-* C2(code) = C2 (0.70 + 0.0467 code), C2 = 5.62 pF a side at tt, from one unit of 0.0467 C2. The
+* C2(code) = C2 (0.70 + 0.0467 code), C2 = 5.25 pF a side drawn at tt, from one unit of 0.0467 C2. The
 * summing nodes see top plates only, and each group is switched on its bottom plate.
-XC2P1 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P2 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P3 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P4 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P5 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P6 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P7 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P8 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P9 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P10 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P11 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P12 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P13 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P14 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2P15 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N1 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N2 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N3 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N4 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N5 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N6 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N7 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N8 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N9 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N10 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N11 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N12 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N13 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N14 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
-XC2N15 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ fixed part, 15 units of 0.262 pF
+* The unit is drawn smaller than k Ts = 1 asks of the MIM alone, because the tracks under the top
+* plates add about 5 % to C2 in the layout; the extracted k Ts is 1 at tt, code 6.
+XC2P1 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P2 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P3 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P4 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P5 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P6 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P7 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P8 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P9 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P10 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P11 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P12 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P13 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P14 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2P15 ICLP X2N sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N1 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N2 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N3 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N4 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N5 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N6 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N7 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N8 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N9 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N10 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N11 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N12 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N13 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N14 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
+XC2N15 ICLN X2P sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ fixed part, 15 units of 0.245 pF
 
 * Groups of 1, 2, 4 and 8 units, each with its bottom plate on its own node.
-XCB0P1 ICLP BP0 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 0, 1 unit of 0.262 pF
-XCB1P1 ICLP BP1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
-XCB1P2 ICLP BP1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
-XCB2P1 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB2P2 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB2P3 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB2P4 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB3P1 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P2 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P3 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P4 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P5 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P6 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P7 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3P8 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB0N1 ICLN BN0 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 0, 1 unit of 0.262 pF
-XCB1N1 ICLN BN1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
-XCB1N2 ICLN BN1 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 1, 2 units of 0.262 pF
-XCB2N1 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB2N2 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB2N3 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB2N4 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 2, 4 units of 0.262 pF
-XCB3N1 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N2 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N3 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N4 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N5 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N6 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N7 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
-XCB3N8 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29 $ group 3, 8 units of 0.262 pF
+XCB0P1 ICLP BP0 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 0, 1 unit of 0.245 pF
+XCB1P1 ICLP BP1 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 1, 2 units of 0.245 pF
+XCB1P2 ICLP BP1 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 1, 2 units of 0.245 pF
+XCB2P1 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB2P2 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB2P3 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB2P4 ICLP BP2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB3P1 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P2 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P3 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P4 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P5 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P6 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P7 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3P8 ICLP BP3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB0N1 ICLN BN0 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 0, 1 unit of 0.245 pF
+XCB1N1 ICLN BN1 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 1, 2 units of 0.245 pF
+XCB1N2 ICLN BN1 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 1, 2 units of 0.245 pF
+XCB2N1 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB2N2 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB2N3 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB2N4 ICLN BN2 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 2, 4 units of 0.245 pF
+XCB3N1 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N2 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N3 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N4 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N5 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N6 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N7 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
+XCB3N8 ICLN BN3 sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92 $ group 3, 8 units of 0.245 pF
 
 * BIAS
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode, 10 uA in, 5 uA a finger

@@ -4,6 +4,8 @@
 xbias PD IB1 IB2 IBC IBT VDD VSS bias
 xinteg1 VINP VINN D1P D1N X1P X1N RST1 PD TU0 TU1 TU2 TU3 IB1 VDD VSS integ1
 xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TU0 TU1 TU2 TU3 IB2 VDD VSS integ2
+* integ2 runs on the schematic here, so its drawn wiring at the summing nodes is added.
+xwires2 ICLP ICLN X2P X2N VSS integ2_wires
 xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD VSS clamp
 xcomp X2P X2N D3P D3N CLK PD BS BSB VDD VSS comp
 xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD VSS dac
@@ -14,8 +16,8 @@ xseq CLK PD CMP BS RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS s
 
 * ESTIMATED WIRE LOADS
 * integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 also carries the
-* metal 3 bottom plates of integ2's 15 fixed units, 1900 um2 at about 0.0124 fF/um2 to substrate in
-* the kit's extraction rules, so 24 fF with 20 fF of wiring.
+* metal 3 bottom plates of integ2's 15 fixed units, 1790 um2 at about 0.0124 fF/um2 to substrate in
+* the kit's extraction rules, so 22 fF with 23 fF of wiring.
 cw_vinp VINP VSS 30f
 cw_vinn VINN VSS 30f
 cw_x1p X1P VSS 50f

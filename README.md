@@ -117,7 +117,8 @@ change was reverted, so the circuits, benches and configurations now equal those
 | cell | file | function |
 |---|---|---|
 | `integ1` | `spice/integ1.spice`, `layout/integ1.tcl` | first integrator (drawn): two-stage Miller OTA with CT CMFB, 100 k input and DAC resistors, C1 = 12.5 pF (0.70 + 0.0467 code) from 0.586 pF units, groups switched on their bottom plates |
-| `integ2` | `spice/integ2.spice`, `layout/integ2.tcl` | second integrator (drawn): smaller OTA with a start-up guard on its output common mode, 500 k / 250 k / 500 k inputs, C2 = 5.6 pF (0.70 + 0.0467 code) from 0.262 pF units, summing nodes brought out for the clamp |
+| `integ2` | `spice/integ2.spice`, `layout/integ2.tcl` | second integrator (drawn): smaller OTA with a start-up guard on its output common mode, 500 k / 250 k / 500 k inputs, C2 = 5.25 pF drawn (0.70 + 0.0467 code) from 0.245 pF units, about 5.6 pF with the wiring under the plates, summing nodes brought out for the clamp |
+| `integ2_wires` | `spice/integ2_wires.spice` | the capacitance that integ2's extraction adds at its summing nodes, for the benches that simulate integ2 on the schematic |
 | `tune` | `spice/tune.spice` | replica integrator (integ1's resistor and unit, 14.5 + code units), threshold ladder on the references, StrongARM and latch; off in power-down |
 | `clamp` | `spice/clamp.spice` | dead-zone transconductor: u/3 divider, degenerated pairs against a reference ladder, U = 1.3, d = 1 |
 | `comp` | `spice/comp.spice`, `layout/comp.tcl` | comparator (drawn): summing divider for e - c y, StrongARM, SR latch, retiming flip-flop on the falling edge, the kit's hd cells placed from their own layouts |
