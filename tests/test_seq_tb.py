@@ -45,9 +45,22 @@ def test_planted_fault_is_caught(tmp_path, fault):
     assert figures["unknown_outputs"] == 0
 
 
-def test_one_cycle_late_data_valid_is_caught(tmp_path):
+# Slips in the sequencer, each an edit of rtl/seq.sv that the testbench must catch.
+SLIPS = {
+    "data_valid_a_cycle_late": ("N_SETTLE = 16", "N_SETTLE = 17"),
+    "first_integrator_at_a_fixed_third_edge": (
+        "rst1 && count + 1 < N_BIAS + N_JOIN\n               && !(count + 1 >= N_BIAS + N_STAGE && bs != bs_last);",
+        "count + 1 < N_BIAS + N_STAGE;"),
+    "first_integrator_without_its_latest_edge": ("rst1 && count + 1 < N_BIAS + N_JOIN\n", "rst1\n"),
+    "first_integrator_on_the_bit_at_reset_fall": (
+        "count + 1 >= N_BIAS + N_STAGE && bs != bs_last", "bs != bs_last"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(SLIPS))
+def test_slip_is_caught(tmp_path, slip):
     copy = project_copy(tmp_path)
-    edit(copy / "rtl" / "seq.sv", "N_SETTLE = 16", "N_SETTLE = 17")
+    edit(copy / "rtl" / "seq.sv", *SLIPS[slip])
     assert bench(copy)[1]["failures"] > 0
 
 
@@ -86,22 +99,3 @@ def test_bench_stopped_by_its_cycle_guard_fails(tmp_path):
     assert code != 0
     assert "failures" not in figures
 
-
-def test_first_integrator_at_a_fixed_third_edge_is_caught(tmp_path):
-    copy = project_copy(tmp_path)
-    edit(copy / "rtl" / "seq.sv",
-         "rst1 && count + 1 < N_BIAS + N_JOIN\n               && !(count + 1 >= N_BIAS + N_STAGE && bs != bs_last);",
-         "count + 1 < N_BIAS + N_STAGE;")
-    assert bench(copy)[1]["failures"] > 0
-
-
-def test_first_integrator_without_its_latest_edge_is_caught(tmp_path):
-    copy = project_copy(tmp_path)
-    edit(copy / "rtl" / "seq.sv", "rst1 && count + 1 < N_BIAS + N_JOIN\n", "rst1\n")
-    assert bench(copy)[1]["failures"] > 0
-
-
-def test_first_integrator_on_the_bit_at_reset_fall_is_caught(tmp_path):
-    copy = project_copy(tmp_path)
-    edit(copy / "rtl" / "seq.sv", "count + 1 >= N_BIAS + N_STAGE && bs != bs_last", "bs != bs_last")
-    assert bench(copy)[1]["failures"] > 0
