@@ -285,8 +285,9 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        (``ss_rc_low_hot``) of saturation margin, because its drain sits a fixed resistor's drop below
        a PMOS diode, and both drops grow with the bias current when the resistors are low.
      - Not built. W/L 2 for the diode and the folding sources held 57 mV at every crossing but moved
-       the swing agreement at ss_cold past its limit in the whole run, and was reverted. XRC should
-       track the diode (a drop set by a replica of the folding source).
+       the swing agreement at ss_cold past its limit in the whole run, and was reverted. Tried again
+       after case 40, it left the agree bench without a figure at ss_cold (x1 curved in its DAC-edge
+       deck). XRC should track the diode (a drop set by a replica of the folding source).
      - ``make crossings`` (clamp bench prints ``t5_margin_mv``); carried in ``signoff/pending``
    * - 35
      - serious
