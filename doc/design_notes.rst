@@ -195,6 +195,12 @@ Bias and clamp
   clean-clone ``.ci/run`` of that commit (b58f4da) missed ``swing_agreement`` at ss_cold, 10.05 %
   against 8.48 % before, because the loop settled into another bit pattern. The change was
   reverted, and the miss at the crossings stays listed in ``signoff/pending``.
+- **Clamp cascode bias, second attempt.** After RST1 came to fall on the first change of bit, the
+  same W/L 2 sizes gave swing agreement 3.2, 2.8 and 0.07 % at tt, ss_hot and ff_hot, but at
+  ss_cold the agree bench's DAC-edge deck found x1 curved between 3.446 and 3.621 us, so the bench
+  gave no figure (``signoff sim signoff/siclide.toml agree`` at each corner on commit c09b811 with
+  the sizes applied, not committed). The committed clamp gives 0.57 % there. Not traced; the sizes
+  were not taken.
 
 Comparator and DAC
 ------------------
