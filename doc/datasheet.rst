@@ -78,7 +78,8 @@ Characteristics
 Minimum, typical (tt) and maximum over the four corners of the sign-off: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at
 ss and low at ff. "Extracted" means the first integrator extracted from its layout (capacitance only)
-with the other blocks on the schematic. Transistor figures come from the whole sign-off run named
+with the other blocks on the schematic, integ2 with the capacitance that its extraction adds at its
+summing nodes (``integ2_wires``). Transistor figures come from the whole sign-off run named
 below the table, and model figures from the model with coefficients simulated at the same corner.
 
 .. list-table::
@@ -91,15 +92,15 @@ below the table, and model figures from the model with coefficients simulated at
      - limit
      - source
    * - SNDR at -6 dBFS, 1 kHz, 20 kHz band, lowest of four seeds (dB)
-     - 76.2
-     - 78.1
-     - 78.4
+     - 76.1
+     - 78.5
+     - 78.5
      - >= 74
      - model
    * - SNDR at 0.8 FS, 1 kHz, lowest of four seeds (dB)
-     - 79.7
-     - 80.6
-     - 80.6
+     - 79.4
+     - 80.7
+     - 80.8
      - >= 65
      - model
    * - input-referred noise, 20 Hz to 20 kHz (uVrms)
@@ -110,14 +111,14 @@ below the table, and model figures from the model with coefficients simulated at
      - extracted, .noise estimate
    * - error at 0.9 FS DC (% FS)
      - 0.00
-     - 0.06
-     - 0.06
+     - 0.00
+     - 0.10
      - <= 2
      - extracted
    * - closest approach of X1 or X2 to a rail at 0.9 FS (mV)
-     - 566
-     - 641
-     - 695
+     - 557
+     - 738
+     - 738
      - >= 150
      - extracted
    * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
@@ -127,7 +128,7 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 1
      - extracted
    * - offset at 0 FS, 8 mismatch samples at tt, untrimmed (% FS)
-     - 0.02
+     - 0
      -
      - 0.12
      - <= 1
@@ -140,7 +141,7 @@ below the table, and model figures from the model with coefficients simulated at
      - schematic
    * - active power at 0.3 FS (mW)
      -
-     - 0.901
+     - 0.903
      -
      - <= 1.7
      - extracted
@@ -157,9 +158,9 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 2
      - extracted
    * - power-down current from VDD and the references at ff_hot (uA)
-     - 0.0039
+     - 0.0047
      -
-     - 0.0082
+     - 0.0085
      - <= 1
      - extracted
    * - clamp threshold U (DAC units)
@@ -187,19 +188,20 @@ below the table, and model figures from the model with coefficients simulated at
      - 0.30 to 0.53
      - extracted (``signoff/integ1.toml``, three corners)
    * - x1 swing, model against transistors (%)
-     - 0.9
-     - 3.7
-     - 8.5
+     - 0.6
+     - 2.0
+     - 6.3
      - <= 10
      - model and extracted
 
-The run is ``.ci/run`` on a clean clone of commit cbbe615 on 2026-12-24, read from its run folders;
+The run is ``.ci/run`` on a clean clone of commit 756882e on 2026-12-24, read from its run folders;
 every block bench and the model ran at the code that the search chose at the corner. Every row is
-met, and the tuned a Ts of the eight mismatch samples at tt lies within -3.3 to +0.7 %. The a Ts row at code 6 comes from ``signoff run
-signoff/integ1.toml`` in the same run, which ended SIGNOFF PASS.
+met, and the tuned a Ts of the eight mismatch samples at tt lies within -3.3 to +0.7 %. The a Ts row
+at code 6 comes from ``signoff run signoff/integ1.toml`` in the same run, which ended SIGNOFF PASS,
+as did the configurations of integ2, the comparator and the DAC.
 
-With the tuning the SNDR rows are met at every corner on the lowest of four seeds, with 2.2 dB to
-spare at ss_hot. The goal of 77 dB and the stretch figure of 80 dB are missed (``doc/model.rst``).
+With the tuning the SNDR rows are met at every corner on the lowest of four seeds, with 2.1 dB to
+spare at ff_hot. The goal of 77 dB and the stretch figure of 80 dB are missed (``doc/model.rst``).
 
 Tuning
 ------
@@ -208,7 +210,7 @@ Both integrating capacitors are tuned at every wake-up (README, "Tuning"). The `
 search on transistors (tune cell, bias and sequencer from a power-down release), then the extracted
 first integrator's AC deck at the chosen code and its neighbours, and the second integrator's at the
 chosen code. "Untuned" is code 6, the code that centres tt. From ``.ci/run`` on a clean clone of
-commit cbbe615 (extracted first integrator, the rest schematic):
+commit 756882e (extracted first integrator, the rest schematic, integ2 with ``integ2_wires``):
 
 .. list-table::
    :header-rows: 1
@@ -224,25 +226,25 @@ commit cbbe615 (extracted first integrator, the rest schematic):
      - 6
      - 0.379
      - 0.379
-     - 1.003
+     - 1.019
    * - ss_cold
      - 2
      - 2
      - 0.308
      - 0.378
-     - 1.001
+     - 1.012
    * - ss_hot
      - 1
      - 1
      - 0.290
      - 0.380
-     - 1.000
+     - 1.008
    * - ff_hot
      - 12
      - 12
      - 0.481
      - 0.379
-     - 0.997
+     - 1.019
 
 At the crossing with the lowest RC (``ss_rc_low_cold``, resistors and capacitors low at -40 C) the
 search chooses code 15, the top of the law, where 14 lies nearest, and a Ts reads 0.370 against 0.518

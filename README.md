@@ -30,54 +30,60 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from `.ci/run` on a clean clone of commit cbbe615 on 2026-12-24, with an
-empty HOME, read from its run folders (`build/signoff/siclide/spec`, `build/signoff/integ1/spec`).
-Both `signoff run signoff/siclide.toml` and `signoff run signoff/integ1.toml` ended SIGNOFF PASS,
-every planted fault caught (six in the first, one in the second). Every transistor bench simulated the first integrator extracted from its Magic layout
-(`doc/layout.rst`, capacitance only) and the other blocks on the schematic, with the kit's corner
-models, estimated wire loads and junction areas. Every block bench and the model ran at the code that
-the tuning search chose at its corner. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C,
-ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with resistors and capacitors high at ss and low at ff.
-Mismatch rows run 8 fixed-seed samples at tt.
+The table below comes from `.ci/run` on a clean clone of commit 756882e on 2026-12-24, with an
+empty HOME, read from its run folders (`build/signoff/NAME/spec`). All five configurations ended
+SIGNOFF PASS: `siclide` (41 of 41 rows, six planted faults caught), `integ1` (one planted fault
+caught), `integ2`, `comp` (one planted fault caught) and `dac`. In `signoff/siclide.toml` every
+transistor bench simulated the first integrator extracted from its Magic layout (`doc/layout.rst`,
+capacitance only) and the other blocks on the schematic, integ2 with the capacitance that its
+extraction adds at the summing nodes (`integ2_wires`), with the kit's corner models, estimated wire
+loads and junction areas. The block configurations simulate their own block extracted. Every block
+bench and the model ran at the code that the tuning search chose at its corner. Corners: tt is 1.8 V
+and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with resistors
+and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
 | tuning code chosen / nearest | offset within 1 | 6 / 6 | 2 / 2 | 1 / 1 | 12 / 12 | transistors, extracted integ1 |
 | a Ts at the chosen code, against 0.377 (%) | -6 to 6 | +0.56 | +0.34 | +0.75 | +0.65 | extracted integ1 |
-| a Ts, 8 mismatch samples (%) | -6 to 6 | -3.29 to +0.69 | | | | extracted integ1 |
-| k Ts at the chosen code, against 1 (%) | -6 to 6 | +0.26 | +0.08 | 0.00 | -0.28 | schematic |
+| a Ts, 8 mismatch samples (%) | -6 to 6 | -3.29 to +0.68 | | | | extracted integ1 |
+| k Ts at the chosen code, against 1 (%) | -6 to 6 | +1.89 | +1.21 | +0.80 | +1.94 | schematic integ2 with `integ2_wires` |
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
-| 0.9 FS DC error (% FS) | <= 2 | 0.06 | 0.00 | 0.02 | 0.00 | extracted integ1 |
-| 0.9 FS headroom to either rail (mV) | >= 150 | 641 | 578 | 566 | 695 | extracted integ1 |
+| 0.9 FS DC error (% FS) | <= 2 | 0.00 | 0.02 | 0.10 | 0.04 | extracted integ1 |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 738 | 569 | 557 | 647 | extracted integ1 |
 | 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
-| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0.02 to 0.12 | | | | extracted integ1 |
-| active power at 0.3 FS (mW) | <= 1.7 | 0.901 | | | | extracted integ1 |
+| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.12 | | | | extracted integ1 |
+| active power at 0.3 FS (mW) | <= 1.7 | 0.903 | | | | extracted integ1 |
 | power-down release to data-valid, 0.3 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
 | error after data-valid, 0.3 FS (% FS) | <= 2 | 0.02 | 0.10 | 0.04 | 0.04 | extracted integ1 |
 | power-down release to data-valid, 0.9 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
-| error after data-valid, 0.9 FS (% FS) | <= 2 | 0.17 | 0.11 | 0.05 | 0.11 | extracted integ1 |
-| power-down current (uA) | <= 1 | | | | 0.0039 to 0.0082 | extracted integ1 |
+| error after data-valid, 0.9 FS (% FS) | <= 2 | 0.11 | 0.11 | 0.24 | 0.12 | extracted integ1 |
+| power-down current (uA) | <= 1 | | | | 0.0047 to 0.0085 | extracted integ1 |
 | integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 71.6 / 90.0 | 83.7 / 95.8 | 83.0 / 95.8 | 58.8 / 83.8 | extracted integ1 |
-| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 70.4 / 99.5 | 77.6 / 103.7 | 75.6 / 104.0 | 60.6 / 94.2 | extracted integ1 |
+| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 87.7 / 103.9 | 94.1 / 108.3 | 93.2 / 109.3 | 77.8 / 98.1 | extracted integ1, schematic integ2 with `integ2_wires` |
 | bias start-up (us) | <= 2 | 0.45 | 0.74 | 0.48 | 0.20 | schematic |
 | clamp threshold U | 1.2 to 1.4 | 1.30 | 1.33 | 1.31 | 1.28 | schematic |
 | clamp gain d | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
-| clamp lock margin (DAC units) | >= 1.1 | 1.29 | 1.30 | 1.29 | 1.21 | schematic |
+| clamp lock margin (DAC units) | >= 1.1 | 1.29 | 1.30 | 1.30 | 1.21 | schematic |
 | clamp cascode bias margin (mV) | printed | 210 | 72 | 64 | 322 | schematic |
 | comparator resolution of 1 mV (ns) | <= 20 | 0.81 | 1.33 | 1.07 | 0.74 | schematic |
 | DAC switch resistance (ohm) | <= 150 | 91 | 110 | 95 | 77 | schematic |
 | comparator offset, 8 mismatch samples, untrimmed (mV) | -58 to 58 | -2.5 to 6.5 | | | | schematic |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus, model |
-| sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 7.83 / 0.101 | | | | stock flow, sky130hd slow and fast |
+| sequencer route violations / setup slack / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 8.16 / 0.114 | | | | stock flow, sky130hd slow and fast |
 | first integrator a Ts at code 6 (`signoff/integ1.toml`) | 0.30 to 0.53 | 0.380 | 0.309 | | 0.483 | extracted integ1 |
-| SNDR at -6 dBFS, lowest of four seeds (dB) | >= 74 | 78.1 | 78.4 | 76.2 | 76.8 | model |
-| SNDR at 0.8 FS, lowest of four seeds (dB) | >= 65 | 80.6 | 80.4 | 79.7 | 80.0 | model |
-| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 3.7 | 8.5 | 3.8 | 0.9 | model and extracted integ1 |
+| second integrator k Ts at code 6 (`signoff/integ2.toml`) | 0.8 to 1.4 | 1.000 | 0.815 | | 1.266 | extracted integ2 |
+| comparator resolution of 1 mV (`signoff/comp.toml`, ns) | <= 20 | 2.72 | 4.65 | | 2.24 | extracted comp |
+| DAC switch resistance (`signoff/dac.toml`, ohm) | <= 150 | 91 | 111 | | 76 | extracted DAC |
+| SNDR at -6 dBFS, lowest of four seeds (dB) | >= 74 | 78.5 | 77.7 | 76.6 | 76.1 | model |
+| SNDR at 0.8 FS, lowest of four seeds (dB) | >= 65 | 80.7 | 80.2 | 80.8 | 79.4 | model |
+| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 2.0 | 6.3 | 0.7 | 0.6 | model and extracted integ1 |
 
 Every row is met. The goal of 77 dB at -6 dBFS on the lowest of four seeds is missed at ss_hot
-(76.2 dB) and ff_hot (76.8 dB) (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is
-met with 2.2 dB to spare. The stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are
-untrimmed.
+(76.6 dB) and ff_hot (76.1 dB) (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is
+met with 2.1 dB to spare. The stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are
+untrimmed. `make run` on a fresh clone of commit ff6fdaa with an empty HOME built the RTL and the
+layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) and exited 0.
 
 | planted fault | caught by |
 |---|---|
@@ -174,7 +180,7 @@ integrators' 15, so the four trials end on the code nearest the ideal one rather
 | 5, 7, 9, 11 | CMP read: 1 keeps the bit |
 | 11 | result copied to TUNE, tune cell off |
 | 12 | RST falls (second integrator) |
-| 15 | RST1 falls (first integrator) |
+| 15 to 20 | RST1 falls (first integrator): at the first edge from 15 on at which BS differs from its value at the edge before, at 20 at the latest |
 | 28 | DV rises |
 
 
