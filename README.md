@@ -108,7 +108,8 @@ unit tests the rest. The attempts are in `doc/design_notes.rst` ("Runs that repe
 
 The second integrator, the comparator and the DAC are drawn too (`doc/layout.rst`). Each has its
 own configuration (`signoff/integ2.toml`, `signoff/comp.toml`, `signoff/dac.toml`) with one row on
-the block extracted, and `signoff/siclide.toml` still simulates them on the schematic. A clean-clone
+the block extracted, and `signoff/siclide.toml` still simulates them on the schematic, integ2 with
+the capacitance that its extraction adds at its summing nodes (`spice/integ2_wires.spice`). A clean-clone
 `.ci/run` of commit b24cbd4, with all four blocks extracted in the whole circuit, passed the unit tests
 and all four block configurations, but its whole-circuit transients ran 4 to 20 times longer, and it
 was stopped after 86 minutes with `agree` and `dc_0` unfinished (`signoff/pending`,
@@ -116,7 +117,8 @@ was stopped after 86 minutes with `agree` and `dc_0` unfinished (`signoff/pendin
 
 A later clean-clone `.ci/run` of commit b58f4da, which widened the clamp's PMOS bias units, missed
 `swing_agreement` at ss_cold (10.05 %) and ended SIGNOFF FAIL (3068 s wall, 378 CPU-minutes). That
-change was reverted, so the circuits, benches and configurations now equal those of cbbe615.
+change was reverted, and a second try after the release on the first change of bit is recorded in
+`signoff/pending` (`project:clamp_cascode_crossings`).
 
 ## Blocks
 
