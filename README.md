@@ -96,15 +96,20 @@ layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) 
 | `pair_drain_swapped` (`signoff/integ1.toml`): an input-pair drain strapped to the other side in the layout | LVS |
 | `comp_pair_crossed` (`signoff/comp.toml`): the last finger of the comparator's input pair strapped to the other gate in the layout | LVS |
 
-That `.ci/run` took 2772 s of wall time on this machine's eight virtual cores and 337 CPU-minutes of
-user time (20216 s, with 139 s of system time), against a budget of 200 CPU-minutes, so on a 2-core
-machine it would take about 170 minutes, over CI's 120. The previous record was 667 CPU-minutes on
-commit 2aab9e7, on a machine shared with other runs. By the run folders' times, the sampled
-zero-input records of the project row `offset_0fs` take about 45 % of it (a zero input toggles the
-DAC every cycle), the specification's own whole-circuit records (`dc_0p3` on nine runs, `wake`,
-`agree`, `dc_0p9` and `pd_leak`) about 50 %, and every block bench, fault, the model, the flow and the
-unit tests the rest. The attempts are in `doc/design_notes.rst` ("Runs that repeated each other",
-"Whole-circuit run time with the tuning"), and the budget is listed in `signoff/pending`.
+A clean-clone `.ci/run` of commit bbae00f (the circuits, benches and configurations of 756882e; the
+later commits change documents and the pending list only), alone on this machine's eight virtual
+cores with an empty HOME, ended with exit 0 and every configuration SIGNOFF PASS in 3398 s of wall
+time and 404 CPU-minutes of user time (24250 s, with 168 s of system time), against a budget of 200
+CPU-minutes, so on a 2-core machine it would take about 200 minutes, over CI's 120. The run of
+756882e itself took 3884 s and 437 CPU-minutes, sharing the machine with another clean-clone run for
+its first 12 minutes. The record before these changes was 337 CPU-minutes (commit cbbe615); what
+raised it since (integ2's start-up guard, its summing-node capacitance, BS as a sequencer input) was
+not measured apart. On cbbe615 the sampled zero-input records of the project row `offset_0fs` took
+about 45 % of the time (a zero input toggles the DAC every cycle), the specification's own
+whole-circuit records (`dc_0p3` on nine runs, `wake`, `agree`, `dc_0p9` and `pd_leak`) about 50 %,
+and every block bench, fault, the model, the flow and the unit tests the rest. The attempts are in
+`doc/design_notes.rst` ("Runs that repeated each other", "Whole-circuit run time with the tuning"),
+and the budget is listed in `signoff/pending`.
 
 The second integrator, the comparator and the DAC are drawn too (`doc/layout.rst`). Each has its
 own configuration (`signoff/integ2.toml`, `signoff/comp.toml`, `signoff/dac.toml`) with one row on
