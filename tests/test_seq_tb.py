@@ -98,4 +98,3 @@ def test_bench_stopped_by_its_cycle_guard_fails(tmp_path):
     code, figures = bench(copy)
     assert code != 0
     assert "failures" not in figures
-
