@@ -205,6 +205,7 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 | `make seq_tb`, `make seq_flow` | the sequencer's testbench and reset test, and its run through the stock flow |
 | `make sweep-tsc`, `make sweep-tsc-tuned`, `make sweep-corners`, `make sweep-amplitude` | the model's joint sweep of a Ts and c over the untuned and the tuned spread, c over each corner's own coefficients with eight noise seeds, and SNDR against amplitude with and without the clamp |
 | `make crossings`, `make cases` | the corner crossings and the listed whole-circuit cases |
+| `make extracted` | the whole sign-off of `signoff/siclide.toml` with integ2, the comparator and the DAC extracted as well as integ1, on a copy of the committed tree (`sweeps/extracted.patch`), outside CI for its run time |
 | `make plots` | the datasheet's plots from the runs above |
 
 The benches are plain ngspice decks under `benches/`, except the command benches. `tune`, `model`,
