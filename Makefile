@@ -97,19 +97,19 @@ cases: rtl layout build/cases/siclide_clamp_pd.spice
 	    | tee build/cases/$$folder.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || status=1; done; exit $$status
 
-# The whole sign-off of signoff/siclide.toml with integ2, the comparator and the DAC extracted as well
-# as integ1, outside CI for its run time and recorded in doc/layout.rst. It runs on a copy of the
-# committed tree (HEAD) in build/extracted, to which sweeps/extracted.patch gives the three blocks'
-# layout keys and takes out the schematic stand-ins for their wiring.
+# The whole sign-off of signoff/siclide.toml with integ2, the comparator and the DAC extracted as
+# well as integ1, outside CI for its run time and recorded in doc/layout.rst. It runs on a copy of
+# the committed tree (HEAD) in build/whole_extracted, to which sweeps/extracted.patch gives the
+# three blocks' layout keys and takes out the schematic stand-ins for their wiring.
 .PHONY: extracted
 extracted: SHELL := /bin/bash
 extracted:
-	rm -rf build/extracted
-	mkdir -p build/extracted
-	git archive HEAD | tar -x -C build/extracted
-	cd build/extracted && patch -p1 --batch --forward < ../../sweeps/extracted.patch
-	$(MAKE) -C build/extracted rtl layout
-	cd build/extracted && signoff run signoff/siclide.toml 2>&1 | tee ../extracted.log; exit $${PIPESTATUS[0]}
+	rm -rf build/whole_extracted
+	mkdir -p build/whole_extracted
+	git archive HEAD | tar -x -C build/whole_extracted
+	cd build/whole_extracted && patch -p1 --batch --forward < ../../sweeps/extracted.patch
+	$(MAKE) -C build/whole_extracted rtl layout
+	cd build/whole_extracted && signoff run signoff/siclide.toml 2>&1 | tee ../whole_extracted.log; exit $${PIPESTATUS[0]}
 
 # Sequencer's testbench and stock flow by hand, outside signoff
 .PHONY: seq_tb seq_flow

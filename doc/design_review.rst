@@ -354,3 +354,17 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
      - ``wake_valid_0p9`` and ``wake_valid`` at every corner; ``seq_tb``'s 0.9 and -0.9 FS releases,
        which check RST1 against the bits read; unit tests in ``tests/test_seq_tb.py`` that plant a
        fixed third edge, a missing eighth-edge bound and a wait that starts at RST's fall
+   * - 41
+     - moderate
+     - The benches that simulate integ2 on the schematic gave X2 three different loads to substrate:
+       45 fF in the whole circuit (an estimate of C2's bottom plates and the wiring), 170 fF in the
+       block decks of ``benches/fixtures/loop.inc`` and 120 fF in ``benches/model/dac_edge.sp``, which
+       also left out integ2's summing-node capacitance. The drawn integ2 holds 141 and 165 fF from
+       X2P and X2N to substrate (``signoff run signoff/integ2.toml``, commit 1f339b3), three times the
+       whole circuit's estimate, and the comparator's inputs add under 2 fF.
+     - The extracted 141 and 165 fF are part of ``spice/integ2_wires.spice``, which the whole circuit
+       and every deck of ``signoff/siclide.toml`` that holds integ2 now instantiate, the DAC-edge
+       deck too; they add 20 fF of wiring between the blocks, as with the blocks extracted.
+       ``benches/integ1.sp`` of ``signoff/integ1.toml`` keeps its own X2 loads.
+     - ``dc_0p3`` (error 0, headroom 733.8 mV, 0.903 mW), ``agree`` (2.14 %), ``stab2`` (87.6 deg)
+       and ``tune`` (k Ts +1.89 %) at tt by ``signoff sim`` on the change; the whole run in the README

@@ -15,15 +15,14 @@ xtune VREFP VREFN CLK CHG CMP TR0 TR1 TR2 TR3 TPD IBT VDD VSS tune
 xseq CLK PD CMP BS RST RST1 DV CHG TPD TR0 TR1 TR2 TR3 TU0 TU1 TU2 TU3 VDD VSS sequencer
 
 * ESTIMATED WIRE LOADS
-* integ1 is extracted, so X1 carries only its wiring to integ2 and the clamp. X2 also carries the
-* metal 3 bottom plates of integ2's 15 fixed units, 1790 um2 at about 0.0124 fF/um2 to substrate in
-* the kit's extraction rules, so 22 fF with 23 fF of wiring.
+* Wiring between the blocks. integ1 is extracted, and integ2_wires holds integ2's own capacitance
+* at its summing nodes and outputs, so X1 and X2 carry only their wiring to the next stage.
 cw_vinp VINP VSS 30f
 cw_vinn VINN VSS 30f
 cw_x1p X1P VSS 50f
 cw_x1n X1N VSS 50f
-cw_x2p X2P VSS 45f
-cw_x2n X2N VSS 45f
+cw_x2p X2P VSS 20f
+cw_x2n X2N VSS 20f
 cw_iclp ICLP VSS 15f
 cw_icln ICLN VSS 15f
 cw_d1p D1P VSS 30f

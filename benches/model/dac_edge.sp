@@ -40,17 +40,19 @@ Ren en0 EN 100
 Xbias PD IB1 IB2 IBC IBT VDD 0 bias
 Xdut VINP VINN D1P D1N X1P X1N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB1 VDD 0 integ1
 Xinteg2 VINP VINN X1P X1N D2P D2N ICLP ICLN X2P X2N RST PD TUNE0 TUNE1 TUNE2 TUNE3 IB2 VDD 0 integ2
+Xwires2 ICLP ICLN X2P X2N 0 integ2_wires
 Xclamp VINP VINN X1P X1N VREFP VREFN ICLP ICLN PD IBC VDD 0 clamp
 Xcomp EP EN D3P D3N CLK PD BS BSB VDD 0 comp
 Xdac BS BSB PD VREFP VREFN D1P D1N D2P D2N D3P D3N VDD 0 dac
 .nodeset v(X1P)=0.9 v(X1N)=0.9 v(X2P)=0.9 v(X2N)=0.9
 
 * WIRE LOADS
-* Those of the top level, less X1's wiring to integ1, which is extracted.
+* Those of the top level: integ1 is extracted and integ2's own capacitance is in integ2_wires, so
+* X1 and X2 carry only their wiring to the next stage.
 Cwx1p X1P 0 50f
 Cwx1n X1N 0 50f
-Cwx2p X2P 0 120f
-Cwx2n X2N 0 120f
+Cwx2p X2P 0 20f
+Cwx2n X2N 0 20f
 Cwiclp ICLP 0 15f
 Cwicln ICLN 0 15f
 Cwvinp VINP 0 30f
