@@ -78,8 +78,8 @@ Characteristics
 Minimum, typical (tt) and maximum over the four corners of the sign-off: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at
 ss and low at ff. "Extracted" means the first integrator extracted from its layout (capacitance only)
-with the other blocks on the schematic, integ2 with the capacitance that its extraction adds at its
-summing nodes (``integ2_wires``). Transistor figures come from the whole sign-off run named
+with the other blocks on the schematic, integ2 with the capacitance that its extraction holds at its
+summing nodes and outputs (``integ2_wires``). Transistor figures come from the whole sign-off run named
 below the table, and model figures from the model with coefficients simulated at the same corner.
 
 .. list-table::
@@ -110,15 +110,15 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 30
      - extracted, .noise estimate
    * - error at 0.9 FS DC (% FS)
-     - 0.00
-     - 0.00
+     - 0.02
+     - 0.06
      - 0.10
      - <= 2
      - extracted
    * - closest approach of X1 or X2 to a rail at 0.9 FS (mV)
-     - 557
-     - 738
-     - 738
+     - 558
+     - 707
+     - 707
      - >= 150
      - extracted
    * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
@@ -158,9 +158,9 @@ below the table, and model figures from the model with coefficients simulated at
      - <= 2
      - extracted
    * - power-down current from VDD and the references at ff_hot (uA)
-     - 0.0047
+     - 0.0048
      -
-     - 0.0085
+     - 0.0086
      - <= 1
      - extracted
    * - clamp threshold U (DAC units)
@@ -188,13 +188,13 @@ below the table, and model figures from the model with coefficients simulated at
      - 0.30 to 0.53
      - extracted (``signoff/integ1.toml``, three corners)
    * - x1 swing, model against transistors (%)
-     - 0.6
-     - 2.0
-     - 6.3
+     - 0.2
+     - 2.1
+     - 8.9
      - <= 10
      - model and extracted
 
-The run is ``.ci/run`` on a clean clone of commit 756882e on 2026-12-24, read from its run folders;
+The run is ``.ci/run`` on a clean clone of commit a25199b on 2026-12-25, read from its run folders;
 every block bench and the model ran at the code that the search chose at the corner. Every row is
 met, and the tuned a Ts of the eight mismatch samples at tt lies within -3.3 to +0.7 %. The a Ts row
 at code 6 comes from ``signoff run signoff/integ1.toml`` in the same run, which ended SIGNOFF PASS,
@@ -210,7 +210,9 @@ Both integrating capacitors are tuned at every wake-up (README, "Tuning"). The `
 search on transistors (tune cell, bias and sequencer from a power-down release), then the extracted
 first integrator's AC deck at the chosen code and its neighbours, and the second integrator's at the
 chosen code. "Untuned" is code 6, the code that centres tt. From ``.ci/run`` on a clean clone of
-commit 756882e (extracted first integrator, the rest schematic, integ2 with ``integ2_wires``):
+commit 756882e (extracted first integrator, the rest schematic, integ2 with ``integ2_wires``); the
+run of a25199b, with integ2's output capacitance added to ``integ2_wires``, printed the same tuned
+figures:
 
 .. list-table::
    :header-rows: 1

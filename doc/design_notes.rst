@@ -143,7 +143,16 @@ Block layouts
 - **Whole-circuit run time with three more blocks extracted.** With integ2, the comparator and the
   DAC extracted the whole-circuit transients ran 4 to 20 times longer (pd_leak at ff_hot 54 against
   2.3 minutes on busy cores) and the clean-clone run of commit b24cbd4 was stopped. Each block alone
-  roughly doubled pd_leak. The whole circuit keeps those three on the schematic for now.
+  roughly doubled pd_leak. The whole circuit keeps those three on the schematic for now. Measured
+  alone on the machine later, all four extracted took 1.6 times the CPU of the first 15 us of
+  ``dc_0p3`` at tt (283 against 180 s), and pd_leak at ff_hot took 234 s of user time beside other
+  runs (about 160 s in the CI run of bbae00f), so the 4 to 20 times came mostly from the shared
+  cores of that run.
+- **Timed-out runs of make extracted.** The first ``make extracted`` (commit 1f339b3) ran beside a
+  clean-clone CI run and, for part of its length, at a lower priority. Eight ``dc_0`` samples, one
+  ``dc_0p3`` run, ``agree`` at tt and some tune runs passed their benches' time limits, four rows and
+  two faults were left without a verdict, and the run ended SIGNOFF FAIL. Those runs were repeated by
+  hand at normal priority (``doc/layout.rst``); the target is to be run alone on the machine.
 - **Comparator offset from its wiring.** The first comparator layout had about -3 mV of systematic
   offset and missed the 1 mV decisions at ff_hot. CKSA coupled more to OB than to OA, and DB carried
   more capacitance than DA. A four-finger ABBA pair gave DB twice the drain area, so the pair is one

@@ -9,10 +9,114 @@ device and track goes is written in each block's own script.
 
 Each drawn block has its own configuration of kind analog (``signoff/CELL.toml``) with tt, ss_cold and
 ff_hot, one row on the block alone, DRC in KLayout's and Magic's decks, LVS and capacitance
-extraction. ``signoff/siclide.toml`` simulates only the first integrator extracted. With the second
-integrator, the comparator and the DAC extracted as well (commit b24cbd4), the whole-circuit
-transients ran 4 to 20 times longer and the clean-clone run was stopped unfinished, so those three
-stay on the schematic there with their estimated wire loads. This is listed in ``signoff/pending``.
+extraction. ``signoff/siclide.toml`` simulates only the first integrator extracted, and the other
+three on the schematic, integ2 with the capacitance that its extraction holds at its summing nodes
+and outputs (``spice/integ2_wires.spice``), because CI's time is already over its budget and all four
+extracted take about 1.6 times as long (below). This is listed in ``signoff/pending``.
+
+All four blocks extracted
+-------------------------
+
+``make extracted`` runs the whole sign-off of ``signoff/siclide.toml`` on a copy of the committed
+tree, to which ``sweeps/extracted.patch`` gives integ2, the comparator and the DAC their layout keys
+and takes out ``integ2_wires`` and the top level's X2 estimate beyond 20 fF of wiring. The planted
+half-C2 fault is drawn in the layout script there too (``tests/faults/integ2_half_c2_drawn.patch``,
+also the fault of ``signoff/integ2.toml``).
+
+Over the first 15 us of ``dc_0p3`` at tt, run by hand with ``rusage`` alone on the machine, all four
+blocks extracted took 283 s of CPU against 180 s with three on the schematic (the decks of commit
+82b7ee2 with the three layout keys added, ``integ2_wires`` still in, against the run folder of the
+clean-clone run of bbae00f): 5018 equations against 4178, 11858 accepted and 4464 rejected steps
+against 10328 and 3609, and 2.9 ms of device load a Newton iteration against 2.1 ms. ``agree`` at tt
+took 1749 s of user time extracted. The run of commit b24cbd4, which read 4 to 20 times, shared
+eight cores with other runs; what else made its transients slower was not traced.
+
+``make extracted`` on commit 1f339b3 (whose extracted variant is the same circuit as that of
+a25199b: the later commit changed only what the patch takes out) shared the machine with the
+clean-clone CI run of a25199b and, for part of its length, ran at a lower priority. Four rows then
+gave no value within the benches' time limits, so the spec check ended ERROR and the run SIGNOFF
+FAIL: ``active_power`` (``dc_0p3`` at tt), ``swing_agreement`` at tt, ``offset_0fs`` (all eight
+samples of ``dc_0``) and one sample of ``tune_ats_mismatch``. Those benches were run again with
+``signoff sim`` in the same tree, beside the end of that run but at normal priority, and gave the
+figures below. Every other row gave a value and met its limit. Four of the six planted faults were
+caught. ``integ2_half_c2`` and ``seq_trial_order`` gave no verdict, because tune runs of theirs
+timed out; each patch was applied by hand to a copy of the tree and the ``tune`` bench run at the
+four corners, where both rows missed their limits: the half-C2 fault put k Ts at +90.6 to +97.3 % at
+every corner, and the trials in the wrong order put a Ts as far as +22.7 % at three corners. The
+whole run took 619 CPU-minutes of user time in 3 h 7 min, on the shared machine and with the
+timed-out runs cut short, so it is not a clean record of its cost.
+
+Figures, all four blocks extracted, against the schematic whole circuit of the clean-clone run of
+a25199b (README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - all four extracted (tt, ss_cold, ss_hot, ff_hot)
+     - integ1 extracted, the rest schematic
+   * - SNDR at -6 dBFS, lowest of four seeds (dB)
+     - 77.4, 77.1, 77.3, 77.3
+     - 78.5, 77.7, 76.6, 76.1
+   * - SNDR at 0.8 FS, lowest of four seeds (dB)
+     - 80.9, 80.6, 79.9, 80.4
+     - 80.7, 80.2, 80.8, 79.4
+   * - k Ts at the chosen code, against 1 (%)
+     - -0.05, -0.18, +0.63, +0.40
+     - +1.89, +1.21, +0.80, +1.94
+   * - a Ts at the chosen code, against 0.377 (%)
+     - +0.56, +0.34, +0.75, +0.65
+     - +0.56, +0.34, +0.75, +0.65
+   * - a Ts, 8 mismatch samples at tt (%)
+     - -3.29 to +0.69
+     - -3.29 to +0.68
+   * - integ2 phase margin, differential (deg)
+     - 72.0, 80.2, 78.4, 61.8
+     - 87.6, 94.0, 93.2, 77.8
+   * - 0.9 FS DC error (% FS)
+     - 0.02, 0.02, 0.04, 0.02
+     - 0.06, 0.02, 0.10, 0.04
+   * - 0.9 FS headroom (mV)
+     - 730, 574, 581, 712
+     - 707, 567, 558, 648
+   * - 0.3 FS DC error, 8 mismatch samples (% FS)
+     - 0 to 0.08
+     - 0 to 0.10
+   * - 0 FS offset, 8 mismatch samples (% FS)
+     - 0.02 to 0.10
+     - 0 to 0.12
+   * - active power at 0.3 FS (mW)
+     - 0.906
+     - 0.903
+   * - data-valid, 0.3 and 0.9 FS (us)
+     - 7.50 at every corner
+     - 7.50 at every corner
+   * - error after data-valid, 0.3 FS / 0.9 FS (% FS)
+     - 0.10 / 0.11 at most
+     - 0.10 / 0.24 at most
+   * - x1 swing, model against transistors (%)
+     - 2.4, 4.9, 4.7, 0.2
+     - 2.1, 8.9, 3.4, 0.2
+   * - comparator resolution of 1 mV (ns)
+     - 2.72, 4.65, 3.60, 2.23
+     - 0.81, 1.33, 1.07, 0.74
+   * - comparator offset, 8 mismatch samples (mV)
+     - -7.1 to 2.2
+     - -2.5 to 6.5
+   * - DAC switch resistance (ohm)
+     - 91, 111, 95, 76
+     - 91, 110, 95, 77
+   * - power-down current at ff_hot (uA)
+     - 0.0043 to 0.0087
+     - 0.0048 to 0.0086
+
+With its own capacitance extracted, integ2's k Ts sits on its design value, and the model's SNDR at
+-6 dBFS on the lowest of four seeds meets the 77 dB goal at every corner (77.1 dB at ss_cold), where
+the schematic whole circuit misses it at ss_hot and ff_hot. The DAC edge that the model takes from
+``dac_edge`` is 2.39 ns at tt extracted against 1.29 ns, and the integ2 phase margin is the
+extracted one (the nulling resistors were sized on it). The run folders are
+``build/whole_extracted/build/signoff/siclide`` (the run above wrote ``build/extracted``, the
+folder's earlier name).
 
 .. image:: blocks_layout.png
 
@@ -283,7 +387,8 @@ The extraction adds about 7 % to C2 in k Ts. Magic adds 183 fF of metal4 to meta
 and 124 fF to VSS and 76 fF between them, and the tracks of the group nodes couple each open group to
 the closed ones. The unit is therefore 10.92 um, which puts the extracted k Ts on its design value at
 tt. The benches that simulate integ2 on the schematic (the whole circuit and the block decks of
-``signoff/siclide.toml``) add those summing-node capacitances as ``integ2_wires``
+``signoff/siclide.toml``) add those summing-node capacitances, and the outputs' 141 and 165 fF to
+VSS (commit a25199b), as ``integ2_wires``
 (``spice/integ2_wires.spice``, values read from ``build/signoff/integ2/netlists/integ2.spice`` after
 ``signoff run signoff/integ2.toml`` on the commit that set the unit). That cell holds the groups'
 share at code 6 only, and not the wiring inside the OTA, so the schematic with it reads k Ts about

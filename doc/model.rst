@@ -352,6 +352,14 @@ while ss_hot is unchanged at 76.2 dB (``signoff sim signoff/siclide.toml model -
 ff_hot,ss_hot`` on commit fd98d6b, model). The best figure reached on the circuit as built is now
 76.2 dB at ss_hot on the lowest of four seeds, 0.8 dB short of the goal.
 
+With the coefficients taken from all four blocks extracted (``make extracted`` on commit 1f339b3,
+model with extracted integ1, integ2, comparator and DAC), the lowest of four seeds reads 77.4, 77.1,
+77.3 and 77.3 dB at tt, ss_cold, ss_hot and ff_hot, and the goal is met at every corner. There k Ts
+lies within 0.7 % of its design value at the chosen code, where the schematic integ2 with
+``integ2_wires`` reads 0.8 to 1.9 % high, and the DAC edge is 2.39 ns at tt against 1.29 ns. The
+sign-off run of ``signoff/siclide.toml``, with those three blocks on the schematic, reads 76.6 and
+76.1 dB at ss_hot and ff_hot (clean-clone run of a25199b).
+
 Joint sweep of a Ts and c
 -------------------------
 

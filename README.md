@@ -30,13 +30,13 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from `.ci/run` on a clean clone of commit 756882e on 2026-12-24, with an
+The table below comes from `.ci/run` on a clean clone of commit a25199b on 2026-12-25, with an
 empty HOME, read from its run folders (`build/signoff/NAME/spec`). All five configurations ended
 SIGNOFF PASS: `siclide` (41 of 41 rows, six planted faults caught), `integ1` (one planted fault
-caught), `integ2`, `comp` (one planted fault caught) and `dac`. In `signoff/siclide.toml` every
+caught), `integ2` (one planted fault caught), `comp` (one planted fault caught) and `dac`. In `signoff/siclide.toml` every
 transistor bench simulated the first integrator extracted from its Magic layout (`doc/layout.rst`,
 capacitance only) and the other blocks on the schematic, integ2 with the capacitance that its
-extraction adds at the summing nodes (`integ2_wires`), with the kit's corner models, estimated wire
+extraction holds at the summing nodes and outputs (`integ2_wires`), with the kit's corner models, estimated wire
 loads and junction areas. The block configurations simulate their own block extracted. Every block
 bench and the model ran at the code that the tuning search chose at its corner. Corners: tt is 1.8 V
 and 27 C, ss_cold 1.62 V and -40 C, ss_hot 1.62 V and 85 C, ff_hot 1.98 V and 85 C, with resistors
@@ -49,18 +49,18 @@ and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-seed samples 
 | a Ts, 8 mismatch samples (%) | -6 to 6 | -3.29 to +0.68 | | | | extracted integ1 |
 | k Ts at the chosen code, against 1 (%) | -6 to 6 | +1.89 | +1.21 | +0.80 | +1.94 | schematic integ2 with `integ2_wires` |
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
-| 0.9 FS DC error (% FS) | <= 2 | 0.00 | 0.02 | 0.10 | 0.04 | extracted integ1 |
-| 0.9 FS headroom to either rail (mV) | >= 150 | 738 | 569 | 557 | 647 | extracted integ1 |
+| 0.9 FS DC error (% FS) | <= 2 | 0.06 | 0.02 | 0.10 | 0.04 | extracted integ1 |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 707 | 567 | 558 | 648 | extracted integ1 |
 | 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
 | 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.12 | | | | extracted integ1 |
 | active power at 0.3 FS (mW) | <= 1.7 | 0.903 | | | | extracted integ1 |
 | power-down release to data-valid, 0.3 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
 | error after data-valid, 0.3 FS (% FS) | <= 2 | 0.02 | 0.10 | 0.04 | 0.04 | extracted integ1 |
 | power-down release to data-valid, 0.9 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
-| error after data-valid, 0.9 FS (% FS) | <= 2 | 0.11 | 0.11 | 0.24 | 0.12 | extracted integ1 |
-| power-down current (uA) | <= 1 | | | | 0.0047 to 0.0085 | extracted integ1 |
+| error after data-valid, 0.9 FS (% FS) | <= 2 | 0.17 | 0.11 | 0.24 | 0.12 | extracted integ1 |
+| power-down current (uA) | <= 1 | | | | 0.0048 to 0.0086 | extracted integ1 |
 | integ1 phase margin, differential / common mode (deg) | >= 50 / 45 | 71.6 / 90.0 | 83.7 / 95.8 | 83.0 / 95.8 | 58.8 / 83.8 | extracted integ1 |
-| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 87.7 / 103.9 | 94.1 / 108.3 | 93.2 / 109.3 | 77.8 / 98.1 | extracted integ1, schematic integ2 with `integ2_wires` |
+| integ2 phase margin, differential / common mode (deg) | >= 50 / 45 | 87.6 / 103.9 | 94.0 / 108.3 | 93.2 / 109.2 | 77.8 / 98.1 | extracted integ1, schematic integ2 with `integ2_wires` |
 | bias start-up (us) | <= 2 | 0.45 | 0.74 | 0.48 | 0.20 | schematic |
 | clamp threshold U | 1.2 to 1.4 | 1.30 | 1.33 | 1.31 | 1.28 | schematic |
 | clamp gain d | 0.7 to 1.3 | 0.95 | 0.88 | 0.83 | 1.05 | schematic |
@@ -77,10 +77,11 @@ and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-seed samples 
 | DAC switch resistance (`signoff/dac.toml`, ohm) | <= 150 | 91 | 111 | | 76 | extracted DAC |
 | SNDR at -6 dBFS, lowest of four seeds (dB) | >= 74 | 78.5 | 77.7 | 76.6 | 76.1 | model |
 | SNDR at 0.8 FS, lowest of four seeds (dB) | >= 65 | 80.7 | 80.2 | 80.8 | 79.4 | model |
-| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 2.0 | 6.3 | 0.7 | 0.6 | model and extracted integ1 |
+| x1 RMS swing at 0.5 FS, 20 kHz, model against transistors (%) | <= 10 | 2.1 | 8.9 | 3.4 | 0.2 | model and extracted integ1 |
 
 Every row is met. The goal of 77 dB at -6 dBFS on the lowest of four seeds is missed at ss_hot
-(76.6 dB) and ff_hot (76.1 dB) (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is
+(76.6 dB) and ff_hot (76.1 dB) with integ2, the comparator and the DAC on the schematic, and met at
+every corner (77.1 to 77.4 dB) with all four blocks extracted (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is
 met with 2.1 dB to spare. The stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are
 untrimmed. `make run` on a fresh clone of commit ff6fdaa with an empty HOME built the RTL and the
 layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) and exited 0.
@@ -94,11 +95,16 @@ layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) 
 | `seq_trial_order`: the search's trials run from bit 0 | `tune_ats` |
 | `seq_short_settle`: data-valid one cycle short of the settling count | `seq_bench` |
 | `pair_drain_swapped` (`signoff/integ1.toml`): an input-pair drain strapped to the other side in the layout | LVS |
+| `half_c2` (`signoff/integ2.toml`): every C2 unit at half area in the schematic and the layout script alike | `integ2_kts` |
 | `comp_pair_crossed` (`signoff/comp.toml`): the last finger of the comparator's input pair strapped to the other gate in the layout | LVS |
 
-A clean-clone `.ci/run` of commit bbae00f (the circuits, benches and configurations of 756882e; the
-later commits change documents and the pending list only), alone on this machine's eight virtual
-cores with an empty HOME, ended with exit 0 and every configuration SIGNOFF PASS in 3398 s of wall
+The clean-clone `.ci/run` of commit a25199b behind the table ended with exit 0 and every
+configuration SIGNOFF PASS (`siclide` 41 of 41 rows, six faults caught; `integ2` with its own planted
+fault caught) in 6660 s of wall time and 553 CPU-minutes of user time (33156 s), but it shared the
+machine for its whole length with `make extracted` and by-hand runs, so that time is not a clean
+record. A clean-clone `.ci/run` of commit bbae00f (the circuits, benches and configurations of
+756882e; the later commits change documents and the pending list only), alone on this machine's
+eight virtual cores with an empty HOME, ended with exit 0 and every configuration SIGNOFF PASS in 3398 s of wall
 time and 404 CPU-minutes of user time (24250 s, with 168 s of system time), against a budget of 200
 CPU-minutes, so on a 2-core machine it would take about 200 minutes, over CI's 120. The run of
 756882e itself took 3884 s and 437 CPU-minutes, sharing the machine with another clean-clone run for
@@ -114,11 +120,15 @@ and the budget is listed in `signoff/pending`.
 The second integrator, the comparator and the DAC are drawn too (`doc/layout.rst`). Each has its
 own configuration (`signoff/integ2.toml`, `signoff/comp.toml`, `signoff/dac.toml`) with one row on
 the block extracted, and `signoff/siclide.toml` still simulates them on the schematic, integ2 with
-the capacitance that its extraction adds at its summing nodes (`spice/integ2_wires.spice`). A clean-clone
-`.ci/run` of commit b24cbd4, with all four blocks extracted in the whole circuit, passed the unit tests
-and all four block configurations, but its whole-circuit transients ran 4 to 20 times longer, and it
-was stopped after 86 minutes with `agree` and `dc_0` unfinished (`signoff/pending`,
-`project:blocks_extracted_in_whole_circuit`).
+the capacitance that its extraction holds at its summing nodes and outputs
+(`spice/integ2_wires.spice`), because all four extracted cost about 1.6 times the CPU of a
+whole-circuit transient and CI is already over its budget. `make extracted` runs the whole sign-off
+with all four extracted, outside CI. On commit 1f339b3 (the extracted circuit of a25199b) every row
+that gave a value met its limit; the rows and faults whose runs timed out on the shared machine were
+run again by hand (`doc/layout.rst`, "All four blocks extracted"). Extracted, k Ts lies within
+0.7 % of its design value and the model's SNDR at -6 dBFS is 77.1 to 77.4 dB on the lowest of four
+seeds, so the 77 dB goal is met there. This is listed in `signoff/pending`
+(`project:blocks_extracted_in_whole_circuit`).
 
 A later clean-clone `.ci/run` of commit b58f4da, which widened the clamp's PMOS bias units, missed
 `swing_agreement` at ss_cold (10.05 %) and ended SIGNOFF FAIL (3068 s wall, 378 CPU-minutes). That
