@@ -102,7 +102,10 @@ The clean-clone `.ci/run` of commit a25199b behind the table ended with exit 0 a
 configuration SIGNOFF PASS (`siclide` 41 of 41 rows, six faults caught; `integ2` with its own planted
 fault caught) in 6660 s of wall time and 553 CPU-minutes of user time (33156 s), but it shared the
 machine for its whole length with `make extracted` and by-hand runs, so that time is not a clean
-record. A clean-clone `.ci/run` of commit bbae00f (the circuits, benches and configurations of
+record. A clean-clone `.ci/run` of commit 92c460f (the same circuits; later commits change documents
+only), alone on the machine with an empty HOME, ended with exit 0, every configuration SIGNOFF PASS
+and every figure of `signoff/siclide.toml` equal to that run's, in 3255 s of wall time and 384
+CPU-minutes of user time (23061 s), against the budget of 200. A clean-clone `.ci/run` of commit bbae00f (the circuits, benches and configurations of
 756882e; the later commits change documents and the pending list only), alone on this machine's
 eight virtual cores with an empty HOME, ended with exit 0 and every configuration SIGNOFF PASS in 3398 s of wall
 time and 404 CPU-minutes of user time (24250 s, with 168 s of system time), against a budget of 200
