@@ -138,6 +138,11 @@ Block layouts
   unit is now 10.92 um, and the benches that simulate integ2 on the schematic add its extracted
   summing-node capacitance as ``integ2_wires``; the tuned k Ts then reads 0.8 to 1.9 % high on the
   schematic, where the old unit read -0.3 to +0.3 % on the schematic and about 7 % low drawn.
+- **X2 load estimated three times low.** The whole circuit gave X2 45 fF to substrate (C2's bottom
+  plates by area and some wiring), the block decks 170 fF and the DAC-edge deck 120 fF, while the
+  drawn integ2 holds 141 and 165 fF. The estimate took the plates' area term and a guess at the
+  wiring; where the rest of the extracted capacitance sits was not broken down. The extracted values are now in ``integ2_wires`` for every bench that simulates integ2 on
+  the schematic, with 20 fF of wiring between the blocks (design review 41).
 - **Second integrator's phase margin, extracted.** ``stab2`` fell to 45.6 deg at ff_hot, mostly from
   the capacitance on D1P, D1N, X2P and X2N. The nulling resistors went from 2.6 k to 5.1 k.
 - **Whole-circuit run time with three more blocks extracted.** With integ2, the comparator and the

@@ -6,7 +6,7 @@
 * 10.92 um unit, read from build/signoff/integ2/netlists/integ2.spice after `signoff run
 * signoff/integ2.toml`: the tracks under C2's top plates across the fixed part and across groups 1
 * and 2, which code 6, the code that centres tt, switches in, the summing nodes' own capacitance,
-* and the outputs' capacitance to substrate (MIM bottom plates and tracks). A bench that simulates
+* and the outputs' capacitance to substrate, not broken down further. A bench that simulates
 * integ2 extracted leaves this cell out.
 .subckt integ2_wires ICLP ICLN X2P X2N VSS
 CC2P ICLP X2N 260f $ 183 fF across the fixed part and 77 fF across groups 1 and 2
