@@ -69,6 +69,13 @@ Conditions of use
   (``doc/cases.rst``, "Supply ramp").
 - The references are 1.4 V and 0.4 V, and the input common mode 0.9 V. The bit stream's scale is the
   reference difference, so the references set the gain. Offsets are given untrimmed.
+- The input is resistive: while converting, the integrators' input resistors and the clamp's divider
+  load it with about 150 kohm differential at tt and 130 kohm at ff_hot (0.3 V over the VINP current in
+  "Currents of the references and the input"). A source resistance R per pin lowers the gain by about
+  2R over that resistance: 1 kohm per pin takes about 1.3 % at tt and 1.5 % at ff_hot, in addition to
+  the DC errors below. The characteristics are taken with 100 ohm and 1 pF per pin, and their DC errors
+  are read against the source voltage behind the 100 ohm, so they include the drop across it, about
+  0.13 % of the input (computed from the same currents).
 - After PD falls, DV rises 30 clock cycles later (about 7.5 us), and the bit stream is valid from then.
   The capacitors are tuned during that time, so the clock must run from the release on.
 
@@ -81,6 +88,8 @@ ss and low at ff. "Extracted" means the first integrator extracted from its layo
 with the other blocks on the schematic, integ2 with the capacitance that its extraction holds at its
 summing nodes and outputs (``integ2_wires``). Transistor figures come from the whole sign-off run named
 below the table, and model figures from the model with coefficients simulated at the same corner.
+The DC error rows are read against the source voltage behind 100 ohm per pin, not at the pins
+("Conditions of use").
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +118,7 @@ below the table, and model figures from the model with coefficients simulated at
      - 17.6
      - <= 30
      - extracted, .noise estimate
-   * - error at 0.9 FS DC (% FS)
+   * - error at 0.9 FS DC, against the source (% FS)
      - 0.02
      - 0.06
      - 0.10
@@ -121,7 +130,7 @@ below the table, and model figures from the model with coefficients simulated at
      - 707
      - >= 150
      - extracted
-   * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
+   * - error at 0.3 FS DC against the source, 8 mismatch samples at tt (% FS)
      - 0
      -
      - 0.10
@@ -151,7 +160,7 @@ below the table, and model figures from the model with coefficients simulated at
      - 7.50
      - <= 10
      - extracted
-   * - error over the 116 cycles after DV, 0.3 FS (% FS)
+   * - error over the 116 cycles after DV, 0.3 FS, against the source (% FS)
      - 0.02
      - 0.02
      - 0.10

@@ -368,3 +368,9 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        ``benches/integ1.sp`` of ``signoff/integ1.toml`` keeps its own X2 loads.
      - ``dc_0p3`` (error 0, headroom 733.8 mV, 0.903 mW), ``agree`` (2.14 %), ``stab2`` (87.6 deg)
        and ``tune`` (k Ts +1.89 %) at tt by ``signoff sim`` on the change; the whole run in the README
+   * - 42
+     - minor
+     - No document gave the input's resistance (about 150 kohm differential) or the 100 ohm per pin
+       behind the DC errors.
+     - The datasheet's "Conditions of use" states both.
+     - ``currents`` at tt and ff_hot, commit fd98d6b
