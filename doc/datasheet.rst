@@ -118,7 +118,7 @@ The DC error rows are read against the source voltage behind 100 ohm per pin, no
      - 17.6
      - <= 30
      - extracted, .noise estimate
-   * - error at 0.9 FS DC, against the source (% FS)
+   * - error at 0.9 FS DC (% FS)
      - 0.02
      - 0.06
      - 0.10
@@ -130,7 +130,7 @@ The DC error rows are read against the source voltage behind 100 ohm per pin, no
      - 707
      - >= 150
      - extracted
-   * - error at 0.3 FS DC against the source, 8 mismatch samples at tt (% FS)
+   * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
      - 0
      -
      - 0.10
@@ -160,7 +160,7 @@ The DC error rows are read against the source voltage behind 100 ohm per pin, no
      - 7.50
      - <= 10
      - extracted
-   * - error over the 116 cycles after DV, 0.3 FS, against the source (% FS)
+   * - error over the 116 cycles after DV, 0.3 FS (% FS)
      - 0.02
      - 0.02
      - 0.10

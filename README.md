@@ -158,7 +158,7 @@ change was reverted, and a second try after the release on the first change of b
 
 | port | direction | function |
 |---|---|---|
-| VINP, VINN | in | differential input, 0.9 V common mode, 1.0 V peak differential full scale; resistive, about 150 kohm differential at tt, so a source's resistance lowers the gain (`doc/datasheet.rst`, "Conditions of use") |
+| VINP, VINN | in | differential input, 0.9 V common mode, 1.0 V peak differential full scale; resistive, so a source's resistance lowers the gain (`doc/datasheet.rst`, "Conditions of use") |
 | VREFP, VREFN | in | DAC references, 1.4 V and 0.4 V |
 | CLK | in | 4 MHz clock |
 | PD | in | power-down, active high; must be high while the supply ramps |
