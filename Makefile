@@ -111,6 +111,25 @@ extracted:
 	$(MAKE) -C build/whole_extracted rtl layout
 	cd build/whole_extracted && signoff run signoff/siclide.toml 2>&1 | tee ../whole_extracted.log; exit $${PIPESTATUS[0]}
 
+# The offset bench of offset_0fs read against the zero-input record of the whole circuit, outside CI
+# for the record's run time and recorded in doc/cases.rst: both at tt, once on the committed circuit
+# (integ1 extracted) and once on a copy of HEAD whose integ1 schematic has a 4 mV offset planted at
+# its input pair (sweeps/offset_planted.patch), simulated on the schematic.
+.PHONY: offset-check
+offset-check: SHELL := /bin/bash
+offset-check: rtl layout
+	rm -rf build/offset_check
+	mkdir -p build/offset_check/planted
+	git archive HEAD | tar -x -C build/offset_check/planted
+	cd build/offset_check/planted && patch -p1 --batch --forward < ../../../sweeps/offset_planted.patch
+	$(MAKE) -C build/offset_check/planted rtl layout
+	signoff sim sweeps/cases.toml dc_0 offset --corner tt --samples 0 --out build/offset_check/nominal \
+	  > build/offset_check/nominal.log 2>&1 & nominal=$$!; \
+	cd build/offset_check/planted && signoff sim sweeps/cases.toml dc_0 offset --corner tt --samples 0 \
+	  --schematic --out ../planted_run > ../planted.log 2>&1 & planted=$$!; \
+	wait $$nominal; a=$$?; wait $$planted; b=$$?; \
+	cat build/offset_check/nominal.log build/offset_check/planted.log; test $$a -eq 0 && test $$b -eq 0
+
 # Sequencer's testbench and stock flow by hand, outside signoff
 .PHONY: seq_tb seq_flow
 
