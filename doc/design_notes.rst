@@ -19,6 +19,29 @@ Whole circuit
   the powered-down tune cell added about 38 % and the extracted first integrator with its switched
   groups about 25 %. ``option klu`` cut the run by 16 % but moved its figures (mean 0.3004 against
   0.3000, headroom 733.05 against 731.36 mV), so the DC records keep the default solver.
+- **CI past its time limit.** CI stopped the ``.ci/run`` of commit 108dc57 at its limit of 7200 s,
+  where earlier runs of the same circuits had ended in 3035 to 3919 s. A clean-clone run of 1b6b23c
+  (the same circuits) on this machine took 10513 s of wall time and 1262 CPU-minutes of user time,
+  about 3.3 times the earlier record, and six of the eight zero-input records of ``offset_0fs`` (68 us
+  each) stopped at their 45-minute limit. By that run's folders those eight records took about 28 %
+  of the time, and about 45 % on the earlier record of cbbe615. The cause is that a project row on
+  the input offset read eight whole-circuit transients. ``offset_0fs`` now reads the DC bench
+  ``benches/offset.sp`` (integ1 and the DAC on the true references, each DAC level held in turn
+  with a servo on the input), whose eight samples take about 40 s of CPU in all. The zero-input record moved to
+  ``sweeps/cases.toml``, where ``make offset-check`` reads both on one die.
+- **KLU judged against a halved step ceiling.** The trial of ``option klu`` above set it aside for
+  moving figures, with no reading of how far the step ceiling itself moves them. Run side by side on
+  the tree of commit 108dc57, against the default solver's records of the clean-clone run of 1b6b23c
+  (the same circuits): with KLU, ``dc_0p9`` at all four corners and ``dc_0p3`` at tt gave the
+  default's bits over all 272 cycles, and no figure moved by more than 0.016 mV (the headroom at tt
+  of ``dc_0p9``); with a 10 ns step ceiling, 16 of 272 bits moved at tt in ``dc_0p9`` and 26 in
+  ``dc_0p3``, the headrooms by +31.3 and -9.85 mV, X2's range after data-valid by -62.6 mV, and at
+  the other corners no bit but the headroom by up to 0.16 mV. The DC records now run with KLU. KLU
+  with device bypass (``.option bypass=1``) moved 17 to 30 bits at each corner of ``dc_0p9`` and 127
+  at tt of ``dc_0p3``, and the headroom by 10.6 mV at ss_cold and -14.2 mV in ``dc_0p3``, where the
+  halved ceiling moved no bit at ss_cold and the headroom by 0.16 and -9.85 mV, so bypass is not
+  taken. (``signoff sim`` of both benches on three copies of the tree, integ1 extracted, the other
+  blocks on the schematic; the copies are not committed.)
 - **Runs that repeated each other.** The 0.9 FS wake-up bench ran 38 us of exactly the start that
   the ``dc_0p9`` record already simulates (powered-down operating point, PD released at 0.5 us), and
   the comparator bench ran its 12-step offset search at every corner, where the nominal comparator

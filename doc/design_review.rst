@@ -374,3 +374,17 @@ run that now covers it. A case marked "not built" is carried in ``signoff/pendin
        behind the DC errors.
      - The datasheet's "Conditions of use" states both.
      - ``currents`` at tt and ff_hot, commit fd98d6b
+   * - 43
+     - serious
+     - The eight zero-input whole-circuit records of ``offset_0fs`` took about 45 % of the CI's CPU
+       time, and CI stopped the run of 108dc57 at its limit of 7200 s. An offset bench on the
+       block decks' fixture cannot stand in: its servo is limited to 50 mV, and with the references at
+       the common mode the DAC's two levels are one. Checked against the whole circuit on the same
+       seed, it would compare two dies, since the kit draws mismatch instance by instance in netlist
+       order.
+     - ``benches/offset.sp`` holds integ1 and the DAC on the true references, supplies the nominal
+       +1.0 V and -1.0 V for each level and lets a servo of 100 mV find the rest; the offset is the
+       mean of the two. Its check against the zero-input record uses one die, a 4 mV offset planted
+       at integ1's pair and read by both.
+     - ``offset_0fs``; the fault ``dac_weak_selector``; ``tests/test_offset_bench.py``;
+       ``make offset-check``
