@@ -94,6 +94,7 @@ layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) 
 | `integ1_miller_small`: integ1's Miller capacitors under-sized in the layout | `pm_dm1` |
 | `seq_trial_order`: the search's trials run from bit 0 | `tune_ats` |
 | `seq_short_settle`: data-valid one cycle short of the settling count | `seq_bench` |
+| `dac_weak_selector`: the PMOS that passes VREFP to D1P drawn 1 um wide in place of 60 um | `offset_0fs` |
 | `pair_drain_swapped` (`signoff/integ1.toml`): an input-pair drain strapped to the other side in the layout | LVS |
 | `half_c2` (`signoff/integ2.toml`): every C2 unit at half area in the schematic and the layout script alike | `integ2_kts` |
 | `comp_pair_crossed` (`signoff/comp.toml`): the last finger of the comparator's input pair strapped to the other gate in the layout | LVS |
@@ -219,6 +220,7 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is 
 | `make sweep-tsc`, `make sweep-tsc-tuned`, `make sweep-corners`, `make sweep-amplitude` | the model's joint sweep of a Ts and c over the untuned and the tuned spread, c over each corner's own coefficients with eight noise seeds, and SNDR against amplitude with and without the clamp |
 | `make crossings`, `make cases` | the corner crossings and the listed whole-circuit cases |
 | `make extracted` | the whole sign-off of `signoff/siclide.toml` with integ2, the comparator and the DAC extracted as well as integ1, on a copy of the committed tree (`sweeps/extracted.patch`), outside CI for its run time |
+| `make offset-check` | the offset bench of `offset_0fs` against the zero-input whole-circuit record at tt, on the committed circuit and on a copy with a 4 mV offset planted at integ1's pair (`sweeps/offset_planted.patch`), outside CI for the record's run time |
 | `make plots` | the datasheet's plots from the runs above |
 
 The benches are plain ngspice decks under `benches/`, except the command benches. `tune`, `model`,
@@ -242,4 +244,4 @@ are a locked copy in `signoff/siclide.limits.toml`, and `make lock` renews it.
 - `doc/design_review.rst`: the cases found against the plan and the run that covers each
 - `doc/design_notes.rst`: failures met while designing, with their causes and fixes
 - `doc/layout.rst`: the drawn blocks (both integrators, the comparator and the DAC), their matching and their extracted figures
-- `doc/cases.rst`: the corner crossings and listed cases (`make crossings`, `make cases`), failures included
+- `doc/cases.rst`: the corner crossings and listed cases (`make crossings`, `make cases`) and the offset check (`make offset-check`), failures included
