@@ -790,3 +790,39 @@ throughout, and prints the mean current drawn from each source over 20 to 30 us.
 ``signoff sim sweeps/cases.toml currents --corner tt,ff_hot --at pd=0,1 --samples 0`` on commit
 fd98d6b, 2026-12-24 (extracted first integrator, tuned codes). The results are in the datasheet's table of currents
 (``doc/datasheet.rst``). Every run completed.
+
+Offset bench against the zero-input record
+------------------------------------------
+
+The project row ``offset_0fs`` reads ``benches/offset.sp``: the first integrator and the DAC in DC on
+the true references, each DAC level held in turn while a servo on the input keeps X1 at zero. The
+mean of the two inputs less their nominal +1.0 V and -1.0 V is the input offset, and minus it over
+full scale the zero-input mean. It leaves out what only the running loop shows: the DAC's edges, the
+comparator's kickback and the clock's feedthrough. ``make offset-check`` reads both that bench and
+the whole circuit's zero-input record (``dc_0`` of ``sweeps/cases.toml``, 200 cycles after 50, with
+the sequencer) at tt without mismatch, once on the committed circuit and once on a copy whose integ1
+schematic has 4 mV in series with the gates of the SP side of its input pair
+(``sweeps/offset_planted.patch``), which should read +0.8 % FS. Run on commit f687af1, 2026-12-26,
+the two simulations side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - whole-circuit record, mean (% FS)
+     - offset bench, mean (% FS)
+     - headroom of the record (mV)
+   * - committed, integ1 extracted
+     - +0.020
+     - 0.000
+     - 723.2
+   * - 4 mV planted at integ1's pair, schematic
+     - +0.812
+     - +0.800
+     - 716.0
+
+The two agree within 0.02 % FS, which is the step in which the record's sinc2-weighted mean moves
+(0.0198 % FS in every record here). So at tt the loop's own dynamic offset lies within about one
+such step, and the DC bench reads the planted offset at its known value. The eight mismatch samples
+of ``offset_0fs`` are drawn on the bench's own netlist, so they are other dies than the eight that
+the whole circuit drew before.
