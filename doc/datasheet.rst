@@ -126,8 +126,8 @@ The DC error rows are read against the source voltage behind 100 ohm per pin, no
      - extracted
    * - closest approach of X1 or X2 to a rail at 0.9 FS (mV)
      - 558
-     - 707
-     - 707
+     - 706
+     - 706
      - >= 150
      - extracted
    * - error at 0.3 FS DC, 8 mismatch samples at tt (% FS)
@@ -137,11 +137,11 @@ The DC error rows are read against the source voltage behind 100 ohm per pin, no
      - <= 1
      - extracted
    * - offset at 0 FS, 8 mismatch samples at tt, untrimmed (% FS)
-     - 0
+     - 0.01
      -
-     - 0.12
+     - 0.10
      - <= 1
-     - extracted
+     - extracted, DC bench of integ1 and the DAC
    * - comparator offset, 8 mismatch samples at tt, untrimmed (mV)
      - -2.5
      -
@@ -203,7 +203,7 @@ The DC error rows are read against the source voltage behind 100 ohm per pin, no
      - <= 10
      - model and extracted
 
-The run is ``.ci/run`` on a clean clone of commit a25199b on 2026-12-25, read from its run folders;
+The run is ``.ci/run`` on a clean clone of commit 140750f on 2026-12-26, read from its run folders;
 every block bench and the model ran at the code that the search chose at the corner. Every row is
 met, and the tuned a Ts of the eight mismatch samples at tt lies within -3.3 to +0.7 %. The a Ts row
 at code 6 comes from ``signoff run signoff/integ1.toml`` in the same run, which ended SIGNOFF PASS,

@@ -41,7 +41,10 @@ Whole circuit
   at tt of ``dc_0p3``, and the headroom by 10.6 mV at ss_cold and -14.2 mV in ``dc_0p3``, where the
   halved ceiling moved no bit at ss_cold and the headroom by 0.16 and -9.85 mV, so bypass is not
   taken. (``signoff sim`` of both benches on three copies of the tree, integ1 extracted, the other
-  blocks on the schematic; the copies are not committed.)
+  blocks on the schematic; the copies are not committed.) The eight mismatch samples of ``dc_0p3``
+  were not run side by side: in the clean-clone run of 140750f two of them read one step of the
+  record's mean (0.0198 % FS) away from the default solver's run of 1b6b23c, the step by which the
+  halved ceiling moved the nominal record, and the row's range, 0 to 0.10 % FS, is unchanged.
 - **Runs that repeated each other.** The 0.9 FS wake-up bench ran 38 us of exactly the start that
   the ``dc_0p9`` record already simulates (powered-down operating point, PD released at 0.5 us), and
   the comparator bench ran its 12-step offset search at every corner, where the nominal comparator

@@ -30,9 +30,9 @@ value is in `doc/loop.rst`.
 
 ## Results
 
-The table below comes from `.ci/run` on a clean clone of commit a25199b on 2026-12-25, with an
+The table below comes from `.ci/run` on a clean clone of commit 140750f on 2026-12-26, with an
 empty HOME, read from its run folders (`build/signoff/NAME/spec`). All five configurations ended
-SIGNOFF PASS: `siclide` (41 of 41 rows, six planted faults caught), `integ1` (one planted fault
+SIGNOFF PASS: `siclide` (41 of 41 rows, seven planted faults caught), `integ1` (one planted fault
 caught), `integ2` (one planted fault caught), `comp` (one planted fault caught) and `dac`. In `signoff/siclide.toml` every
 transistor bench simulated the first integrator extracted from its Magic layout (`doc/layout.rst`,
 capacitance only) and the other blocks on the schematic, integ2 with the capacitance that its
@@ -50,9 +50,9 @@ and capacitors high at ss and low at ff. Mismatch rows run 8 fixed-seed samples 
 | k Ts at the chosen code, against 1 (%) | -6 to 6 | +1.89 | +1.21 | +0.80 | +1.94 | schematic integ2 with `integ2_wires` |
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | <= 30 | 15.4 | 14.4 | 17.6 | 15.9 | extracted integ1, .noise |
 | 0.9 FS DC error (% FS) | <= 2 | 0.06 | 0.02 | 0.10 | 0.04 | extracted integ1 |
-| 0.9 FS headroom to either rail (mV) | >= 150 | 707 | 567 | 558 | 648 | extracted integ1 |
+| 0.9 FS headroom to either rail (mV) | >= 150 | 706 | 567 | 558 | 648 | extracted integ1 |
 | 0.3 FS DC error, 8 mismatch samples (% FS) | <= 1 | 0 to 0.10 | | | | extracted integ1 |
-| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0 to 0.12 | | | | extracted integ1 |
+| 0 FS offset, 8 mismatch samples, untrimmed (% FS) | <= 1 | 0.01 to 0.10 | | | | extracted integ1 with the DAC, DC (`benches/offset.sp`) |
 | active power at 0.3 FS (mW) | <= 1.7 | 0.903 | | | | extracted integ1 |
 | power-down release to data-valid, 0.3 FS (us) | <= 10 | 7.50 | 7.50 | 7.50 | 7.50 | extracted integ1 |
 | error after data-valid, 0.3 FS (% FS) | <= 2 | 0.02 | 0.10 | 0.04 | 0.04 | extracted integ1 |
@@ -99,27 +99,20 @@ layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) 
 | `half_c2` (`signoff/integ2.toml`): every C2 unit at half area in the schematic and the layout script alike | `integ2_kts` |
 | `comp_pair_crossed` (`signoff/comp.toml`): the last finger of the comparator's input pair strapped to the other gate in the layout | LVS |
 
-The clean-clone `.ci/run` of commit a25199b behind the table ended with exit 0 and every
-configuration SIGNOFF PASS (`siclide` 41 of 41 rows, six faults caught; `integ2` with its own planted
-fault caught) in 6660 s of wall time and 553 CPU-minutes of user time (33156 s), but it shared the
-machine for its whole length with `make extracted` and by-hand runs, so that time is not a clean
-record. A clean-clone `.ci/run` of commit 92c460f (the same circuits; later commits change documents
-only), alone on the machine with an empty HOME, ended with exit 0, every configuration SIGNOFF PASS
-and every figure of `signoff/siclide.toml` equal to that run's, in 3255 s of wall time and 384
-CPU-minutes of user time (23061 s), against the budget of 200. A clean-clone `.ci/run` of commit bbae00f (the circuits, benches and configurations of
-756882e; the later commits change documents and the pending list only), alone on this machine's
-eight virtual cores with an empty HOME, ended with exit 0 and every configuration SIGNOFF PASS in 3398 s of wall
-time and 404 CPU-minutes of user time (24250 s, with 168 s of system time), against a budget of 200
-CPU-minutes, so on a 2-core machine it would take about 200 minutes, over CI's 120. The run of
-756882e itself took 3884 s and 437 CPU-minutes, sharing the machine with another clean-clone run for
-its first 12 minutes. The record before these changes was 337 CPU-minutes (commit cbbe615); what
-raised it since (integ2's start-up guard, its summing-node capacitance, BS as a sequencer input) was
-not measured apart. On cbbe615 the sampled zero-input records of the project row `offset_0fs` took
-about 45 % of the time (a zero input toggles the DAC every cycle), the specification's own
-whole-circuit records (`dc_0p3` on nine runs, `wake`, `agree`, `dc_0p9` and `pd_leak`) about 50 %,
-and every block bench, fault, the model, the flow and the unit tests the rest. The attempts are in
-`doc/design_notes.rst` ("Runs that repeated each other", "Whole-circuit run time with the tuning"),
-and the budget is listed in `signoff/pending`.
+The clean-clone `.ci/run` of commit 140750f behind the table ran alone on this machine's eight
+virtual cores with an empty HOME and ended with exit 0 and every configuration SIGNOFF PASS, in
+6171 s of wall time and 687 CPU-minutes of user time (41240 s), against the budget of 200. The
+machine ran about 3.3 times slower than the one behind the earlier records: here a clean-clone run
+of commit 1b6b23c, the circuits and benches before the offset bench and KLU, took 10513 s and 1262
+CPU-minutes, where the same circuits (commit 92c460f) had taken 3255 s and 384 CPU-minutes there;
+CI stopped the run of 108dc57, with the same circuits, at its limit of 7200 s. The offset row now
+reads a DC bench in place of eight 68 us zero-input records (about 28 % of the 1b6b23c run), and the
+DC records run with KLU, which kept the bits of every record judged (`doc/design_notes.rst`, "CI
+past its time limit", "KLU judged against a halved step ceiling"). By the run folders of 140750f
+(659 CPU-minutes in all), the benches of the specification's locked rows took about 84 % of the
+siclide configuration's time (552 CPU-minutes), and its whole-circuit records among them (`dc_0p3`
+on nine runs, `agree`, `dc_0p9`, `wake`, `pd_leak`) about 78 %. The budget is listed in
+`signoff/pending`.
 
 The second integrator, the comparator and the DAC are drawn too (`doc/layout.rst`). Each has its
 own configuration (`signoff/integ2.toml`, `signoff/comp.toml`, `signoff/dac.toml`) with one row on
