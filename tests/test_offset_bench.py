@@ -1,7 +1,7 @@
 """Known answers of benches/offset.sp, on a copy of the schematic with an offset planted at one
 side of the first integrator's input pair. A source of v in series with one side's gates makes
-the summing nodes settle v apart, so the input offset is 2 v and the zero-input mean 2 v over
-full scale, with the sign of the side."""
+the summing nodes settle v apart, so on the SP side the input offset is -2 v and the zero-input
+mean +2 v over full scale, and on the SN side the opposite."""
 import re
 import shutil
 import subprocess
