@@ -83,8 +83,8 @@ Every row is met. The goal of 77 dB at -6 dBFS on the lowest of four seeds is mi
 (76.6 dB) and ff_hot (76.1 dB) with integ2, the comparator and the DAC on the schematic, and met at
 every corner (77.1 to 77.4 dB) with all four blocks extracted (`doc/model.rst`, "Attempts at 77 dB"); the specification's 74 dB is
 met with 2.1 dB to spare. The stretch rows (noise 15 uVrms, SNDR 80 dB) are missed. Offsets are
-untrimmed. `make run` on a fresh clone of commit ff6fdaa with an empty HOME built the RTL and the
-layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 732 mV, 0.903 mW) and exited 0.
+untrimmed. `make run` on a fresh clone of commit d5c9177 with an empty HOME built the RTL and the
+layouts, ran `dc_0p3` at tt (mean 0.3, error 0 % FS, headroom 733.8 mV, 0.903 mW) and exited 0.
 
 | planted fault | caught by |
 |---|---|
