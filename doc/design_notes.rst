@@ -18,7 +18,8 @@ Whole circuit
   against 267 s before the tuning. The equations grew from 2540 to 4113. Over 10 us of conversion
   the powered-down tune cell added about 38 % and the extracted first integrator with its switched
   groups about 25 %. ``option klu`` cut the run by 16 % but moved its figures (mean 0.3004 against
-  0.3000, headroom 733.05 against 731.36 mV), so the DC records keep the default solver.
+  0.3000, headroom 733.05 against 731.36 mV), so the DC records kept the default solver until the
+  judgment below.
 - **CI past its time limit.** CI stopped the ``.ci/run`` of commit 108dc57 at its limit of 7200 s,
   where earlier runs of the same circuits had ended in 3035 to 3919 s. A clean-clone run of 1b6b23c
   (the same circuits) on this machine took 10513 s of wall time and 1262 CPU-minutes of user time,
@@ -27,8 +28,9 @@ Whole circuit
   of the time, and about 45 % on the earlier record of cbbe615. The cause is that a project row on
   the input offset read eight whole-circuit transients. ``offset_0fs`` now reads the DC bench
   ``benches/offset.sp`` (integ1 and the DAC on the true references, each DAC level held in turn
-  with a servo on the input), whose eight samples take about 40 s of CPU in all. The zero-input record moved to
-  ``sweeps/cases.toml``, where ``make offset-check`` reads both on one die.
+  with a servo on the input), whose eight samples take 22 s by the run folders of the clean-clone
+  run of 140750f. The zero-input record moved to ``sweeps/cases.toml``, where ``make offset-check``
+  reads both on one die.
 - **KLU judged against a halved step ceiling.** The trial of ``option klu`` above set it aside for
   moving figures, with no reading of how far the step ceiling itself moves them. Run side by side on
   the tree of commit 108dc57, against the default solver's records of the clean-clone run of 1b6b23c
